@@ -1,0 +1,90 @@
+.subckt igurin_sense_timer ACT MARGIN SAE LE END VDD VSS
+* reset rail for the rising stages, eight nmos gates
+xabp actb ACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xabn actb ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+xmbp marginb MARGIN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xmbn marginb MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* Every stage is gated by ACT, so the whole chain resets within a gate delay when
+* ACT falls. A plain chain would delay the falling edge too and block the next cycle.
+* Stages propagate through narrow devices into a capacitor and reset through a wide one.
+
+* delay to the margin tap
+* capacitors set 0.70 of the nominal delay here, counting the select and SAE driver
+
+xd1p d1 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xd1n d1 ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xcd1 d1 VSS cap_cmim w=1.4u l=1.4u
+
+xd2pr d2s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xd2pi d2 d1 d2s VDD sg13_lv_pmos w=0.6u l=0.13u
+xd2ni d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd2nr d2 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xcd2 d2 VSS cap_cmim w=1.4u l=1.4u
+
+xd3pr d3 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xd3pi d3 d2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xd3ni d3 d2 d3s VSS sg13_lv_nmos w=0.3u l=0.13u
+xd3nr d3s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xcd3 d3 VSS cap_cmim w=1.4u l=1.4u
+
+* on to the nominal tap, 1.45 ns at ss_cold from ACT to the SAE pin
+
+xd4pr d4s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xd4pi d4 d3 d4s VDD sg13_lv_pmos w=0.6u l=0.13u
+xd4ni d4 d3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd4nr d4 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xcd4 d4 VSS cap_cmim w=1.5u l=1.5u
+
+xd5pr d5 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xd5pi d5 d4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xd5ni d5 d4 d5s VSS sg13_lv_nmos w=0.3u l=0.13u
+xd5nr d5s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xcd5 d5 VSS cap_cmim w=1.5u l=1.5u
+
+* tap select, an oai21 on the falling taps
+xsp1 SAE d5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsp2 SAE marginb sm VDD sg13_lv_pmos w=0.60u l=0.13u
+xsp3 sm d3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsn1 SAE d5 sn VSS sg13_lv_nmos w=0.60u l=0.13u
+xsn2 sn marginb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xsn3 sn d3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+
+* latch enable, 0.76 ns after SAE at ss_cold, past the 0.60 ns that the sense amplifier takes
+
+xl1pr l1 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xl1pi l1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl1ni l1 SAE l1s VSS sg13_lv_nmos w=0.3u l=0.13u
+xl1nr l1s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xcl1 l1 VSS cap_cmim w=2.4u l=2.4u
+
+xlepr les actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xlepi LE l1 les VDD sg13_lv_pmos w=0.6u l=0.13u
+xleni LE l1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xlenr LE actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xcle LE VSS cap_cmim w=2.4u l=2.4u
+
+* end of the pulse, fixed past the nominal tap
+* The propagating devices are 1 um long. Their low threshold leaves the current set by
+* mobility, which falls when hot, so this part of ACT spreads little across corners and
+* ACT stays under 4.0 ns at ss_cold and over 1.5 ns at ff_hot.
+
+xe1pr e1s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xe1pi e1 d5 e1s VDD sg13_lv_pmos w=0.6u l=1.0u
+xe1ni e1 d5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe1nr e1 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xce1 e1 VSS cap_cmim w=1.4u l=1.4u
+
+xe2pr e2 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xe2pi e2 e1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xe2ni e2 e1 e2s VSS sg13_lv_nmos w=0.3u l=1.0u
+xe2nr e2s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xce2 e2 VSS cap_cmim w=1.4u l=1.4u
+
+xendpr endstack actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xendpi END e2 endstack VDD sg13_lv_pmos w=0.6u l=1.0u
+xendni END e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xendnr END actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xcend END VSS cap_cmim w=1.4u l=1.4u
+.ends

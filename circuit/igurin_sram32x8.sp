@@ -1,0 +1,101 @@
+.subckt igurin_sram32x8 CLK CE WE A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0
++ Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 MARGIN VDD VSS
+
+* input latches
+xlce CE latch_en ce ceb VDD VSS igurin_input_latch
+xlwe WE latch_en we web VDD VSS igurin_input_latch
+xla4 A4 latch_en a4 ab4 VDD VSS igurin_input_latch
+xla3 A3 latch_en a3 ab3 VDD VSS igurin_input_latch
+xla2 A2 latch_en a2 ab2 VDD VSS igurin_input_latch
+xla1 A1 latch_en a1 ab1 VDD VSS igurin_input_latch
+xla0 A0 latch_en a0 ab0 VDD VSS igurin_input_latch
+xld7 D7 latch_en din7 dinb7 VDD VSS igurin_input_latch
+xld6 D6 latch_en din6 dinb6 VDD VSS igurin_input_latch
+xld5 D5 latch_en din5 dinb5 VDD VSS igurin_input_latch
+xld4 D4 latch_en din4 dinb4 VDD VSS igurin_input_latch
+xld3 D3 latch_en din3 dinb3 VDD VSS igurin_input_latch
+xld2 D2 latch_en din2 dinb2 VDD VSS igurin_input_latch
+xld1 D1 latch_en din1 dinb1 VDD VSS igurin_input_latch
+xld0 D0 latch_en din0 dinb0 VDD VSS igurin_input_latch
+
+* control and sense timer
+xctl CLK ce we a0 MARGIN pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en VDD VSS
++ igurin_control
+
+* row decoder and array
+xdec a4 a3 a2 a1 ab4 ab3 ab2 ab1 wlen
++ wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 VDD VSS igurin_row_decoder
+xarray bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
++ blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0
++ wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 VDD VSS igurin_array
+
+* column slices, bit i on columns 2i and 2i+1
+xcol7 bl14 blb14 bl15 blb15 pchb rselb1 rselb0 wsel1 wsel0 sae wen din7 so7 sob7 VDD VSS igurin_column_slice
+xcol6 bl12 blb12 bl13 blb13 pchb rselb1 rselb0 wsel1 wsel0 sae wen din6 so6 sob6 VDD VSS igurin_column_slice
+xcol5 bl10 blb10 bl11 blb11 pchb rselb1 rselb0 wsel1 wsel0 sae wen din5 so5 sob5 VDD VSS igurin_column_slice
+xcol4 bl8 blb8 bl9 blb9 pchb rselb1 rselb0 wsel1 wsel0 sae wen din4 so4 sob4 VDD VSS igurin_column_slice
+xcol3 bl6 blb6 bl7 blb7 pchb rselb1 rselb0 wsel1 wsel0 sae wen din3 so3 sob3 VDD VSS igurin_column_slice
+xcol2 bl4 blb4 bl5 blb5 pchb rselb1 rselb0 wsel1 wsel0 sae wen din2 so2 sob2 VDD VSS igurin_column_slice
+xcol1 bl2 blb2 bl3 blb3 pchb rselb1 rselb0 wsel1 wsel0 sae wen din1 so1 sob1 VDD VSS igurin_column_slice
+xcol0 bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din0 so0 sob0 VDD VSS igurin_column_slice
+
+* output latches
+xlq7 so7 sob7 le Q7 VDD VSS igurin_output_latch
+xlq6 so6 sob6 le Q6 VDD VSS igurin_output_latch
+xlq5 so5 sob5 le Q5 VDD VSS igurin_output_latch
+xlq4 so4 sob4 le Q4 VDD VSS igurin_output_latch
+xlq3 so3 sob3 le Q3 VDD VSS igurin_output_latch
+xlq2 so2 sob2 le Q2 VDD VSS igurin_output_latch
+xlq1 so1 sob1 le Q1 VDD VSS igurin_output_latch
+xlq0 so0 sob0 le Q0 VDD VSS igurin_output_latch
+
+* wire loads at 0.2 fF/um of minimum metal2 with neighbours
+* control lines run across eight 6 um slices plus about 20 um to the control
+cpchb pchb VSS 14f
+csae sae VSS 14f
+cle le VSS 14f
+cwen wen VSS 14f
+crselb1 rselb1 VSS 14f
+crselb0 rselb0 VSS 14f
+cwsel1 wsel1 VSS 14f
+cwsel0 wsel0 VSS 14f
+* latch enable reaches 15 latches along the edge, about 80 um
+clatch_en latch_en VSS 16f
+* wordline enable runs the decoder height, 16 rows of about 2 um
+cwlen wlen VSS 8f
+* address lines into the predecode, about 20 um each
+ca4 a4 VSS 4f
+ca3 a3 VSS 4f
+ca2 a2 VSS 4f
+ca1 a1 VSS 4f
+cab4 ab4 VSS 4f
+cab3 ab3 VSS 4f
+cab2 ab2 VSS 4f
+cab1 ab1 VSS 4f
+* data lines from the latches to the write drivers, about 30 um
+cdin7 din7 VSS 6f
+cdin6 din6 VSS 6f
+cdin5 din5 VSS 6f
+cdin4 din4 VSS 6f
+cdin3 din3 VSS 6f
+cdin2 din2 VSS 6f
+cdin1 din1 VSS 6f
+cdin0 din0 VSS 6f
+* sense outputs to the output latches, about 10 um
+cso7 so7 VSS 2f
+csob7 sob7 VSS 2f
+cso6 so6 VSS 2f
+csob6 sob6 VSS 2f
+cso5 so5 VSS 2f
+csob5 sob5 VSS 2f
+cso4 so4 VSS 2f
+csob4 sob4 VSS 2f
+cso3 so3 VSS 2f
+csob3 sob3 VSS 2f
+cso2 so2 VSS 2f
+csob2 sob2 VSS 2f
+cso1 so1 VSS 2f
+csob1 sob1 VSS 2f
+cso0 so0 VSS 2f
+csob0 sob0 VSS 2f
+.ends

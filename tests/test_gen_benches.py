@@ -1,0 +1,125 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_benches as gen  # noqa: E402
+
+
+def run_memory(cycles, address_map=lambda address: address):
+    """Behavioural memory: returns the number of read bits that differ from the expectation."""
+    memory = {}
+    errors = 0
+    for cycle in cycles:
+        word = address_map(cycle.address)
+        if cycle.op == "write":
+            memory[word] = cycle.data
+        elif cycle.op == "read" and cycle.expect is not None:
+            errors += bin(memory.get(word, 0) ^ cycle.expect).count("1")
+    return errors
+
+
+def test_checkerboard_alternates_by_row_and_column():
+    assert gen.checkerboard(0) == 0x55
+    assert gen.checkerboard(1) == 0xAA
+    assert gen.checkerboard(2) == 0xAA
+    assert gen.checkerboard(3) == 0x55
+    assert gen.inverse(0x55) == 0xAA
+
+
+def test_cell_value_maps_bits_to_columns():
+    def pattern(word):
+        return 0x01 if word == 3 else 0x00
+    # word 3 is row 1 with A0 = 1, so its bit 0 sits in column 1
+    assert gen.cell_value(pattern, 1, 1) == 1
+    assert gen.cell_value(pattern, 1, 0) == 0
+    assert gen.cell_value(pattern, 0, 1) == 0
+    assert sum(gen.cell_value(gen.checkerboard, row, column)
+               for row in range(16) for column in range(16)) == 128
+
+
+def test_pattern_reads_both_patterns_in_both_modes():
+    cycles = gen.pattern_cycles()
+    assert len(cycles) == 194
+    reads = [c for c in cycles if c.op == "read"]
+    for margin in (0, 1):
+        for word in range(32):
+            values = {c.expect for c in reads if c.address == word and c.margin == margin}
+            assert values == {gen.checkerboard(word), gen.inverse(gen.checkerboard(word))}
+
+
+def test_pattern_passes_a_good_memory():
+    assert run_memory(gen.pattern_cycles()) == 0
+
+
+@pytest.mark.parametrize("upper, lower", [(4, 3), (3, 4), (1, 0), (0, 1), (2, 1)])
+def test_pattern_catches_aliased_address_lines(upper, lower):
+    def aliased(address):
+        bit = (address >> lower) & 1
+        return (address & ~(1 << upper)) | (bit << upper)
+    assert run_memory(gen.pattern_cycles(), aliased) > 0
+
+
+def test_margin_changes_only_in_idle_cycles():
+    cycles = gen.pattern_cycles()
+    for before, after in zip(cycles, cycles[1:]):
+        if after.margin != before.margin:
+            assert after.op == "idle"
+
+
+def test_inputs_change_away_from_the_rising_edge():
+    cycles = gen.pattern_cycles()[:40] + [gen.idle(margin=1)] + gen.pattern_cycles()[65:70]
+    events = gen.stimulus(cycles)
+    rises = [gen.edge_time(k) for k in range(len(cycles))]
+    for name, points in events.items():
+        if name == "clk":
+            continue
+        for time, _ in points[1:]:
+            nearest = min(abs(time - rise) for rise in rises)
+            assert nearest >= 1.9e-9, (name, time)
+
+
+def test_clock_edges_at_the_cycle_times():
+    cycles = gen.access_cycles()
+    clock = gen.stimulus(cycles)["clk"]
+    rising = [t for (t, v), (_, w) in zip(clock, clock[1:]) if v == 0 and w == 1]
+    assert rising == pytest.approx([gen.edge_time(k) for k in range(len(cycles))])
+
+
+def test_access_reads_follow_opposite_writes_to_the_same_column():
+    cycles = gen.access_cycles()
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "read" and index > 1:
+            before = cycles[index - 1]
+            assert before.op == "write"
+            assert before.address & 1 == cycle.address & 1
+            assert before.data == gen.inverse(cycle.expect)
+
+
+def test_strobe_lands_inside_the_read_cycle():
+    for index in range(5):
+        strobe = gen.strobe_index(index) * gen.TSTEP
+        assert gen.edge_time(index) + 10e-9 < strobe < gen.edge_time(index + 1)
+
+
+def test_error_count_inverts_every_expectation():
+    cycles = [gen.write(0, 0x55), gen.read(0, 0x55)]
+    plain = [line for line in gen.error_count(cycles) if line.startswith("let errors = errors")]
+    inverted = [line for line in gen.error_count(cycles, invert=True) if line.startswith("let errors = errors")]
+    assert len(plain) == len(inverted) == 8
+    for straight, flipped in zip(plain, inverted):
+        assert (" lt " in straight) == (" gt " in flipped)
+
+
+def test_minimum_and_maximum_pick_in_both_orders():
+    # evaluate the generated control arithmetic with Python numbers
+    for order in ([0.2, 0.05, 0.3], [0.3, 0.05, 0.2], [0.05, 0.3, 0.2]):
+        scope = {f"x{k}": value for k, value in enumerate(order)}
+        for target, function, expected in (("low", gen.minimum, 0.05), ("high", gen.maximum, 0.3)):
+            for line in function(target, list(scope)[:3]):
+                name, expression = line[len("let "):].split(" = ", 1)
+                scope[name] = eval(expression, {"abs": abs}, scope)
+            assert scope[target] == pytest.approx(expected)
