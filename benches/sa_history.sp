@@ -58,50 +58,63 @@ vdin din 0 0
 cso so 0 3f
 csob sob 0 3f
 
-* full read from 0.3 to 1.4 ns, then precharge, and the decision with sense enable at 3.9 ns
+* full read from 0.3 to 1.4 ns, precharge, then the decision with sense enable at 3.9 ns
 vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.4n {vdd} 1.45n 0 2.4n 0 2.45n {vdd})
 xbpchb pchb pchb_in vdd 0 sg13g2_buf_4
 vsae sae_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.4n {vdd} 1.45n 0 3.9n 0 3.95n {vdd})
 xbsae sae sae_in vdd 0 sg13g2_buf_4
 
-* bitline stimulus
-* the higher line stays at the common level, so the level does not move with the sign of the differential
-vread read 0 0
-vdiff diff 0 0
-vfirst first 0 pwl(0 0 0.35n 0 0.45n 1 1.4n 1 1.45n 0)
-vsecond second 0 pwl(0 0 2.45n 0 2.55n 1)
-bbl bl_src 0 v = {vdd} - v(first) * (abs(v(read)) - v(read)) / 2 - v(second) * (abs(v(diff)) - v(diff)) / 2
-bblb blb_src 0 v = {vdd} - v(first) * (abs(v(read)) + v(read)) / 2 - v(second) * (abs(v(diff)) + v(diff)) / 2
-rbl bl_src bl0 1k
-rblb blb_src blb0 1k
+* first read
+* about 0.3 V of full read on one bitline, enough to drive the outputs to the rails
+vfirst first 0 0
+vfirstwin firstwin 0 pwl(0 0 0.35n 0 0.37n 1 0.6n 1 0.62n 0)
+bfirstl bl0 0 i = v(firstwin) * max(-v(first), 0)
+bfirstr blb0 0 i = v(firstwin) * max(v(first), 0)
 
-.save v(so) v(sob)
+* read current
+* a cell's pull-down is modelled by a current on one bitline, switched off at sense enable
+vread read 0 0
+vwindow window 0 pwl(0 0 3.0n 0 3.02n 1 3.9n 1 3.92n 0)
+bpulll bl0 0 i = v(window) * max(-v(read), 0)
+bpullr blb0 0 i = v(window) * max(v(read), 0)
+
+.save v(so) v(sob) v(xslice.dl) v(xslice.dlb)
 
 .control
-* each pass takes 10 halvings of a 96 mV window, 94 uV at the end
+* 12 halvings of an 8 uA window give about 0.04 mV at the data lines
 set pass = 0
-foreach value 0.3 -0.3
-  alter @vread[dc] = $value
-  set lo = -0.048
-  set hi = 0.048
+foreach value 40e-6 -40e-6
+  alter @vfirst[dc] = $value
+  set lo = -4e-6
+  set hi = 4e-6
+  set dvlo = -1
+  set dvhi = 1
   set step = 0
-  while $step < 10
+  while $step < 12
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
-    alter @vdiff[dc] = $mid
-    tran 5p 5n 0 50p
-    let so_end = v(so)[length(v(so)) - 1]
-    let sob_end = v(sob)[length(v(sob)) - 1]
+    alter @vread[dc] = $mid
+    tran 5p 6.4n 0 50p
+
+    * data line differential at sense enable, taken at the 3.9 ns breakpoint
+    let index = mean(time lt 3.9001e-9) * length(time) - 1
+    let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
+    set dv = "$&dv"
+    let last = length(time) - 1
+    let so_end = v(so)[last]
+    let sob_end = v(sob)[last]
     if sob_end < so_end
       set hi = $mid
+      set dvhi = $dv
     else
       set lo = $mid
+      set dvlo = $dv
     end
     destroy tran1
     let next = $step + 1
     set step = "$&next"
   end
-  let offset = 500 * ($lo + $hi)
+  let offset = 500 * ($dvlo + $dvhi)
   set offset_$pass = "$&offset"
   let next = $pass + 1
   set pass = "$&next"

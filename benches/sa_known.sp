@@ -46,7 +46,7 @@ vdd vdd 0 {vdd}
 vcell vcell 0 {vdd}
 
 * slice with column 0 selected for read
-xslice bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice
+xslice bl0 blb0_pin bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice
 xload0 bl0 blb0 vcell 0 bitline_load
 xload1 bl1 blb1 vcell 0 bitline_load
 vrselb1 rselb1 0 {vdd}
@@ -55,55 +55,62 @@ vwsel1 wsel1 0 0
 vwsel0 wsel0 0 0
 vwen wen 0 0
 vdin din 0 0
+* planted offset in series with the BLB input
+vplant blb0_pin blb0 0
 cso so 0 3f
 csob sob 0 3f
 
 * precharge release at 0.3 ns, sense enable at 1.8 ns
-* the data lines settle through the read pass gate with a time constant near 0.2 ns, so the enable waits for them
 vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbpchb pchb pchb_in vdd 0 sg13g2_buf_4
+* the run ends 2.5 ns after sense enable, the longest time SAE is high in the macro
 vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd})
 xbsae sae sae_in vdd 0 sg13g2_buf_4
 
-* bitline stimulus
-* the higher line stays at the common level, so the level does not move with the sign of the differential
-vdiff diff 0 0
-vdrop drop 0 0
-vramp ramp 0 pwl(0 0 0.35n 0 0.45n 1)
-bbl bl_src 0 v = {vdd} - v(ramp) * (v(drop) - v(diff) / 2 + abs(v(diff)) / 2)
-bblb blb_src 0 v = {vdd} - v(ramp) * (v(drop) + v(diff) / 2 + abs(v(diff)) / 2)
-rbl bl_src bl0 1k
-* planted offset in series with the BLB input
-vplant blb_plant blb_src 0
-rblb blb_plant blb0 1k
+* read current
+* a cell's pull-down is modelled by a current on one bitline, switched off at sense enable
+vread read 0 0
+vwindow window 0 pwl(0 0 0.9n 0 0.92n 1 1.8n 1 1.82n 0)
+bpulll bl0 0 i = v(window) * max(-v(read), 0)
+bpullr blb0 0 i = v(window) * max(v(read), 0)
 
-.save v(so) v(sob)
+.save v(so) v(sob) v(bl0) v(blb0)
 
 .control
-* each pass takes 10 halvings of a 96 mV window, 94 uV at the end
+* 12 halvings of an 8 uA window give about 0.04 mV at the data lines
 set pass = 0
 foreach plant 0 0.015 -0.015
   alter @vplant[dc] = $plant
-  set lo = -0.048
-  set hi = 0.048
+  set lo = -4e-6
+  set hi = 4e-6
+  set dvlo = -1
+  set dvhi = 1
   set step = 0
-  while $step < 10
+  while $step < 12
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
-    alter @vdiff[dc] = $mid
-    tran 5p 2.9n 0 50p
-    let so_end = v(so)[length(v(so)) - 1]
-    let sob_end = v(sob)[length(v(sob)) - 1]
+    alter @vread[dc] = $mid
+    tran 5p 4.3n 0 50p
+
+    * bitline differential at sense enable, outside the planted source
+    let index = mean(time lt 1.8001e-9) * length(time) - 1
+    let dv = v(bl0)[index] - v(blb0)[index]
+    set dv = "$&dv"
+    let last = length(time) - 1
+    let so_end = v(so)[last]
+    let sob_end = v(sob)[last]
     if sob_end < so_end
       set hi = $mid
+      set dvhi = $dv
     else
       set lo = $mid
+      set dvlo = $dv
     end
     destroy tran1
     let next = $step + 1
     set step = "$&next"
   end
-  let offset = 500 * ($lo + $hi)
+  let offset = 500 * ($dvlo + $dvhi)
   set offset_$pass = "$&offset"
   let next = $pass + 1
   set pass = "$&next"

@@ -1,4 +1,4 @@
-sense amplifier input offset by bisection
+sense amplifier input offset by bisection on a floating read
 .include circuit/igurin_column_slice.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -59,61 +59,72 @@ cso so 0 3f
 csob sob 0 3f
 
 * precharge release at 0.3 ns, sense enable at 1.8 ns
-* the data lines settle through the read pass gate with a time constant near 0.2 ns, so the enable waits for them
 vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbpchb pchb pchb_in vdd 0 sg13g2_buf_4
+* the run ends 2.5 ns after sense enable, the longest time SAE is high in the macro
 vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd})
 xbsae sae sae_in vdd 0 sg13g2_buf_4
 
-* bitline stimulus
-* the higher line stays at the common level, so the level does not move with the sign of the differential
-vdiff diff 0 0
-vdrop drop 0 0
-vramp ramp 0 pwl(0 0 0.35n 0 0.45n 1)
-bbl bl_src 0 v = {vdd} - v(ramp) * (v(drop) - v(diff) / 2 + abs(v(diff)) / 2)
-bblb blb_src 0 v = {vdd} - v(ramp) * (v(drop) + v(diff) / 2 + abs(v(diff)) / 2)
-rbl bl_src bl0 1k
-rblb blb_src blb0 1k
+* starting level
+* both bitlines are pulled to the level after precharge, then left floating
+vlevel level 0 0
+vclamp clamp 0 pwl(0 0 0.36n 0 0.38n 1 0.8n 1 0.82n 0)
+bclampl bl0 0 i = v(clamp) * 2m * max(v(bl0) - {vdd} + v(level), 0)
+bclampr blb0 0 i = v(clamp) * 2m * max(v(blb0) - {vdd} + v(level), 0)
 
-.save v(so) v(sob)
+* read current
+* a cell's pull-down is modelled by a current on one bitline, switched off at sense enable
+vread read 0 0
+vwindow window 0 pwl(0 0 0.9n 0 0.92n 1 1.8n 1 1.82n 0)
+bpulll bl0 0 i = v(window) * max(-v(read), 0)
+bpullr blb0 0 i = v(window) * max(v(read), 0)
+
+.save v(so) v(sob) v(xslice.dl) v(xslice.dlb)
 
 .control
-* each pass takes 10 halvings of a 96 mV window, 94 uV at the end
+* 12 halvings of an 8 uA window give about 0.04 mV at the data lines
+set unresolved = 0
 foreach level 0 0.25
-  set lo = -0.048
-  set hi = 0.048
-  set unresolved = 0
-  let step = 0
+  alter @vlevel[dc] = $level
+  set lo = -4e-6
+  set hi = 4e-6
+  set dvlo = -1
+  set dvhi = 1
   set step = 0
-  while $step < 10
+  while $step < 12
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
-    alter @vdiff[dc] = $mid
-    alter @vdrop[dc] = $level
-    tran 5p 2.9n 0 50p
-    let so_end = v(so)[length(v(so)) - 1]
-    let sob_end = v(sob)[length(v(sob)) - 1]
+    alter @vread[dc] = $mid
+    tran 5p 4.3n 0 50p
+
+    * data line differential at sense enable, taken at the 1.8 ns breakpoint
+    let index = mean(time lt 1.8001e-9) * length(time) - 1
+    let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
+    set dv = "$&dv"
+    let last = length(time) - 1
+    let so_end = v(so)[last]
+    let sob_end = v(sob)[last]
     if abs(so_end - sob_end) < 0.5
       let count = $unresolved + 1
       set unresolved = "$&count"
     end
     if sob_end < so_end
       set hi = $mid
+      set dvhi = $dv
     else
       set lo = $mid
+      set dvlo = $dv
     end
     destroy tran1
     let next = $step + 1
     set step = "$&next"
   end
-  let offset = 500 * ($lo + $hi)
+  let offset = 500 * ($dvlo + $dvhi)
   set offset_$level = "$&offset"
-  set unresolved_$level = $unresolved
 end
 echo "offset_mv = $offset_0"
 echo "offset_low_mv = $offset_0.25"
-echo "unresolved_steps = $unresolved_0"
-echo "unresolved_steps_low = $unresolved_0.25"
+echo "unresolved = $unresolved"
 rusage
 .endc
 .end

@@ -44,6 +44,7 @@ cblb BLB VSS 10f
 * supplies
 vdd vdd 0 {vdd}
 vcell vcell 0 {vdd}
+vbuf vbuf 0 {vdd}
 
 * slice with column 0 selected for read
 xslice bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice
@@ -58,84 +59,124 @@ vdin din 0 0
 cso so 0 3f
 csob sob 0 3f
 
-* precharge release at 0.3 ns, sense enable at 1.8 ns
-* the data lines settle through the read pass gate with a time constant near 0.2 ns, so the enable waits for them
+* precharge release at 0.3 ns, sense enable from 1.8 to 2.9 ns
 vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
-xbpchb pchb pchb_in vdd 0 sg13g2_buf_4
-vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd})
-xbsae sae sae_in vdd 0 sg13g2_buf_4
+xbpchb pchb pchb_in vbuf 0 sg13g2_buf_4
+vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 2.9n {vdd} 2.95n 0)
+xbsae sae sae_in vbuf 0 sg13g2_buf_4
 
-* bitline stimulus
-* the higher line stays at the common level, so the level does not move with the sign of the differential
-vdiff diff 0 0
-vdrop drop 0 0
-vramp ramp 0 pwl(0 0 0.35n 0 0.45n 1)
-bbl bl_src 0 v = {vdd} - v(ramp) * (v(drop) - v(diff) / 2 + abs(v(diff)) / 2)
-bblb blb_src 0 v = {vdd} - v(ramp) * (v(drop) + v(diff) / 2 + abs(v(diff)) / 2)
-rbl bl_src bl0 1k
-rblb blb_src blb0 1k
+* starting level
+* both bitlines are pulled to the level after precharge, then left floating
+vlevel level 0 0
+vclamp clamp 0 pwl(0 0 0.36n 0 0.38n 1 0.8n 1 0.82n 0)
+bclampl bl0 0 i = v(clamp) * 2m * max(v(bl0) - {vdd} + v(level), 0)
+bclampr blb0 0 i = v(clamp) * 2m * max(v(blb0) - {vdd} + v(level), 0)
 
-* threshold replicas of an input device and a second stage device
-* vth is the gate voltage at 100 nA W/L with 0.1 V across the device
-vrin rin_d rin_s 0.1
-vrins rin_s 0 0
-vring rin_g 0 0
-xrin rin_d rin_g rin_s 0 sg13_lv_nmos w=15.4u l=0.13u
-vrtwo rtwo_d 0 0.1
-vrtwog rtwo_g 0 0
-xrtwo rtwo_d rtwo_g 0 0 sg13_lv_nmos w=2u l=0.4u
+* read current
+* a cell's pull-down is modelled by a current on one bitline, switched off at sense enable
+vread read 0 0
+vwindow window 0 pwl(0 0 0.9n 0 0.92n 1 1.8n 1 1.82n 0)
+bpulll bl0 0 i = v(window) * max(-v(read), 0)
+bpullr blb0 0 i = v(window) * max(v(read), 0)
 
-.save v(vdd) v(so) v(sob) v(sae) i(vdd) v(xslice.dl) v(xslice.xsa.da) v(xslice.xsa.ta) v(xslice.xsa.s1) v(xslice.xsa.s1b) v(xslice.xsa.saed) i(vrin) i(vrtwo)
+* balanced amplifier for the operating point, enabled, on its own supply
+vddop vddop 0 {vdd}
+vopin opin 0 {vdd}
+xop opin opin vddop vddop opso opsob vddop 0 igurin_sense_amp
+
+* replicas of an input device and a second stage device
+* the first is set to the operating point's terminal voltages to give its saturation voltage
+vrind rind 0 0
+vring ring 0 0
+vrins rins 0 0
+xrin rind ring rins 0 sg13_lv_nmos w=15.4u l=0.13u
+vrtwog rtwog 0 0
+vrtwod rtwod 0 0.1
+xrtwo rtwod rtwog 0 0 sg13_lv_nmos w=2u l=0.4u
+
+.save v(vddop) v(opin) v(xop.ta) v(xop.da) v(xop.s1) v(so) v(sob) v(sae) i(vdd) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.s1) v(xslice.xsa.s1b) v(xslice.xsa.saed)
 
 .control
-* the input device's saturation edge is taken as vgs - vth, with vth from the replica at the same source voltage
-dc vrtwog 0 1.3 1m
-let idtwo = -i(vrtwo)
-meas dc vthtwo when idtwo=0.5u
-set vthtwo = "$&vthtwo"
-destroy dc1
+op
+let supply = v(vddop)
+let half = supply / 2
+set supply = "$&supply"
+set half = "$&half"
+destroy all
 
 foreach level 0 0.25
-  alter @vdrop[dc] = $level
+  alter @vlevel[dc] = $level
+
+  * operating point at the level
+  alter @vopin[dc] = $supply - $level
+  op
+  let gate = v(opin)
+  let source = v(xop.ta)
+  let drain = v(xop.da)
+  let s1 = v(xop.s1)
+  set source = "$&source"
+  set drain = "$&drain"
+  set s1 = "$&s1"
+  alter @vring[dc] = gate
+  alter @vrins[dc] = source
+  alter @vrind[dc] = drain
+  alter @vrtwog[dc] = s1
+  op
+  let margin = 1000 * ($drain - $source - @n.xrin.nsg13_lv_nmos[vdss])
+  let headroom = 1000 * ($s1 - @n.xrtwo.nsg13_lv_nmos[vth])
+  set margin_$level = "$&margin"
+  set headroom_$level = "$&headroom"
+  destroy all
+
+  * first stage split at second stage enable, for about 5 mV either way
   set pass = 0
-  foreach value 0.005 -0.005
-    alter @vdiff[dc] = $value
+  foreach value 0.4e-6 -0.4e-6
+    alter @vread[dc] = $value
     tran 5p 2.9n 0 50p
-    let half = v(vdd)[0] / 2
-    set half = "$&half"
-    let sdiff = v(xslice.xsa.s1) - v(xslice.xsa.s1b)
-    meas tran split find sdiff when v(xslice.xsa.saed)=$half rise=1
-    meas tran gate find v(xslice.dl) when v(xslice.xsa.saed)=$half rise=1
-    meas tran drain find v(xslice.xsa.da) when v(xslice.xsa.saed)=$half rise=1
-    meas tran tail find v(xslice.xsa.ta) when v(xslice.xsa.saed)=$half rise=1
-    meas tran level find v(xslice.xsa.s1) when v(xslice.xsa.saed)=$half rise=1
-    set split_$pass = "$&split"
-    set gate_$pass = "$&gate"
-    set drain_$pass = "$&drain"
-    set tail_$pass = "$&tail"
-    set level_$pass = "$&level"
-    destroy tran1
+    let index = mean(time lt 1.8001e-9) * length(time) - 1
+    let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
+    let enable = v(xslice.xsa.saed)
+    let k = mean(enable lt $half) * length(time) - 1
+    let k1 = k + 1
+    let fraction = ($half - enable[k]) / (enable[k1] - enable[k])
+    let split = v(xslice.xsa.s1) - v(xslice.xsa.s1b)
+    let split_at = split[k] + fraction * (split[k1] - split[k])
+    set dv_$pass = "$&dv"
+    set split_$pass = "$&split_at"
+    destroy all
     let next = $pass + 1
     set pass = "$&next"
   end
-
-  let tail = ($tail_0 + $tail_1) / 2
-  set tail = "$&tail"
-  alter @vrins[dc] = $tail
-  dc vring 0 1.3 1m
-  let idin = -i(vrin)
-  meas dc gatein when idin=11.85u
-  let vthin = gatein - $tail
-  let vgs = ($gate_0 + $gate_1) / 2 - $tail
-  let vds = ($drain_0 + $drain_1) / 2 - $tail
-  let margin = 1000 * (vds - (vgs - vthin))
-  let gain = ($split_0 - $split_1) / 0.01
-  let headroom = 1000 * (($level_0 + $level_1) / 2 - $vthtwo)
-  set margin_$level = "$&margin"
+  let gain = ($split_0 - $split_1) / ($dv_0 - $dv_1)
   set gain_$level = "$&gain"
-  set headroom_$level = "$&headroom"
-  destroy dc1
 end
+alter @vlevel[dc] = 0
+
+* read of a 1 with 60 mV, the current scaled from a first run
+alter @vread[dc] = 4e-6
+tran 5p 2.9n 0 50p
+let index = mean(time lt 1.8001e-9) * length(time) - 1
+let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
+let current = 4e-6 * 0.06 / dv
+set current = "$&current"
+destroy all
+alter @vread[dc] = $current
+tran 5p 3.5n 0 50p
+let enable = v(sae)
+let k = mean((time lt 2.9e-9) * (enable lt $half)) * length(time) - 1
+let k1 = k + 1
+let start = time[k] + ($half - enable[k]) / (enable[k1] - enable[k]) * (time[k1] - time[k])
+let output = v(sob)
+let k = mean((time lt 2.9e-9) * (output gt $half)) * length(time) - 1
+let k1 = k + 1
+let finish = time[k] + (output[k] - $half) / (output[k] - output[k1]) * (time[k1] - time[k])
+let delay = 1e9 * (finish - start)
+
+* energy from sense enable until the amplifier is reset
+let charge = integ(i(vdd))
+let k = mean(time lt 1.8001e-9) * length(time) - 1
+let last = length(time) - 1
+let energy = -1e12 * $supply * (charge[last] - charge[k])
 
 echo "sat_margin_mv = $margin_0"
 echo "gain = $gain_0"
@@ -143,28 +184,8 @@ echo "s1_headroom_mv = $headroom_0"
 echo "sat_margin_low_mv = $margin_0.25"
 echo "gain_low = $gain_0.25"
 echo "s1_headroom_low_mv = $headroom_0.25"
-
-* read of a 1 with 60 mV and with 300 mV, sense enable to SOB and energy while SAE is high
-alter @vdrop[dc] = 0
-set pass = 0
-foreach value 0.06 0.3
-  alter @vdiff[dc] = $value
-  tran 5p 2.9n 0 50p
-  let half = v(vdd)[0] / 2
-  set half = "$&half"
-  meas tran delay trig v(sae) val=$half rise=1 targ v(sob) val=$half fall=1
-  meas tran charge integ i(vdd) from=1.8n to=2.9n
-  let delay = delay * 1e9
-  let energy = -charge * v(vdd)[0] * 1e12
-  set delay_$pass = "$&delay"
-  set energy_$pass = "$&energy"
-  destroy tran1
-  let next = $pass + 1
-  set pass = "$&next"
-end
-echo "delay_60mv_ns = $delay_0"
-echo "delay_300mv_ns = $delay_1"
-echo "energy_pj = $energy_1"
+echo "sense_delay_ns = $&delay"
+echo "energy_pj = $&energy"
 rusage
 .endc
 .end

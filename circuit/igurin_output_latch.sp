@@ -5,14 +5,14 @@ xsn set SOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrp reset SO VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xrn reset SO VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* pull-down stacks, about five times the keeper pmos so that they flip it at ss_cold
-xs1 qb LE s1 VSS sg13_lv_nmos w=1.0u l=0.13u
-xs2 s1 set VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* pull-down stacks, several times the keeper pmos so that they flip it at ss_cold
+xs1 qb LE s1 VSS sg13_lv_nmos w=1.5u l=0.13u
+xs2 s1 set VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xr1 qi LE r1 VSS sg13_lv_nmos w=1.0u l=0.13u
 xr2 r1 reset VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
-* keeper pmos also lifts qb after a reset, so it is not minimum
-xkp1 qb qi VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* keeper pmos on qb also lifts it after a reset, so it is twice the other
+xkp1 qb qi VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xkn1 qb qi VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 xkp2 qi qb VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xkn2 qi qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u

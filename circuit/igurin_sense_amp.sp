@@ -5,37 +5,50 @@ xpdlb DLB PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xeqdl DL PCHB DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * first stage, mirror with its diode on the DL side, output S1
+* shortest input gate for the highest threshold, which keeps the pair's drain off its saturation edge
 xna1 da DL ta VSS sg13_lv_nmos w=15.4u l=0.13u
 xna2 S1 DLB ta VSS sg13_lv_nmos w=15.4u l=0.13u
-xpa1 da da VDD VDD sg13_lv_pmos w=8u l=0.25u
-xpa2 S1 da VDD VDD sg13_lv_pmos w=8u l=0.25u
-xta ta SAE VSS VSS sg13_lv_nmos w=1u l=0.5u
+* short, wide loads for the lowest source-gate drop, 2 um2 each for matching
+xpa1 da da VDD VDD sg13_lv_pmos w=13u l=0.16u
+xpa2 S1 da VDD VDD sg13_lv_pmos w=13u l=0.16u
+* low tail current, since the loads' drop grows with it
+xta ta SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* the tail alone would take most of the delay to pull the sources down from the precharge level, so a strong pull-down helps until the second stage starts
+xka ta SAE ka VSS sg13_lv_nmos w=1u l=0.13u
+xkra ka ramp VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * first stage, mirror with its diode on the DLB side, output S1B
 xnb1 S1B DL tb VSS sg13_lv_nmos w=15.4u l=0.13u
 xnb2 db DLB tb VSS sg13_lv_nmos w=15.4u l=0.13u
-xpb1 S1B db VDD VDD sg13_lv_pmos w=8u l=0.25u
-xpb2 db db VDD VDD sg13_lv_pmos w=8u l=0.25u
-xtb tb SAE VSS VSS sg13_lv_nmos w=1u l=0.5u
+xpb1 S1B db VDD VDD sg13_lv_pmos w=13u l=0.16u
+xpb2 db db VDD VDD sg13_lv_pmos w=13u l=0.16u
+xtb tb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xkb tb SAE kb VSS sg13_lv_nmos w=1u l=0.13u
+xkrb kb ramp VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * first stage reset
 * the mirror nodes float while SAE is low, so they are shorted together to clear the last read
-xeqs S1 SAE S1B VDD sg13_lv_pmos w=0.5u l=0.13u
-xeqa da SAE S1 VDD sg13_lv_pmos w=0.5u l=0.13u
-xeqb db SAE S1B VDD sg13_lv_pmos w=0.5u l=0.13u
+xeqs S1 SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
+xeqa da SAE S1 VDD sg13_lv_pmos w=0.3u l=0.13u
+xeqb db SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * second stage enable delay
-xd1p saeb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xd1n saeb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd2p saed saeb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xd2n saed saeb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* a replica of one tail discharges a gate load of about the size of S1, so the delay follows the first stage
+xdp ramp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xdn ramp SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xdc VSS ramp VSS VSS sg13_lv_nmos w=1u l=1u
+xdip saed ramp VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xdin saed ramp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * second stage
+* long gates for a low threshold under the S1 balance level
 xn2a SOB S1 t2 VSS sg13_lv_nmos w=2u l=0.4u
 xn2b SO S1B t2 VSS sg13_lv_nmos w=2u l=0.4u
-xp2a SOB SO VDD VDD sg13_lv_pmos w=1u l=0.13u
-xp2b SO SOB VDD VDD sg13_lv_pmos w=1u l=0.13u
-xt2 t2 saed VSS VSS sg13_lv_nmos w=2u l=0.13u
+* wide loads hold the high output near VDD against the losing input at ff_hot
+xp2a SOB SO VDD VDD sg13_lv_pmos w=2u l=0.13u
+xp2b SO SOB VDD VDD sg13_lv_pmos w=2u l=0.13u
+* a moderate tail, since the losing input carries part of it for as long as SAE is high
+xt2 t2 saed VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * output reset
 xrso SO SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -38,6 +38,9 @@ OUTPUTS = [f"q{i}" for i in reversed(range(BITS))]
 
 MACRO = "xh.xdut"
 
+# intermediate measurements stay out of the printed figures
+QUIET = " > /dev/null"
+
 
 @dataclass
 class Cycle:
@@ -188,8 +191,9 @@ def strobe_index(index):
 
 def error_count(cycles, invert=False):
     """Control lines that compare every read bit with its expected value."""
-    lines = ["linearize " + " ".join(f"v({name})" for name in OUTPUTS),
-             "let vhalf = vdd_level / 2", "let errors = 0", "let errors_margin = 0"]
+    # linearize opens a new plot, so the threshold comes from the supply sampled there
+    lines = ["linearize v(vdd) " + " ".join(f"v({name})" for name in OUTPUTS),
+             "let vhalf = mean(v(vdd)) / 2", "let errors = 0", "let errors_margin = 0"]
     for index, cycle in enumerate(cycles):
         if cycle.op != "read" or cycle.expect is None:
             continue
@@ -206,7 +210,7 @@ def error_count(cycles, invert=False):
 
 
 def supply_level():
-    return ["meas tran vdd_level find v(vdd) at=1n"]
+    return [f"meas tran vdd_level find v(vdd) at=1n{QUIET}"]
 
 
 def pattern_cycles():
@@ -226,7 +230,7 @@ def pattern_cycles():
 
 def pattern_deck(cycles, invert=False, title="igurin pattern testbench"):
     body = supplies() + harness() + sources(cycles)
-    control = supply_level() + error_count(cycles, invert)
+    control = error_count(cycles, invert)
     return deck(title, body, control, stop_time(cycles), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS])
 
 
@@ -267,14 +271,14 @@ def access_deck():
         sense = "sob" if cycle.expect else "so"
         start = f"from={(edge_time(index) - 0.5e-9) * 1e9:.3f}n"
         control += [
-            f"meas tran clk_{tag} when v(xh.clk)=vhalf rise=1 {start}",
-            f"meas tran act_{tag} when v({ACT})=vhalf rise=1 {start}",
-            f"meas tran sae_{tag} when v({SAE})=vhalf rise=1 {start}",
+            f"meas tran clk_{tag} when v(xh.clk)=vhalf rise=1 {start}{QUIET}",
+            f"meas tran act_{tag} when v({ACT})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran sae_{tag} when v({SAE})=vhalf rise=1 {start}{QUIET}",
         ]
         for bit in range(BITS):
             control += [
-                f"meas tran so{bit}_{tag} when v({MACRO}.{sense}{bit})=vhalf fall=1 {start}",
-                f"meas tran q{bit}_{tag} when v(q{bit})=vhalf {tag}=1 {start}",
+                f"meas tran so{bit}_{tag} when v({MACRO}.{sense}{bit})=vhalf fall=1 {start}{QUIET}",
+                f"meas tran q{bit}_{tag} when v(q{bit})=vhalf {tag}=1 {start}{QUIET}",
             ]
         control += maximum(f"so_{tag}", [f"so{bit}_{tag}" for bit in range(BITS)])
         control += maximum(f"q_{tag}", [f"q{bit}_{tag}" for bit in range(BITS)])
@@ -331,8 +335,8 @@ def bl_diff_deck():
         mode = "margin" if cycle.margin else "normal"
         start = f"from={(edge_time(index) - 0.5e-9) * 1e9:.3f}n"
         control += [
-            f"meas tran act_{sense_edge} when v({ACT})=vhalf rise=1 {start}",
-            f"meas tran sae_{sense_edge} when v({SAE})=vhalf rise=1 {start}",
+            f"meas tran act_{sense_edge} when v({ACT})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran sae_{sense_edge} when v({SAE})=vhalf rise=1 {start}{QUIET}",
         ]
         for bit in range(BITS):
             name = f"dv_{mode}_w{cycle.address}_b{bit}"
@@ -340,7 +344,7 @@ def bl_diff_deck():
             high, low = ("dl", "dlb") if stored else ("dlb", "dl")
             control.append(
                 f"meas tran {name} find v({MACRO}.xcol{bit}.{high},{MACRO}.xcol{bit}.{low})"
-                f" when v({SAE})=vhalf rise={sense_edge}")
+                f" when v({SAE})=vhalf rise={sense_edge}{QUIET}")
             (margin if cycle.margin else normal).append(name)
     control += minimum("dv_normal", normal) + minimum("dv_margin", margin)
     control += minimum("dv", ["dv_normal", "dv_margin"])
@@ -379,11 +383,11 @@ def active_deck():
     start = edge_time(ACTIVE_WARM_UP) - PERIOD / 2
     stop = edge_time(len(cycles)) - PERIOD / 2
     control = [
-        f"meas tran idd_avg avg i(vdd) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n",
+        f"meas tran idd_avg avg i(vdd) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n{QUIET}",
         "let idd_avg_ua = -idd_avg * 1e6",
         "print idd_avg_ua",
     ]
-    control += supply_level() + error_count(cycles)
+    control += error_count(cycles)
     save = ["i(vdd)", "v(vdd)"] + [f"v({q})" for q in OUTPUTS]
     return deck("igurin active current testbench", body, control, stop_time(cycles), save)
 
@@ -396,7 +400,7 @@ def standby_deck():
     body = supplies() + harness() + sources([])
     body += cell_conditions(checkerboard) + output_conditions(0x55)
     control = [
-        f"meas tran idd avg i(vdd) from={STANDBY_SETTLE * 1e9:g}n to={STANDBY_STOP * 1e9:g}n",
+        f"meas tran idd avg i(vdd) from={STANDBY_SETTLE * 1e9:g}n to={STANDBY_STOP * 1e9:g}n{QUIET}",
         "let idd_ua = -idd * 1e6",
         "print idd_ua",
     ]
@@ -480,11 +484,13 @@ def standby_split_deck():
             control.append(f"let array_total = {current}")
             current = "array_total"
         control += [
-            f"meas tran idd_{block} avg {current} from={STANDBY_SETTLE * 1e9:g}n to={STANDBY_STOP * 1e9:g}n",
+            f"meas tran idd_{block} avg {current} from={STANDBY_SETTLE * 1e9:g}n to={STANDBY_STOP * 1e9:g}n{QUIET}",
             f"let idd_{block}_ua = -idd_{block} * 1e6",
         ]
     control.append("let idd_blocks_ua = " + " + ".join(f"idd_{block}_ua" for block in SPLIT_BLOCKS))
-    control += [f"print idd_{block}_ua" for block in SPLIT_BLOCKS] + ["print idd_blocks_ua"]
+    control.append("let idd_periphery_ua = idd_blocks_ua - idd_array_ua")
+    control += [f"print idd_{block}_ua" for block in SPLIT_BLOCKS]
+    control += ["print idd_periphery_ua", "print idd_blocks_ua"]
     save = [f"i(vdd_{block})" for block in SPLIT_BLOCKS]
     save += [f"i(vbl{c})" for c in range(COLUMNS)] + [f"i(vblb{c})" for c in range(COLUMNS)]
     title = "igurin standby current split by block"

@@ -123,3 +123,27 @@ def test_minimum_and_maximum_pick_in_both_orders():
                 name, expression = line[len("let "):].split(" = ", 1)
                 scope[name] = eval(expression, {"abs": abs}, scope)
             assert scope[target] == pytest.approx(expected)
+
+
+def test_bl_diff_is_signed_in_the_direction_of_the_data():
+    deck = gen.bl_diff_deck()
+    for cycle in gen.bl_diff_cycles():
+        if cycle.op != "read":
+            continue
+        mode = "margin" if cycle.margin else "normal"
+        for bit in range(gen.BITS):
+            line = next(text for text in deck.splitlines()
+                        if text.startswith(f"meas tran dv_{mode}_w{cycle.address}_b{bit} "))
+            high, low = ("dl", "dlb") if (cycle.expect >> bit) & 1 else ("dlb", "dl")
+            assert f"xcol{bit}.{high},{gen.MACRO}.xcol{bit}.{low})" in line
+
+
+def test_bl_diff_reads_both_values_in_both_columns_and_modes():
+    reads = [c for c in gen.bl_diff_cycles() if c.op == "read"]
+    seen = set()
+    for cycle in reads:
+        for bit in range(gen.BITS):
+            seen.add(((cycle.expect >> bit) & 1, cycle.address & 1, cycle.margin))
+    assert seen == {(value, column, margin) for value in (0, 1) for column in (0, 1) for margin in (0, 1)}
+    for cycle in reads:
+        assert gen.far_pattern(cycle.address) == cycle.expect
