@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/igurin.toml
 
 GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
-	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp \
+	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
 	tests/cases/pattern_inverted.sp
 
 .PHONY: all netlists pattern test pytest signoff pending clean

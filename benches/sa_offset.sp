@@ -48,7 +48,9 @@ vcell vcell 0 {vdd}
 * slice with column 0 selected for read
 xslice bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice
 xload0 bl0 blb0 vcell 0 bitline_load
-xload1 bl1 blb1 vcell 0 bitline_load
+* the unselected pair cannot reach the decision, so it carries its capacitance alone
+cbl1 bl1 0 30f
+cblb1 blb1 0 30f
 vrselb1 rselb1 0 {vdd}
 vrselb0 rselb0 0 0
 vwsel1 wsel1 0 0

@@ -50,3 +50,104 @@ Offset bench with held bitlines
 
 Idle bitcells started metastable
    The bitline loads of the slice benches started at q = qb = 0.56 V. Every load cell now gets an explicit initial state.
+
+Control and sense timer
+-----------------------
+
+Access pulse spread across corners
+   The first timer used short-channel stages throughout. ACT was 3.58 ns at ss_cold and 1.36 ns at ff_hot, below the 1.5 ns minimum, because a short-channel gate delay spreads about 2.6 times between those corners. The three stages after the nominal tap, which lead to END, now use 1 um long devices. Their low threshold and mobility-limited current make that segment spread only about 1.4 times, and ACT is 3.29 ns at ss_cold and 1.87 ns at ff_hot. The SAE chain stays short-channel so that it follows the cell current.
+
+Sense delay at tt
+   The SAE chain spreads 1.73 times from tt to ss_cold, less than the 1.93 that the budget assumed, so a sense delay of 1.45 ns at ss_cold gives 0.85 ns at tt against the 0.75 ns budget. Timer capacitors of 3.0 um gave 1.48 ns at tt, 2.0 and 1.7 um gave 0.98 ns, and 1.4 and 1.5 um give 0.852 ns (1.470 ns at ss_cold). The budget line is missed by 0.1 ns at tt, which the access time absorbs.
+
+Margin ratio pulled towards one
+   The tap select, the read gating and the SAE driver add about 0.24 ns to both taps, and the first cut gave a margin ratio of 0.77 at tt. Smaller capacitors before the margin tap and larger ones after it give 0.71 to 0.73.
+
+Margin ratio in the macro
+   In the macro SAE carries eight sense amplifiers and their wire, about 75 fF against the 30 fF of the control bench, and the extra driver delay raised the ratio to 0.758 at tt, above the 0.75 bar. The capacitors before the margin tap were reduced from 1.4 to 1.28 um square and those after it raised from 1.5 to 1.64 um square, which gives 0.716 to 0.731 at tt over temperature with the nominal delay unchanged (0.918 ns at tt, 25 C).
+
+Hold bench overloaded
+   The first hold run gave 0.39 ns at ss_cold. The bench had hung 102 test latches on one latch enable, seven times the macro's load. The bench now uses groups of one control and 15 latches, as in the macro, and hold is 0.195 ns.
+
+Output latch reset path
+   LE to Q falling took 0.37 ns at ss_cold because the internal node was lifted only by a 0.3 um keeper. The keeper was widened to 0.6 um and the set stacks to 1.5 um, giving 0.27 ns falling and 0.15 ns rising into a kit inverter and 15 fF.
+
+Macro benches
+-------------
+
+Operating point of the whole macro at ss_cold
+   The first pattern deck left the cells and latches to the operating point. At tt it converged, but at ss_cold ngspice was still in dynamic gmin stepping after 11 minutes of CPU. Every macro deck now sets every cell, every output latch and the pulse latch by explicit initial conditions. The pattern deck starts the array at the inverse checkerboard, so that each of the first writes must flip its cell.
+
+Differential of inner nets in a measurement
+   ngspice's measurement does not take v(a,b) of two hierarchical nets. The bitline differential deck first forms the difference of each slice's data lines as a vector, then samples it at SAE.
+
+Threshold lost after linearize
+   The pattern deck's error count samples linearized outputs, and linearize opens a new plot, where the supply level measured in the transient plot is not visible. The threshold is now taken from the supply linearized with the outputs.
+
+Simulation cost and convergence
+-------------------------------
+
+The pattern run was costed on its first 4 and 16 cycles before the full run, each with signoff's one-thread ngspice and ``rusage all``. Time points and Newton iterations are ngspice's counts, and CPU is its total analysis time, which includes the operating point (about 40 s at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Corner
+     - Options
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - 4
+     - tt
+     - gear, reltol 1e-3
+     - 493
+     - 2443
+     - 80
+   * - 16
+     - tt
+     - gear, reltol 1e-3
+     - 1912
+     - 9264
+     - 242
+   * - 4
+     - ss_cold
+     - gear, reltol 1e-3
+     - 505
+     - 2507
+     - 111
+   * - 16
+     - ss_cold
+     - gear, reltol 1e-3
+     - aborted at 173 ns
+     -
+     -
+   * - 4
+     - tt
+     - gear, reltol 1e-4
+     - 1150
+     - 4441
+     - 193
+   * - 4
+     - ss_cold
+     - gear, reltol 1e-4
+     - 1245
+     - 5014
+     - 215
+   * - 16
+     - ss_cold
+     - gear, reltol 1e-4
+     - 4900
+     - 19628
+     - 683
+   * - 16
+     - ss_cold
+     - gear, rshunt 1e12, gmin 1e-13
+     - 1907
+     - about 9000
+     - 245
+
+The 4- and 16-cycle runs at tt with reltol 1e-3 predate the initial conditions on the cells, and the runs with reltol 1e-4 and with rshunt follow them. Solver options changed little beyond the tolerance: on an 8-cycle access run at tt, a tstep of 100 ps, a tmax of 5 ns and a reltol of 2e-3 all stayed within 4% of 130 s, and KLU was slower on a 1,600-device array run. Each Newton iteration of the macro costs about 27 ms, and the macro takes about five iterations a time point, so its cost is its number of time points.
+
+Time step collapse at the end of the access pulse
+   With gear and the default tolerance, the 16-cycle run at ss_cold stopped with "timestep too small" at 173 ns, and a full pattern run at tt stopped the same way at 1.672 us, both reporting the clock buffer's inner node and both near the end of ACT, when the precharge, the timer reset and the wordline switch together. Three settings were tried on the 16-cycle run at ss_cold. A reltol of 1e-4, which the kit suggests, completed but cost 683 s, which puts the pattern run at about two hours of CPU. Trapezoidal integration stopped at 33 ns. A shunt of 1e12 ohm on every node with gmin at 1e-13 completed in 245 s, and gear with maxord 2 in 316 s. The configuration uses gear with the shunt and the lower gmin. The shunts carry about 1 pA a node, so they add about 3 nA to the standby current of the macro.

@@ -78,15 +78,15 @@ def cell_value(pattern, row, column):
     return (pattern(2 * row + select) >> bit) & 1
 
 
-def edge_time(index):
-    return FIRST_EDGE + index * PERIOD
+def edge_time(index, period=PERIOD):
+    return FIRST_EDGE + index * period
 
 
-def stop_time(cycles):
-    return edge_time(len(cycles))
+def stop_time(cycles, period=PERIOD):
+    return edge_time(len(cycles), period)
 
 
-def stimulus(cycles):
+def stimulus(cycles, period=PERIOD):
     """Piecewise-linear levels (0 or 1) of every input, changed at the falling clock edge."""
     levels = {name: 0 for name in INPUTS}
     events = {name: [(0.0, 0)] for name in INPUTS}
@@ -107,7 +107,7 @@ def stimulus(cycles):
             change(f"d{i}", time, (data >> i) & 1)
 
     for index, cycle in enumerate(cycles):
-        setup = max(edge_time(index) - PERIOD / 2, 0.0)
+        setup = max(edge_time(index, period) - period / 2, 0.0)
         if cycle.op == "idle":
             # address, data and write enable toggle while the macro is idle
             change("ce", setup, 0)
@@ -126,9 +126,9 @@ def stimulus(cycles):
 
     clock = [(0.0, 0)]
     for index in range(len(cycles)):
-        rise = edge_time(index)
+        rise = edge_time(index, period)
         clock += [(rise, 0), (rise + INPUT_EDGE, 1),
-                  (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + INPUT_EDGE, 0)]
+                  (rise + period / 2, 1), (rise + period / 2 + INPUT_EDGE, 0)]
     events["clk"] = clock
     return events
 
@@ -152,9 +152,9 @@ def harness(supply="vdd", bench_supply="vbench"):
     ]
 
 
-def sources(cycles):
+def sources(cycles, period=PERIOD):
     lines = []
-    for name, points in stimulus(cycles).items():
+    for name, points in stimulus(cycles, period).items():
         lines += pwl_source(name, points)
     return lines
 
@@ -173,6 +173,13 @@ def output_conditions(value):
     return [".ic " + " ".join(f"v(q{bit})={{{(value >> bit) & 1}*vdd}}" for bit in range(BITS))]
 
 
+def state_conditions(pattern, output):
+    """Every cell, output latch and the pulse latch, since the operating point of a macro
+    full of metastable cells does not converge at ss_cold."""
+    control = [f".ic v({MACRO}.xctl.act)=0 v({MACRO}.xctl.actbi)={{vdd}}"]
+    return cell_conditions(pattern) + output_conditions(output) + control
+
+
 def deck(title, body, control, tstop, save):
     lines = [title, GENERATED] + INCLUDES + [""] + body + [""]
     lines.append(".save " + " ".join(save))
@@ -185,11 +192,11 @@ def supplies():
     return ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
 
 
-def strobe_index(index):
-    return round((edge_time(index + 1) - STROBE_BEFORE_EDGE) / TSTEP)
+def strobe_index(index, period=PERIOD):
+    return round((edge_time(index + 1, period) - STROBE_BEFORE_EDGE) / TSTEP)
 
 
-def error_count(cycles, invert=False):
+def error_count(cycles, invert=False, period=PERIOD):
     """Control lines that compare every read bit with its expected value."""
     # linearize opens a new plot, so the threshold comes from the supply sampled there
     lines = ["linearize v(vdd) " + " ".join(f"v({name})" for name in OUTPUTS),
@@ -198,7 +205,7 @@ def error_count(cycles, invert=False):
         if cycle.op != "read" or cycle.expect is None:
             continue
         counter = "errors_margin" if cycle.margin else "errors"
-        sample = strobe_index(index)
+        sample = strobe_index(index, period)
         for bit in range(BITS):
             expect = (cycle.expect >> bit) & 1
             if invert:
@@ -228,10 +235,11 @@ def pattern_cycles():
     return cycles
 
 
-def pattern_deck(cycles, invert=False, title="igurin pattern testbench"):
-    body = supplies() + harness() + sources(cycles)
-    control = error_count(cycles, invert)
-    return deck(title, body, control, stop_time(cycles), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS])
+def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD):
+    body = supplies() + harness() + sources(cycles, period)
+    body += state_conditions(lambda word: inverse(checkerboard(word)), 0x00)
+    control = error_count(cycles, invert, period)
+    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS])
 
 
 def access_cycles():
@@ -262,6 +270,7 @@ def maximum(target, names):
 def access_deck():
     cycles = access_cycles()
     body = supplies() + harness() + sources(cycles)
+    body += state_conditions(checkerboard, 0x00)
     control = supply_level() + ["let vhalf = vdd_level / 2"]
     figures = []
     for index, cycle in enumerate(cycles[2:], start=2):
@@ -324,27 +333,28 @@ def bl_diff_cycles():
 def bl_diff_deck():
     cycles = bl_diff_cycles()
     body = supplies() + harness() + sources(cycles)
-    body += cell_conditions(far_pattern) + output_conditions(0x00)
+    body += state_conditions(far_pattern, 0x00)
     control = supply_level() + ["let vhalf = vdd_level / 2"]
+    control += [f"let split{bit} = v({MACRO}.xcol{bit}.dl) - v({MACRO}.xcol{bit}.dlb)" for bit in range(BITS)]
     normal, margin = [], []
-    sense_edge = 0
+    read_number = 0
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
-        sense_edge += 1
+        read_number += 1
         mode = "margin" if cycle.margin else "normal"
         start = f"from={(edge_time(index) - 0.5e-9) * 1e9:.3f}n"
         control += [
-            f"meas tran act_{sense_edge} when v({ACT})=vhalf rise=1 {start}{QUIET}",
-            f"meas tran sae_{sense_edge} when v({SAE})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran act_{read_number} when v({ACT})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran sae_{read_number} when v({SAE})=vhalf rise=1 {start}{QUIET}",
         ]
         for bit in range(BITS):
             name = f"dv_{mode}_w{cycle.address}_b{bit}"
-            stored = (cycle.expect >> bit) & 1
-            high, low = ("dl", "dlb") if stored else ("dlb", "dl")
-            control.append(
-                f"meas tran {name} find v({MACRO}.xcol{bit}.{high},{MACRO}.xcol{bit}.{low})"
-                f" when v({SAE})=vhalf rise={sense_edge}{QUIET}")
+            sign = 1 if (cycle.expect >> bit) & 1 else -1
+            control += [
+                f"meas tran {name}_raw find split{bit} when v({SAE})=vhalf rise=1 {start}{QUIET}",
+                f"let {name} = {sign} * {name}_raw",
+            ]
             (margin if cycle.margin else normal).append(name)
     control += minimum("dv_normal", normal) + minimum("dv_margin", margin)
     control += minimum("dv", ["dv_normal", "dv_margin"])
@@ -353,7 +363,7 @@ def bl_diff_deck():
         "let dv_normal_mv = dv_normal * 1e3",
         "let dv_margin_mv = dv_margin * 1e3",
         "let sense_delay_ns = (sae_1 - act_1) * 1e9",
-        f"let sense_delay_margin_ns = (sae_{sense_edge} - act_{sense_edge}) * 1e9",
+        f"let sense_delay_margin_ns = (sae_{read_number} - act_{read_number}) * 1e9",
         "let margin_ratio = sense_delay_margin_ns / sense_delay_ns",
     ]
     control += [f"print {name}" for name in
@@ -379,7 +389,7 @@ ACTIVE_WARM_UP = 2
 def active_deck():
     cycles = active_cycles()
     body = supplies() + harness() + sources(cycles)
-    body += cell_conditions(checkerboard) + output_conditions(0x00)
+    body += state_conditions(checkerboard, 0x00)
     start = edge_time(ACTIVE_WARM_UP) - PERIOD / 2
     stop = edge_time(len(cycles)) - PERIOD / 2
     control = [
@@ -398,7 +408,7 @@ STANDBY_STOP = 60e-9
 
 def standby_deck():
     body = supplies() + harness() + sources([])
-    body += cell_conditions(checkerboard) + output_conditions(0x55)
+    body += state_conditions(checkerboard, 0x55)
     control = [
         f"meas tran idd avg i(vdd) from={STANDBY_SETTLE * 1e9:g}n to={STANDBY_STOP * 1e9:g}n{QUIET}",
         "let idd_ua = -idd * 1e6",
@@ -418,7 +428,7 @@ def retention_supply(name):
 
 def retention_deck():
     body = [retention_supply("vdd"), retention_supply("vbench")] + harness() + sources([])
-    body += cell_conditions(checkerboard) + output_conditions(0x55)
+    body += state_conditions(checkerboard, 0x55)
     control = ["let last = length(time) - 1", "let errors = 0"]
     control.append(f"meas tran vdd_low find v(vdd) at={(RETENTION_RAMP[1] + RETENTION_RAMP[2]) / 2 * 1e9:g}n")
     save = ["v(vdd)"]
@@ -517,6 +527,25 @@ def inverted_case_deck():
     return pattern_deck(cycles, invert=True, title=title)
 
 
+SHORTEST_PERIOD = 6e-9
+
+
+def short_cycle_cycles():
+    """Writes that flip every cell and reads of them, back to back at the shortest cycle."""
+    cycles = []
+    for word in (FAR_WORD, 0, FAR_NEIGHBOUR):
+        value = checkerboard(word)
+        cycles += [write(word, value), read(word, value)]
+    cycles += [write(FAR_WORD, inverse(checkerboard(FAR_WORD))),
+               read(FAR_WORD, inverse(checkerboard(FAR_WORD)))]
+    return cycles
+
+
+def short_cycle_deck():
+    return pattern_deck(short_cycle_cycles(), title="igurin macro at the shortest cycle",
+                        period=SHORTEST_PERIOD)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=".", help="project root")
@@ -534,6 +563,7 @@ def main(argv=None):
     (root / "benches/standby.sp").write_text(standby_deck())
     (root / "benches/retention.sp").write_text(retention_deck())
     (root / "benches/standby_split.sp").write_text(standby_split_deck())
+    (root / "benches/cycle_6ns.sp").write_text(short_cycle_deck())
     (root / "tests/cases/pattern_inverted.sp").write_text(inverted_case_deck())
     return 0
 

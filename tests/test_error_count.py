@@ -29,7 +29,7 @@ def typical_deck(case_text):
     models = KIT / "libs.tech/ngspice/models"
     header = [title, f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
               f".lib {models}/cornerRES.lib res_typ", ".temp 25", ".param vdd=1.2",
-              ".param vretain=0.8", ".option method=gear"]
+              ".param vretain=0.8", ".option method=gear rshunt=1e12 gmin=1e-13"]
     header += [f".include {path}" for path in leaf_cells()]
     stdcell_line = ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = [f".include {STDCELLS}" if line == stdcell_line else line for line in body]

@@ -132,10 +132,12 @@ def test_bl_diff_is_signed_in_the_direction_of_the_data():
             continue
         mode = "margin" if cycle.margin else "normal"
         for bit in range(gen.BITS):
-            line = next(text for text in deck.splitlines()
-                        if text.startswith(f"meas tran dv_{mode}_w{cycle.address}_b{bit} "))
-            high, low = ("dl", "dlb") if (cycle.expect >> bit) & 1 else ("dlb", "dl")
-            assert f"xcol{bit}.{high},{gen.MACRO}.xcol{bit}.{low})" in line
+            name = f"dv_{mode}_w{cycle.address}_b{bit}"
+            measure = next(text for text in deck.splitlines() if text.startswith(f"meas tran {name}_raw "))
+            assert f" find split{bit} when" in measure
+            sign = "1" if (cycle.expect >> bit) & 1 else "-1"
+            assert f"let {name} = {sign} * {name}_raw" in deck.splitlines()
+    assert f"let split3 = v({gen.MACRO}.xcol3.dl) - v({gen.MACRO}.xcol3.dlb)" in deck.splitlines()
 
 
 def test_bl_diff_reads_both_values_in_both_columns_and_modes():
@@ -147,3 +149,18 @@ def test_bl_diff_reads_both_values_in_both_columns_and_modes():
     assert seen == {(value, column, margin) for value in (0, 1) for column in (0, 1) for margin in (0, 1)}
     for cycle in reads:
         assert gen.far_pattern(cycle.address) == cycle.expect
+
+
+def test_short_cycle_runs_at_six_nanoseconds_with_half_cycle_setup():
+    cycles = gen.short_cycle_cycles()
+    events = gen.stimulus(cycles, gen.SHORTEST_PERIOD)
+    clock = events["clk"]
+    rising = [t for (t, v), (_, w) in zip(clock, clock[1:]) if v == 0 and w == 1]
+    assert rising == pytest.approx([gen.edge_time(k, 6e-9) for k in range(len(cycles))])
+    for name, points in events.items():
+        if name == "clk":
+            continue
+        for time, _ in points[1:]:
+            assert min(abs(time - rise) for rise in rising) >= 2.9e-9 - 1e-15, (name, time)
+    assert run_memory(cycles) == 0
+    assert all(c.op != "idle" for c in cycles)
