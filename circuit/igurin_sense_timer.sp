@@ -16,19 +16,19 @@ xmbn marginb MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 xd1p d1 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd1n d1 ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xcd1 d1 VSS cap_cmim w=1.28u l=1.28u
+xcd1 VSS d1 VSS VSS sg13_lv_nmos w=0.8u l=0.3u
 
 xd2pr d2s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xd2pi d2 d1 d2s VDD sg13_lv_pmos w=0.6u l=0.13u
 xd2ni d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd2nr d2 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcd2 d2 VSS cap_cmim w=1.28u l=1.28u
+xcd2 VSS d2 VSS VSS sg13_lv_nmos w=0.8u l=0.3u
 
 xd3pr d3 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd3pi d3 d2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xd3ni d3 d2 d3s VSS sg13_lv_nmos w=0.3u l=0.13u
 xd3nr d3s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xcd3 d3 VSS cap_cmim w=1.28u l=1.28u
+xcd3 VSS d3 VSS VSS sg13_lv_nmos w=0.8u l=0.3u
 
 * on to the nominal tap, 1.45 ns at ss_cold from ACT to the SAE pin
 
@@ -36,13 +36,13 @@ xd4pr d4s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xd4pi d4 d3 d4s VDD sg13_lv_pmos w=0.6u l=0.13u
 xd4ni d4 d3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd4nr d4 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcd4 d4 VSS cap_cmim w=1.64u l=1.64u
+xcd4 VSS d4 VSS VSS sg13_lv_nmos w=1.15u l=0.43u
 
 xd5pr d5 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd5pi d5 d4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xd5ni d5 d4 d5s VSS sg13_lv_nmos w=0.3u l=0.13u
 xd5nr d5s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xcd5 d5 VSS cap_cmim w=1.64u l=1.64u
+xcd5 VSS d5 VSS VSS sg13_lv_nmos w=1.15u l=0.43u
 
 * tap select, an oai21 on the falling taps
 xsp1 SAE d5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
@@ -58,34 +58,51 @@ xl1pr l1 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xl1pi l1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xl1ni l1 SAE l1s VSS sg13_lv_nmos w=0.3u l=0.13u
 xl1nr l1s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xcl1 l1 VSS cap_cmim w=2.4u l=2.4u
+xcl1 VSS l1 VSS VSS sg13_lv_nmos w=1.5u l=0.75u
 
 xlepr les actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xlepi LE l1 les VDD sg13_lv_pmos w=0.6u l=0.13u
 xleni LE l1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xlenr LE actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcle LE VSS cap_cmim w=2.4u l=2.4u
+xcle VSS LE VSS VSS sg13_lv_nmos w=1.5u l=0.6u
 
 * end of the pulse, fixed past the nominal tap
-* The propagating devices are 1 um long. Their low threshold leaves the current set by
-* mobility, which falls when hot, so this part of ACT spreads little across corners and
-* ACT stays under 4.0 ns at ss_cold and over 1.5 ns at ff_hot.
+* Five short stages like those before the tap. Slow stages with long devices here made
+* ngspice's time step collapse on their edges.
 
 xe1pr e1s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xe1pi e1 d5 e1s VDD sg13_lv_pmos w=0.6u l=1.0u
+xe1pi e1 d5 e1s VDD sg13_lv_pmos w=0.6u l=0.13u
 xe1ni e1 d5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe1nr e1 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xce1 e1 VSS cap_cmim w=1.4u l=1.4u
+xce1 VSS e1 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
 
 xe2pr e2 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xe2pi e2 e1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xe2ni e2 e1 e2s VSS sg13_lv_nmos w=0.3u l=1.0u
+xe2ni e2 e1 e2s VSS sg13_lv_nmos w=0.3u l=0.13u
 xe2nr e2s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xce2 e2 VSS cap_cmim w=1.4u l=1.4u
+xce2 VSS e2 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
 
-xendpr endstack actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xendpi END e2 endstack VDD sg13_lv_pmos w=0.6u l=1.0u
-xendni END e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xendnr END actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcend END VSS cap_cmim w=1.4u l=1.4u
+xe3pr e3s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xe3pi e3 e2 e3s VDD sg13_lv_pmos w=0.6u l=0.13u
+xe3ni e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe3nr e3 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xce3 VSS e3 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+
+xe4pr e4 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xe4pi e4 e3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xe4ni e4 e3 e4s VSS sg13_lv_nmos w=0.3u l=0.13u
+xe4nr e4s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xce4 VSS e4 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+
+xe5pr e5s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xe5pi e5 e4 e5s VDD sg13_lv_pmos w=0.6u l=0.13u
+xe5ni e5 e4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe5nr e5 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xce5 VSS e5 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+
+* squared up before the pulse latch
+xf1p f1 e5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xf1n f1 e5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xf2p END f1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xf2n END f1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends

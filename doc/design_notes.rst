@@ -55,7 +55,7 @@ Control and sense timer
 -----------------------
 
 Access pulse spread across corners
-   The first timer used short-channel stages throughout. ACT was 3.58 ns at ss_cold and 1.36 ns at ff_hot, below the 1.5 ns minimum, because a short-channel gate delay spreads about 2.6 times between those corners. The three stages after the nominal tap, which lead to END, now use 1 um long devices. Their low threshold and mobility-limited current make that segment spread only about 1.4 times, and ACT is 3.29 ns at ss_cold and 1.87 ns at ff_hot. The SAE chain stays short-channel so that it follows the cell current.
+   The first timer used short-channel stages throughout. ACT was 3.58 ns at ss_cold and 1.36 ns at ff_hot, below the 1.5 ns minimum, because a short-channel gate delay spreads about 2.6 times between those corners. The three stages after the nominal tap, which lead to END, were given 1 um long devices. Their low threshold and mobility-limited current made that segment spread only about 1.4 times, and ACT was 3.29 ns at ss_cold and 1.87 ns at ff_hot. The SAE chain stays short-channel so that it follows the cell current. Those stages were later replaced by five short stages (see the time step collapse below), and ACT is now 3.48 ns at ss_cold and 1.62 ns at ff_hot.
 
 Sense delay at tt
    The SAE chain spreads 1.73 times from tt to ss_cold, less than the 1.93 that the budget assumed, so a sense delay of 1.45 ns at ss_cold gives 0.85 ns at tt against the 0.75 ns budget. Timer capacitors of 3.0 um gave 1.48 ns at tt, 2.0 and 1.7 um gave 0.98 ns, and 1.4 and 1.5 um give 0.852 ns (1.470 ns at ss_cold). The budget line is missed by 0.1 ns at tt, which the access time absorbs.
@@ -150,4 +150,22 @@ The pattern run was costed on its first 4 and 16 cycles before the full run, eac
 The 4- and 16-cycle runs at tt with reltol 1e-3 predate the initial conditions on the cells, and the runs with reltol 1e-4 and with rshunt follow them. Solver options changed little beyond the tolerance: on an 8-cycle access run at tt, a tstep of 100 ps, a tmax of 5 ns and a reltol of 2e-3 all stayed within 4% of 130 s, and KLU was slower on a 1,600-device array run. Each Newton iteration of the macro costs about 27 ms, and the macro takes about five iterations a time point, so its cost is its number of time points.
 
 Time step collapse at the end of the access pulse
-   With gear and the default tolerance, the 16-cycle run at ss_cold stopped with "timestep too small" at 173 ns, and a full pattern run at tt stopped the same way at 1.672 us, both reporting the clock buffer's inner node and both near the end of ACT, when the precharge, the timer reset and the wordline switch together. Three settings were tried on the 16-cycle run at ss_cold. A reltol of 1e-4, which the kit suggests, completed but cost 683 s, which puts the pattern run at about two hours of CPU. Trapezoidal integration stopped at 33 ns. A shunt of 1e12 ohm on every node with gmin at 1e-13 completed in 245 s, and gear with maxord 2 in 316 s. The configuration uses gear with the shunt and the lower gmin. The shunts carry about 1 pA a node, so they add about 3 nA to the standby current of the macro.
+   With gear and the default tolerance, the 16-cycle run at ss_cold stopped with "timestep too small" at 173 ns, and a full pattern run at tt stopped the same way at 1.672 us. Every such stop came as END rose, 2.26 ns after the clock edge at tt and 3.3 ns at ss_cold, and ngspice named the inner node of the bench's clock buffer each time, which is the first unconverged node in its order rather than the cause. A trace of the node voltages showed a step of 0.25 ns taken into the rising edge of END, with END at 0.67 V and its inverter mid-way, and no converged point after it. The attempts, each on a run that had failed:
+
+   1. A reltol of 1e-4, which the kit suggests: the 16-cycle run at ss_cold completed, in 683 s against about 245 s, which would put the pattern run near two hours of CPU.
+   2. Trapezoidal integration: stopped at 33 ns.
+   3. A shunt of 1e12 ohm on every node with gmin at 1e-13: the 16-cycle run at ss_cold completed, but the full pattern run at tt then stopped at 232 ns, and the 6 ns cycle bench at tt and ff_hot stopped too.
+   4. On the pattern run at tt, with the shunt: itl4 of 50, maxord of 2, an abstol of 1e-10 with a vntol of 1e-5, and 2 fF added on the named node all stopped at or before 232 ns.
+   5. The timer's MIM capacitors, whose kit model puts 55 mOhm in series with the plate, replaced by plain capacitors of the same value: still stopped at 92 ns, so the stiff node inside the MIM model is not the cause.
+   6. A maximum step of 0.1 ns or 0.25 ns on the 6 ns cycle bench at tt, which had stopped at 36 ns: both completed, but with 0.25 ns the 6 ns bench at ff_hot stopped at 11.82 ns, and with trtol at 3 as well a 16-cycle pattern run at ff_hot stopped at 292 ns.
+   7. END squared up by two inverters before the pulse latch: the 6 ns bench at ff_hot still stopped at 11.819 ns, although ACT now ended 40 ps later, so the trigger lay before END.
+   8. The three end-of-pulse stages with 0.5 um or 0.13 um devices in place of 1 um ones: the 6 ns bench at ff_hot ran through the point where it had stopped.
+
+   9. With the 0.5 um devices, 16-cycle pattern runs at ff_hot and ss_cold still stopped (31.6 ns and 53.3 ns), again during the end-of-pulse ramp. On the ff_hot case, KLU, a pivot tolerance of 1e-15 and plain gear stopped at the same instant, a reltol of 1e-4 ran through, and so did the same netlist with the timer's MIM capacitors replaced by plain capacitors.
+
+   10. The MIM capacitors replaced by NMOS gate capacitance, with the 0.5 um end-of-pulse stages: 16-cycle runs at ss_cold and ff_hot stopped again in cycle 9, at about nine tenths of the pulse, and a reltol of 3e-4 stopped at ss_cold in cycle 3.
+
+   Every stop fell on the slow end-of-pulse stages, whose long devices and large loads gave edges of about a nanosecond, while the short stages before the sense tap never stopped a run. The end of the pulse is now built from five short stages of the same form as those before the tap, loaded by NMOS gates, and squared up by two inverters before the pulse latch. The configuration keeps gear with a shunt of 1e12 ohm and gmin at 1e-13, and the macro decks keep a maximum step of 1 ns. The shunts carry about 1 pA a node, so they add about 3 nA to the standby current of the macro.
+
+Timer loaded by gate capacitance
+   The plan allowed kit capacitors in the timer. The timer now loads every stage with an NMOS gate instead, because the MIM model's series resistor leaves a stiff node under each capacitor, and it was retuned in the control bench. Gate capacitance follows the oxide of each corner, which a MIM does not. With the five short end-of-pulse stages the sense delay is 0.86 ns at tt, 1.42 ns at ss_cold and 0.62 ns at ff_hot, the margin ratio 0.69 to 0.71 over the five corners, ACT 3.48 ns at ss_cold and 1.62 ns at ff_hot, and LE follows SAE by 0.72 ns at ss_cold.
