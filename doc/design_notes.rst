@@ -167,5 +167,7 @@ Time step collapse at the end of the access pulse
 
    Every stop fell on the slow end-of-pulse stages, whose long devices and large loads gave edges of about a nanosecond, while the short stages before the sense tap never stopped a run. The end of the pulse is now built from five short stages of the same form as those before the tap, loaded by NMOS gates, and squared up by two inverters before the pulse latch. The configuration keeps gear with a shunt of 1e12 ohm and gmin at 1e-13, and the macro decks keep a maximum step of 1 ns. The shunts carry about 1 pA a node, so they add about 3 nA to the standby current of the macro.
 
+   11. In the whole run of the final design, the pattern run at ss_cold still stopped at 373 ns (cycle 18, 3.3 ns after the clock edge, before ACT falls at about 3.7 ns), so the end of the access pulse remains the place where ngspice loses the time step. The pattern rows at ss_cold stay open with this as their reason. The next step is a trace of every node over the last cycle before the stop with the final netlist, since each change so far only moved the stop.
+
 Timer loaded by gate capacitance
    The plan allowed kit capacitors in the timer. The timer now loads every stage with an NMOS gate instead, because the MIM model's series resistor leaves a stiff node under each capacitor, and it was retuned in the control bench. Gate capacitance follows the oxide of each corner, which a MIM does not. With the five short end-of-pulse stages the sense delay is 0.86 ns at tt, 1.42 ns at ss_cold and 0.62 ns at ff_hot, the margin ratio 0.69 to 0.71 over the five corners, ACT 3.48 ns at ss_cold and 1.62 ns at ff_hot, and LE follows SAE by 0.72 ns at ss_cold.
