@@ -171,3 +171,66 @@ Time step collapse at the end of the access pulse
 
 Timer loaded by gate capacitance
    The plan allowed kit capacitors in the timer. The timer now loads every stage with an NMOS gate instead, because the MIM model's series resistor leaves a stiff node under each capacitor, and it was retuned in the control bench. Gate capacitance follows the oxide of each corner, which a MIM does not. With the five short end-of-pulse stages the sense delay is 0.86 ns at tt, 1.42 ns at ss_cold and 0.62 ns at ff_hot, the margin ratio 0.69 to 0.71 over the five corners, ACT 3.48 ns at ss_cold and 1.62 ns at ff_hot, and LE follows SAE by 0.72 ns at ss_cold.
+
+CPU time of the benches
+-----------------------
+
+Total analysis time from rusage in the whole run of commit 7fc21c8, the longest run of each bench and the sum over its runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest (s)
+     - Sum (min)
+   * - pattern
+     - 5
+     - 3194
+     - 180.4
+   * - access
+     - 15
+     - 256
+     - 48.9
+   * - sa_offset
+     - 250
+     - 23
+     - 57.6
+   * - active
+     - 1
+     - 209
+     - 3.5
+   * - cycle_6ns
+     - 5
+     - 186
+     - 13.9
+   * - bl_diff
+     - 7
+     - 134
+     - 13.9
+   * - control_start
+     - 5
+     - 134
+     - 10.8
+   * - decoder
+     - 5
+     - 134
+     - 10.4
+   * - standby
+     - 1
+     - 99
+     - 1.7
+   * - retention
+     - 5
+     - 76
+     - 5.3
+   * - hold
+     - 5
+     - 61
+     - 4.4
+   * - snm
+     - 500
+     - 0.4
+     - 2.8
+
+The pattern runs at ss_cold and fs_hot stopped early, so their times do not stand for a whole run.

@@ -18,90 +18,90 @@ The plan was reviewed before design by reviewers who read only the specification
      - One timer output timed SAE, the output latch and the end of the pulse, so SAE stayed high for about 0.2 ns against the 0.6 ns the sense amplifier needs, and margin mode shortened it further.
      - The timer gives SAE (nominal or 70% tap), LE and END. END sits past the nominal tap and ignores MARGIN.
      - control bench at tt, ss_cold and ff_hot with MARGIN 0 and 1 (rows control_sae_high, control_sae_high_margin, control_act_width); access bench; margin reads of the pattern bench
-     - STATUS_R1
+     - met: ACT 1.62 to 3.48 ns, SAE high at least 1.19 ns
    * - R2
      - high
      - Active-low NAND2 predecode into a NAND3 row gate fired the nine unaddressed rows and never the addressed one, and the address complements were missing.
      - Active-high predecode (NAND2 and inverter). The decoder takes A[4:1] and AB[4:1] from the input latches.
      - decoder bench stepping all 16 addresses with real wordline loads (row decoder_addresses)
-     - STATUS_R2
+     - met at every corner
    * - R3
      - high
      - About 2,750 PSP instances over a 128-cycle pattern run twice exceed the CI time aim and signoff's default 30-minute run limit.
      - One pattern run of 194 cycles serves both modes, with its run limit at 90 minutes. The cost per cycle was measured on short runs first.
      - 4- and 16-cycle pattern runs at tt and ss_cold (table in the simulation cost section of the design notes); CPU time of every bench in the CI log
-     - STATUS_R3
+     - recorded; the 30-minute aim is not met (60 minutes of signoff run)
    * - R4
      - medium
      - With the inputs near VDD the input pair's drain falls below its saturation edge, and the S1 balance level sits under the second-stage threshold.
      - Operating-point rule at ss_cold and fs_hot, at the precharge level and at VDD - 0.25 V: drain 50 mV above saturation, first-stage gain at least 3 at second-stage enable, S1 0.1 V above the second-stage threshold.
      - sa_op bench (rows sa_op_*)
-     - STATUS_R4
+     - open and listed: saturation -149 mV, gain 2.59 at ss_cold
    * - R5
      - medium
      - After a full-swing read the data lines only equalized to about 0.85 V, and SAE to SO reached 2 ns.
      - DL and DLB are precharged as well as equalized, and the wordline falls at SAE on reads. The amplifier must work at VDD - 0.25 V.
      - access bench reading each value right after writing the opposite one to the same column; offset_low_mv of sa_offset
-     - STATUS_R5
+     - met where run; two ss_cold and ff_hot access runs stopped (listed)
    * - R6
      - medium
      - The offset budget assumed a first-stage gain of 4 at the second-stage enable, where the gain was about 2, and the mirror refers by gm_p/gm_n.
      - Second stage enabled four first-stage time constants after SAE, input and mirror devices of at least 2 um2.
      - sa_offset with 50 samples at every corner (locked row sa_offset_sigma); gain of sa_op
-     - STATUS_R6
+     - offset sigma met (5.74 mV worst); gain at enable open
    * - R7
      - medium
      - The access budget counted CLK to ACT inside the sense delay, and the development rate was six times too slow, so the margin screen tested almost nothing.
      - Sense delay set from the wordline delay and the development rate so that margin mode keeps 60 mV.
      - access bench printing every segment; bl_diff in margin mode
-     - STATUS_R7
+     - segments printed; bl_diff margin reads met where run
    * - R8
      - medium
      - A self-test launching A, D and WE on the rising edge that closes the input latches has a hold margin of -0.03 to +0.02 ns.
      - The self-test launches from falling-edge flops, and the macro's hold is stated (at most 0.3 ns).
      - hold bench at every corner (row input_hold); the self-test's gate-level fragment is not built yet
-     - STATUS_R8
+     - met (0.195 ns worst); self-test fragment not built
    * - R9
      - medium
      - bl_diff was DL minus DLB, negative for half the data.
      - The differential is signed in the direction of the stored data, for both values and both columns, and the smallest is printed.
      - bl_diff at ss_cold at both temperature ends; tests of the sign handling and of the minimum in both orders in tests/test_gen_benches.py
-     - STATUS_R9
+     - met where run; tests pass
    * - R10
      - low
      - The standby split gave the array 7 uA against a need of 3.2 uA while the periphery needed more than its 2 uA.
      - Array 4 uA, periphery 4 uA, 2 uA held back. The write driver holds both write lines at VDD when idle.
      - standby at ff_hot; standby_split on the blocks alone (rows standby_array, standby_periphery)
-     - STATUS_R10
+     - met: ACT 1.62 to 3.48 ns, SAE high at least 1.19 ns0
    * - R11
      - low
      - ngspice starts every symmetric cell and latch at its metastable point, so a standby run without set-up draws crowbar current, and a first cycle after power-up was unusable.
      - Every macro bench sets its state by writing or by explicit initial conditions. The control clears itself within one pulse width after power-up.
      - standby bench with a checkerboard set in the array; control_start bench from each state of the pulse latch (row control_start)
-     - STATUS_R11
+     - met: ACT 1.62 to 3.48 ns, SAE high at least 1.19 ns1
    * - S1
      - high
      - At ss_cold END stays high after ACT falls for as long as the chain delays the rising edge, so the next edge of a 6 ns cycle finds END high and its pulse is cut short.
      - The timer stages are reset directly by ACT, so END, SAE and LE fall within a few gate delays of ACT.
      - short_cycle bench at a 6 ns cycle (row short_cycle)
-     - STATUS_S1
+     - fixed: 0 missed pulses and 0 bit errors at every corner
    * - S2
      - high
      - A pattern run that writes all words before reading any passes a macro whose A[4] is wired to A[3], since aliased words hold the same checkerboard.
      - In margin mode each word's checkerboard is read just before its inverse is written, in ascending order, so an aliased word reads back an inverse.
      - pattern bench; aliasing cases in tests/test_gen_benches.py
-     - STATUS_S2
+     - fixed: interleaved order; aliasing tests pass
    * - S3
      - medium
      - Nothing checks that MARGIN shortens the sense delay, so a dead or inverted pin passes every row.
      - ACT to SAE is measured with MARGIN low and high, and their ratio is held between 0.65 and 0.75.
      - bl_diff at every corner (row margin_ratio); control bench (row control_margin_ratio)
-     - STATUS_S3
+     - fixed: 0.69 to 0.74 where run; ss_cold 25 C run stopped (listed)
    * - S4
      - medium
      - Only DL, DLB, SO and SOB were precharged, so S1 and S1B kept part of the previous read, an input-referred shift of up to about 49 mV that the offset bench, starting symmetrical, cannot see.
      - S1, S1B and the mirror nodes are equalized by PMOS while SAE is low.
      - sa_history bench, offset after a full read of each value (row sa_history_shift)
-     - STATUS_S4
+     - fixed: shift 2.83 mV worst
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).

@@ -31,7 +31,24 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), in the `signoff run` of commit 7fc21c8 made on 2026-12-24 by `.ci/run` in a clean clone. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot).
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Read access time | at most 4.0 ns | 2.805 ns worst of 13 runs; 2 runs stopped (see below) | ss_cold, 105 C |
+| Patterns, normal mode | 0 bits | 0 bits at tt, ff_hot, sf_cold; ss_cold and fs_hot stopped | |
+| Patterns, margin mode | 0 bits | 0 bits at tt, ff_hot, sf_cold; ss_cold and fs_hot stopped | |
+| Whole macro at typical (function_typical) | 0 bits | 0 bits, met | tt |
+| Offset sigma, 50 samples | at most 12 mV | 5.74 mV (4.27 to 5.74), met | sf_cold |
+| Bitline differential at SAE | at least 60 mV | 226.4 mV at 105 C; -40 C run stopped | ss_cold |
+| Read SNM, worst of 50 samples | at least 100 mV | 146.4 mV, met | fs_hot, 105 C, 1.08 V |
+| Standby current | at most 10 uA | 2.55 uA, met | ff_hot |
+| Active current, 50 MHz | at most 200 uA | 126.3 uA, met | tt |
+| Model access error | at most 15% | not built | |
+| Access time at typical (stretch) | at most 2.5 ns | 1.75 ns, met | tt, 25 C |
+| Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | |
+
+A run "stopped" where ngspice ended it with "timestep too small" near the end of the access pulse. Those rows stay open in signoff/pending, and the attempts at the cause are recorded in doc/design_notes.rst. The review rows of signoff/igurin.toml are met at every corner run, except the sense amplifier's operating-point rule (input pair saturation and first-stage gain at ss_cold and fs_hot), which is open and listed.
 
 ## Running
 
@@ -45,7 +62,7 @@ The tests regenerate the netlists, run the project's own tests, run `signoff run
 
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-The pattern run costs about CPU_PATTERN CPU-minutes at one corner, and a whole `signoff run` takes about CI_WALL minutes of wall time on 8 cores. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
+The pattern run costs 48 to 53 CPU-minutes at one corner (tt 3,008 s, ff_hot 2,860 s, sf_cold 3,194 s in that run), and the whole `signoff run` took 60 minutes of wall time on 8 cores, with about 68 minutes for all of `.ci/run`. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
 
 ## Layout of the repository
 
