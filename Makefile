@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/igurin.toml
+CONFIGS := $(wildcard signoff/*.toml)
 
 GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
-	tests/cases/pattern_inverted.sp
+	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
 
-.PHONY: all netlists pattern test pytest signoff pending clean
+.PHONY: all netlists pattern crossings layout test pytest signoff pending clean
 
 all: netlists
 
@@ -20,13 +21,24 @@ $(filter-out circuit/igurin_array.sp,$(GENERATED)) &: scripts/gen_benches.py
 pattern: netlists
 	signoff sim $(CONFIG) pattern --corner tt
 
-test: netlists pytest signoff pending
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
+
+# the script takes a fraction of a second, so it always runs and a patched copy is never stale
+layout:
+	mkdir -p build
+	klayout -zz -r layout/igurin_column_pair.py -rd output=build/igurin_column_pair.gds
+
+doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
+	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@
+
+test: netlists layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 
 pending:
 	@echo "signoff/pending:"

@@ -1,5 +1,9 @@
 sense amplifier offset bisection against a planted offset
 .include circuit/igurin_column_slice.sp
+.include circuit/igurin_precharge.sp
+.include circuit/igurin_column_mux.sp
+.include circuit/igurin_sense_amp.sp
+.include circuit/igurin_write_driver.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * column of 16 idle cells with its wire load

@@ -1,5 +1,8 @@
 igurin write margin through the write driver, write pass gate and a loaded bitline
 .include circuit/igurin_array.sp
+.include circuit/igurin_precharge.sp
+.include circuit/igurin_column_mux.sp
+.include circuit/igurin_write_driver.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}

@@ -4,12 +4,4 @@ xpre1 BL1 BLB1 PCHB VDD igurin_precharge
 xmux BL0 BLB0 BL1 BLB1 RSELB1 RSELB0 WSEL1 WSEL0 DL DLB WD WDB VDD VSS igurin_column_mux
 xsa DL DLB PCHB SAE SO SOB VDD VSS igurin_sense_amp
 xwd DIN WEN WD WDB VDD VSS igurin_write_driver
-
-* wire loads
-* data lines run about 30 um of metal 2 down the slice at about 0.2 fF/um
-cdl DL VSS 6f
-cdlb DLB VSS 6f
-* write lines run about 25 um beside them
-cwd WD VSS 5f
-cwdb WDB VSS 5f
 .ends

@@ -49,7 +49,7 @@ xpc1n pchbn act VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xpc2p PCHB pchbn VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 xpc2n PCHB pchbn VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 
-* sense enable on reads, 30 fF
+* sense enable on reads, about 220 fF of extracted column pairs and wire
 * act is in the gate too, so SAE drops with act even while the WE latch reopens
 xsap1 saen sae_timer VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xsap2 saen read VDD VDD sg13_lv_pmos w=0.60u l=0.13u
@@ -57,8 +57,13 @@ xsap3 saen act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xsan1 saen sae_timer sa1 VSS sg13_lv_nmos w=1.2u l=0.13u
 xsan2 sa1 read sa2 VSS sg13_lv_nmos w=1.2u l=0.13u
 xsan3 sa2 act VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xsadp SAE saen VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-xsadn SAE saen VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xsd1p sae1 saen VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+xsd1n sae1 saen VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xsd2p sae2 sae1 VDD VDD sg13_lv_pmos w=4.0u l=0.13u
+xsd2n sae2 sae1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+* a slow SAE edge delays every tail and the latch window, so the last stage is sized for the full load
+xsd3p SAE sae2 VDD VDD sg13_lv_pmos w=12.0u l=0.13u
+xsd3n SAE sae2 VSS VSS sg13_lv_nmos w=6.0u l=0.13u
 
 * wordline enable, cut at SAE on reads
 xwlp1 wlenb act VDD VDD sg13_lv_pmos w=0.60u l=0.13u

@@ -29,15 +29,19 @@ xarray bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 VDD VSS igurin_array
 
-* column slices, bit i on columns 2i and 2i+1
-xcol7 bl14 blb14 bl15 blb15 pchb rselb1 rselb0 wsel1 wsel0 sae wen din7 so7 sob7 VDD VSS igurin_column_slice
-xcol6 bl12 blb12 bl13 blb13 pchb rselb1 rselb0 wsel1 wsel0 sae wen din6 so6 sob6 VDD VSS igurin_column_slice
-xcol5 bl10 blb10 bl11 blb11 pchb rselb1 rselb0 wsel1 wsel0 sae wen din5 so5 sob5 VDD VSS igurin_column_slice
-xcol4 bl8 blb8 bl9 blb9 pchb rselb1 rselb0 wsel1 wsel0 sae wen din4 so4 sob4 VDD VSS igurin_column_slice
-xcol3 bl6 blb6 bl7 blb7 pchb rselb1 rselb0 wsel1 wsel0 sae wen din3 so3 sob3 VDD VSS igurin_column_slice
-xcol2 bl4 blb4 bl5 blb5 pchb rselb1 rselb0 wsel1 wsel0 sae wen din2 so2 sob2 VDD VSS igurin_column_slice
-xcol1 bl2 blb2 bl3 blb3 pchb rselb1 rselb0 wsel1 wsel0 sae wen din1 so1 sob1 VDD VSS igurin_column_slice
-xcol0 bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din0 so0 sob0 VDD VSS igurin_column_slice
+* column pairs, bits 2k and 2k+1 in pair k, each bit on columns 2i and 2i+1
+xpair3 bl12 blb12 bl13 blb13 din6 so6 sob6
++ bl14 blb14 bl15 blb15 din7 so7 sob7
++ pchb rselb1 rselb0 wsel1 wsel0 sae wen VDD VSS igurin_column_pair
+xpair2 bl8 blb8 bl9 blb9 din4 so4 sob4
++ bl10 blb10 bl11 blb11 din5 so5 sob5
++ pchb rselb1 rselb0 wsel1 wsel0 sae wen VDD VSS igurin_column_pair
+xpair1 bl4 blb4 bl5 blb5 din2 so2 sob2
++ bl6 blb6 bl7 blb7 din3 so3 sob3
++ pchb rselb1 rselb0 wsel1 wsel0 sae wen VDD VSS igurin_column_pair
+xpair0 bl0 blb0 bl1 blb1 din0 so0 sob0
++ bl2 blb2 bl3 blb3 din1 so1 sob1
++ pchb rselb1 rselb0 wsel1 wsel0 sae wen VDD VSS igurin_column_pair
 
 * output latches
 xlq7 so7 sob7 le Q7 VDD VSS igurin_output_latch
@@ -50,15 +54,16 @@ xlq1 so1 sob1 le Q1 VDD VSS igurin_output_latch
 xlq0 so0 sob0 le Q0 VDD VSS igurin_output_latch
 
 * wire loads at 0.2 fF/um of minimum metal2 with neighbours
-* control lines run across eight 6 um slices plus about 20 um to the control
-cpchb pchb VSS 14f
-csae sae VSS 14f
+* control lines run about 20 um from the control to the column pairs, whose own tracks are extracted
+cpchb pchb VSS 4f
+csae sae VSS 4f
+cwen wen VSS 4f
+crselb1 rselb1 VSS 4f
+crselb0 rselb0 VSS 4f
+cwsel1 wsel1 VSS 4f
+cwsel0 wsel0 VSS 4f
+* output latch enable runs under the eight output latches, about 70 um
 cle le VSS 14f
-cwen wen VSS 14f
-crselb1 rselb1 VSS 14f
-crselb0 rselb0 VSS 14f
-cwsel1 wsel1 VSS 14f
-cwsel0 wsel0 VSS 14f
 * latch enable reaches 15 latches along the edge, about 80 um
 clatch_en latch_en VSS 16f
 * wordline enable runs the decoder height, 16 rows of about 2 um

@@ -18,9 +18,19 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CASE = ROOT / "tests/cases/pattern_inverted.sp"
 
 
+CONFIG = tomllib.loads((ROOT / "signoff/igurin.toml").read_text())
+
+
 def leaf_cells():
-    config = tomllib.loads((ROOT / "signoff/igurin.toml").read_text())
-    return [ROOT / f"circuit/{cell}.sp" for cell in config["library"]["cells"]]
+    """Schematic files of every listed cell, a drawn cell's whole hierarchy included."""
+    own = {cell["name"]: cell["schematic"] for cell in CONFIG.get("cell", []) if "schematic" in cell}
+    paths = []
+    for cell in CONFIG["library"]["cells"]:
+        files = own.get(cell, f"circuit/{cell}.sp")
+        for name in [files] if isinstance(files, str) else files:
+            if ROOT / name not in paths:
+                paths.append(ROOT / name)
+    return paths
 
 
 def typical_deck(case_text):
@@ -29,7 +39,7 @@ def typical_deck(case_text):
     models = KIT / "libs.tech/ngspice/models"
     header = [title, f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
               f".lib {models}/cornerRES.lib res_typ", ".temp 25", ".param vdd=1.2",
-              ".param vretain=0.8", ".option method=gear rshunt=1e12 gmin=1e-13"]
+              ".param vretain=0.8", f".option {CONFIG['spice']['options']}"]
     header += [f".include {path}" for path in leaf_cells()]
     stdcell_line = ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = [f".include {STDCELLS}" if line == stdcell_line else line for line in body]

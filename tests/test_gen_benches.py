@@ -164,3 +164,32 @@ def test_short_cycle_runs_at_six_nanoseconds_with_half_cycle_setup():
             assert min(abs(time - rise) for rise in rising) >= 2.9e-9 - 1e-15, (name, time)
     assert run_memory(cycles) == 0
     assert all(c.op != "idle" for c in cycles)
+
+
+def test_bl_diff_mismatch_reads_far_cells_both_values_and_columns():
+    reads = gen.bl_diff_mismatch_cycles()
+    assert all(c.op == "read" and not c.margin for c in reads)
+    assert {c.address >> 1 for c in reads} == {gen.ROWS - 1}
+    seen = {((c.expect >> bit) & 1, c.address & 1) for c in reads for bit in range(gen.BITS)}
+    assert seen == {(value, column) for value in (0, 1) for column in (0, 1)}
+    for cycle in reads:
+        assert gen.far_pattern(cycle.address) == cycle.expect
+
+
+def test_bl_diff_mismatch_takes_the_smallest_of_every_bit():
+    lines = gen.bl_diff_mismatch_deck().splitlines()
+    for cycle in gen.bl_diff_mismatch_cycles():
+        word = f"dv_w{cycle.address}"
+        names = {line.split(" = ")[0][len("let "):] for line in lines
+                 if line.startswith(f"let dv_normal_w{cycle.address}_b") and "_raw" in line}
+        assert len(names) == gen.BITS
+        for name in names:
+            assert any(line.startswith(f"let {word} = ") and name in line for line in lines)
+        sign = "1" if (cycle.expect >> 3) & 1 else "-1"
+        assert f"let dv_normal_w{cycle.address}_b3 = {sign} * dv_normal_w{cycle.address}_b3_raw" in lines
+    assert "let dv = (dv + dv_w31 - abs(dv - dv_w31)) / 2" in lines
+    assert "print dv_mv" in lines
+    assert not any("margin" in line for line in lines if line.startswith(("let", "print")))
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2].rstrip("n"))
+    assert stop == pytest.approx(gen.stop_time(gen.bl_diff_mismatch_cycles()) * 1e9)
+    assert stop < gen.stop_time(gen.bl_diff_cycles()) * 1e9
