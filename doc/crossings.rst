@@ -3,9 +3,9 @@ Crossings
 
 The corners ss_cold and ff_hot pair slow transistors with the cold end, the low supply and worst-case passives, and fast transistors with the hot end, the high supply and best-case passives. The crossings below break those pairings. Each block's shortest bench is run once at each of them, without mismatch, and every figure that a row of the configuration bounds is judged against that row, also where the row itself names fewer corners. A run that ngspice stops, or that prints no figure, counts as stopped. The slow, cold, 1.08 V crossing is the locked corner ss_cold and is run in CI. The macro's bench is its shortest run that both writes and reads, and the control has two benches of about the same cost, which are both run.
 
-The circuits contain no kit resistor, capacitor or bipolar device, and their wire loads are plain capacitors. The crossings of passives against transistors therefore change nothing in these netlists, and they will bear on the design only once extracted layout is simulated.
+The circuits contain no kit resistor, capacitor or bipolar device. Their wire loads are plain capacitors, and the extracted wiring of a drawn cell has one value at every corner. The crossings of passives against transistors therefore change nothing in these netlists.
 
-The runs below were made on 2026-12-24 at commit 069317e, with uncommitted changes, on the schematics. ``make crossings`` repeats them and rewrites this page.
+The runs below were made on 2026-12-24 at commit 9eb18dc, on the schematics, with igurin_column_pair from its extracted layout. ``make crossings`` repeats them and rewrites this page.
 
 Corners
 -------
@@ -144,14 +144,14 @@ Results
      - sa_op
      - ff_hot_low
      - sa_op_gain
-     - 3.72
+     - 3.621
      - at least 3
      - met
    * - sense amplifier
      - sa_op
      - ff_hot_low
      - sa_op_gain_low
-     - 3.583
+     - 3.266
      - at least 3
      - met
    * - sense amplifier
@@ -186,14 +186,14 @@ Results
      - sa_op
      - ss_cold_bcs
      - sa_op_gain
-     - 2.589
+     - 2.332
      - at least 3
      - missed
    * - sense amplifier
      - sa_op
      - ss_cold_bcs
      - sa_op_gain_low
-     - 1.805
+     - 0.6305
      - at least 3
      - missed
    * - sense amplifier
@@ -228,14 +228,14 @@ Results
      - sa_op
      - ff_hot_wcs
      - sa_op_gain
-     - 4.062
+     - 3.91
      - at least 3
      - met
    * - sense amplifier
      - sa_op
      - ff_hot_wcs
      - sa_op_gain_low
-     - 4.221
+     - 4.075
      - at least 3
      - met
    * - sense amplifier
@@ -298,140 +298,140 @@ Results
      - standby_split
      - ff_hot_low
      - standby_array
-     - 0.8344 uA
+     - 0.8335 uA
      - at most 4 uA
      - met
    * - output latch
      - standby_split
      - ff_hot_low
      - standby_periphery
-     - 1.342 uA
+     - 1.409 uA
      - at most 4 uA
      - met
    * - output latch
      - standby_split
      - ss_cold_bcs
      - standby_array
-     - 0.001104 uA
+     - 0.0002394 uA
      - at most 4 uA
      - met
    * - output latch
      - standby_split
      - ss_cold_bcs
      - standby_periphery
-     - 0.001797 uA
+     - 0.001118 uA
      - at most 4 uA
      - met
    * - output latch
      - standby_split
      - ff_hot_wcs
      - standby_array
-     - 0.9746 uA
+     - 0.9735 uA
      - at most 4 uA
      - met
    * - output latch
      - standby_split
      - ff_hot_wcs
      - standby_periphery
-     - 1.623 uA
+     - 1.705 uA
      - at most 4 uA
      - met
    * - sense timer and control
      - control
      - ff_hot_low
      - control_act_width_max
-     - 2.232 ns
+     - 2.23 ns
      - at most 4 ns
      - met
    * - sense timer and control
      - control
      - ff_hot_low
      - control_act_width_min
-     - 2.232 ns
+     - 2.23 ns
      - at least 1.5 ns
      - met
    * - sense timer and control
      - control
      - ff_hot_low
      - control_sae_high
-     - 1.638 ns
+     - 1.635 ns
      - at least 0.6 ns
      - met
    * - sense timer and control
      - control
      - ff_hot_low
      - control_sae_high_margin
-     - 1.935 ns
+     - 1.934 ns
      - at least 0.6 ns
      - met
    * - sense timer and control
      - control
      - ff_hot_low
      - control_margin_ratio_min
-     - 0.6994
+     - 0.7177
      - at least 0.65
      - met
    * - sense timer and control
      - control
      - ff_hot_low
      - control_margin_ratio_max
-     - 0.6994
+     - 0.7177
      - at most 0.75
      - met
    * - sense timer and control
      - control
      - ss_cold_bcs
      - control_act_width_max
-     - 3.481 ns
+     - 3.457 ns
      - at most 4 ns
      - met
    * - sense timer and control
      - control
      - ss_cold_bcs
      - control_act_width_min
-     - 3.481 ns
+     - 3.457 ns
      - at least 1.5 ns
      - met
    * - sense timer and control
      - control
      - ss_cold_bcs
      - control_sae_high
-     - 2.528 ns
+     - 2.533 ns
      - at least 0.6 ns
      - met
    * - sense timer and control
      - control
      - ss_cold_bcs
      - control_sae_high_margin
-     - 2.97 ns
+     - 2.971 ns
      - at least 0.6 ns
      - met
    * - sense timer and control
      - control
      - ss_cold_bcs
      - control_margin_ratio_min
-     - 0.6927
+     - 0.7234
      - at least 0.65
      - met
    * - sense timer and control
      - control
      - ss_cold_bcs
      - control_margin_ratio_max
-     - 0.6927
+     - 0.7234
      - at most 0.75
      - met
    * - sense timer and control
      - control
      - ff_hot_wcs
      - control_act_width_max
-     - 1.621 ns
+     - 1.62 ns
      - at most 4 ns
      - met
    * - sense timer and control
      - control
      - ff_hot_wcs
      - control_act_width_min
-     - 1.621 ns
+     - 1.62 ns
      - at least 1.5 ns
      - met
    * - sense timer and control
@@ -445,21 +445,21 @@ Results
      - control
      - ff_hot_wcs
      - control_sae_high_margin
-     - 1.403 ns
+     - 1.402 ns
      - at least 0.6 ns
      - met
    * - sense timer and control
      - control
      - ff_hot_wcs
      - control_margin_ratio_min
-     - 0.6966
+     - 0.7148
      - at least 0.65
      - met
    * - sense timer and control
      - control
      - ff_hot_wcs
      - control_margin_ratio_max
-     - 0.6966
+     - 0.7148
      - at most 0.75
      - met
    * - sense timer and control
@@ -527,73 +527,73 @@ Total analysis time that ngspice reports for each run.
      - 0
    * - write_margin
      - ff_hot_low
-     - 15
-   * - write_margin
-     - ss_cold_bcs
-     - 12
-   * - write_margin
-     - ff_hot_wcs
      - 13
+   * - write_margin
+     - ss_cold_bcs
+     - 14
+   * - write_margin
+     - ff_hot_wcs
+     - 14
    * - sa_op
      - ff_hot_low
-     - 3
+     - 4
    * - sa_op
      - ss_cold_bcs
-     - 6
+     - 5
    * - sa_op
      - ff_hot_wcs
-     - 3
+     - 4
    * - decoder
      - ff_hot_low
-     - 76
+     - 102
    * - decoder
      - ss_cold_bcs
-     - 80
+     - 139
    * - decoder
      - ff_hot_wcs
-     - 80
+     - 95
    * - hold
      - ff_hot_low
-     - 37
+     - 49
    * - hold
      - ss_cold_bcs
-     - 55
+     - 107
    * - hold
+     - ff_hot_wcs
+     - 59
+   * - standby_split
+     - ff_hot_low
+     - 46
+   * - standby_split
+     - ss_cold_bcs
+     - 68
+   * - standby_split
      - ff_hot_wcs
      - 49
-   * - standby_split
-     - ff_hot_low
-     - 33
-   * - standby_split
-     - ss_cold_bcs
-     - 42
-   * - standby_split
-     - ff_hot_wcs
-     - 33
    * - control
      - ff_hot_low
-     - 6
-   * - control
-     - ss_cold_bcs
-     - 7
-   * - control
-     - ff_hot_wcs
-     - 9
-   * - short_cycle
-     - ff_hot_low
-     - 7
-   * - short_cycle
-     - ss_cold_bcs
      - 8
+   * - control
+     - ss_cold_bcs
+     - 7
+   * - control
+     - ff_hot_wcs
+     - 7
+   * - short_cycle
+     - ff_hot_low
+     - 7
+   * - short_cycle
+     - ss_cold_bcs
+     - 7
    * - short_cycle
      - ff_hot_wcs
-     - 6
+     - 7
    * - cycle_6ns
      - ff_hot_low
-     - 134
+     - 206
    * - cycle_6ns
      - ss_cold_bcs
-     - 144
+     - 279
    * - cycle_6ns
      - ff_hot_wcs
-     - 122
+     - 194

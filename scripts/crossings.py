@@ -191,6 +191,11 @@ def uses_kit_passives(root):
     return any(KIT_PASSIVES.search(path.read_text()) for path in sorted((root / "circuit").glob("*.sp")))
 
 
+def drawn_cells(config):
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return f", with {', '.join(drawn)} from its extracted layout" if drawn else ""
+
+
 def report(runs, verdicts, corners, config, date, revision, passives=True):
     by_name = {corner["name"]: corner for corner in config.get("corner", [])}
     text = ["Crossings", "=========", ""]
@@ -207,13 +212,13 @@ def report(runs, verdicts, corners, config, date, revision, passives=True):
     ]
     if not passives:
         text += [
-            "The circuits contain no kit resistor, capacitor or bipolar device, and their wire loads are plain "
-            "capacitors. The crossings of passives against transistors therefore change nothing in these netlists, "
-            "and they will bear on the design only once extracted layout is simulated.",
+            "The circuits contain no kit resistor, capacitor or bipolar device. Their wire loads are plain "
+            "capacitors, and the extracted wiring of a drawn cell has one value at every corner. The crossings "
+            "of passives against transistors therefore change nothing in these netlists.",
             "",
         ]
     text += [
-        f"The runs below were made on {date} at commit {revision}, on the schematics. "
+        f"The runs below were made on {date} at commit {revision}, on the schematics{drawn_cells(config)}. "
         "``make crossings`` repeats them and rewrites this page.",
         "",
         "Corners",

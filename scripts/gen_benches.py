@@ -12,6 +12,9 @@ INPUT_EDGE = 0.1e-9
 STROBE_BEFORE_EDGE = 1e-9
 TSTEP = 20e-12
 TMAX = 0.2e-9
+# The pattern run keeps 1 ns, because its 194 cycles at 0.2 ns would come close to the 90-minute
+# run limit (about 60% more time points, estimated). A stop there is a listed simulator fault.
+PATTERN_TMAX = 1e-9
 
 WORDS = 32
 BITS = 8
@@ -37,6 +40,11 @@ INPUTS = ["ce", "we"] + [f"a{i}" for i in reversed(range(ADDRESS_BITS))] \
 OUTPUTS = [f"q{i}" for i in reversed(range(BITS))]
 
 MACRO = "xh.xdut"
+
+# data lines of bit b inside column pair b // 2, even bits in the left slice, named as in the extracted pair
+def data_line(bit, line):
+    return f"{MACRO}.xpair{bit // 2}.{'xleft' if bit % 2 == 0 else 'xright'}_{line}"
+
 
 # intermediate measurements stay out of the printed figures
 QUIET = " > /dev/null"
@@ -180,10 +188,10 @@ def state_conditions(pattern, output):
     return cell_conditions(pattern) + output_conditions(output) + control
 
 
-def deck(title, body, control, tstop, save):
+def deck(title, body, control, tstop, save, tmax=TMAX):
     lines = [title, GENERATED] + INCLUDES + [""] + body + [""]
     lines.append(".save " + " ".join(save))
-    lines.append(f".tran {TSTEP * 1e12:g}p {tstop * 1e9:.3f}n 0 {TMAX * 1e9:g}n")
+    lines.append(f".tran {TSTEP * 1e12:g}p {tstop * 1e9:.3f}n 0 {tmax * 1e9:g}n")
     lines += [".control", "run"] + control + ["rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -235,11 +243,11 @@ def pattern_cycles():
     return cycles
 
 
-def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD):
+def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX):
     body = supplies() + harness() + sources(cycles, period)
     body += state_conditions(lambda word: inverse(checkerboard(word)), 0x00)
     control = error_count(cycles, invert, period)
-    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS])
+    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS], tmax)
 
 
 def access_cycles():
@@ -332,7 +340,7 @@ def bl_diff_cycles():
 
 def split_measures(cycles):
     """Control lines that sample each slice's data line split at SAE, signed by the data read."""
-    control = [f"let split{bit} = v({MACRO}.xcol{bit}.dl) - v({MACRO}.xcol{bit}.dlb)" for bit in range(BITS)]
+    control = [f"let split{bit} = v({data_line(bit, 'dl')}) - v({data_line(bit, 'dlb')})" for bit in range(BITS)]
     normal, margin = [], []
     read_number = 0
     for index, cycle in enumerate(cycles):
@@ -358,7 +366,7 @@ def split_measures(cycles):
 
 def split_saves():
     save = ["v(vdd)", f"v({ACT})", f"v({SAE})"]
-    return save + [f"v({MACRO}.xcol{bit}.{line})" for bit in range(BITS) for line in ("dl", "dlb")]
+    return save + [f"v({data_line(bit, line)})" for bit in range(BITS) for line in ("dl", "dlb")]
 
 
 def far_body(cycles):
@@ -594,7 +602,7 @@ def main(argv=None):
     if args.pattern_cycles:
         sys.stdout.write(pattern_deck(pattern_cycles()[:args.pattern_cycles]))
         return 0
-    (root / "benches/pattern.sp").write_text(pattern_deck(pattern_cycles()))
+    (root / "benches/pattern.sp").write_text(pattern_deck(pattern_cycles(), tmax=PATTERN_TMAX))
     (root / "benches/access.sp").write_text(access_deck())
     (root / "benches/bl_diff.sp").write_text(bl_diff_deck())
     (root / "benches/bl_diff_mismatch.sp").write_text(bl_diff_mismatch_deck())
