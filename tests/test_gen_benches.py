@@ -137,7 +137,8 @@ def test_bl_diff_is_signed_in_the_direction_of_the_data():
             assert f" find split{bit} when" in measure
             sign = "1" if (cycle.expect >> bit) & 1 else "-1"
             assert f"let {name} = {sign} * {name}_raw" in deck.splitlines()
-    assert f"let split3 = v({gen.MACRO}.xcol3.dl) - v({gen.MACRO}.xcol3.dlb)" in deck.splitlines()
+    assert f"let split3 = v({gen.MACRO}.xpair1.xright_dl) - v({gen.MACRO}.xpair1.xright_dlb)" in deck.splitlines()
+    assert f"let split4 = v({gen.MACRO}.xpair2.xleft_dl) - v({gen.MACRO}.xpair2.xleft_dlb)" in deck.splitlines()
 
 
 def test_bl_diff_reads_both_values_in_both_columns_and_modes():
