@@ -88,7 +88,7 @@ Systematic offset of the drawn pair
    The first extracted pair saturated the offset bisection at +530 mV, because S1B had 7.6 fF to the SAE trunk beside it and rose above VDD at SAE. With the trunks placed symmetrically the offset at tt was 15.7 mV. It was brought to about 2.5 mV in four steps: mirror-symmetric second-stage rows (SOB had sat on two end diffusions and SO on one shared one, 4.3 mV with all wiring removed), true and complement lines at mirrored places with the column equalizers centred (DL had run beside the moving bitlines and DLB beside idle ones), both supply trunks over the full height (BL0 had 6.4 fF to VDD that BLB0 lacked), and the second input row drawn as the mirror image of the first (the tail couplings to DL and DLB had differed by about 5 mV).
 
 Extracted sense amplifier slower than the schematic
-   The drawn pair carries about 20 fF on each tail node, 18 fF on the enable ramp (6 to 8 fF of it to SAE), 27 to 31 fF on each data line against the 6 fF that the schematic assumed, and 55 fF on SAE. In the macro at ss_cold and 105 C the access time rose from 2.81 ns to 4.01 ns, above the 4.0 ns row, with SAE to SO at 1.58 ns and ACT to SAE at 1.78 ns. The SAE driver in the control had been sized for 75 fF and now saw about 220 fF. It became three stages ending in a 12/6 um inverter, which gave 3.48 ns (SAE to SO 1.27 ns, ACT to SAE 1.55 ns). SAE to SO still misses its 0.60 ns budget line, mostly because the enable ramp now takes about 576 ps against 266 ps in the schematic. A smaller ramp capacitor (0.5 by 0.5 um in place of 1 by 1 um) passed DRC and LVS but was not taken, because the schematic slice, on which the block benches run, would then enable the second stage too early.
+   The drawn pair carries about 20 fF on each tail node, 18 fF on the enable ramp (6 to 8 fF of it to SAE), 27 to 31 fF on each data line against the 6 fF that the schematic assumed, and 55 fF on SAE. In the macro at ss_cold and 105 C the access time rose from 2.81 ns to 4.01 ns, above the 4.0 ns row, with SAE to SO at 1.58 ns and ACT to SAE at 1.78 ns. The SAE driver in the control had been sized for 75 fF and now saw about 220 fF. It became three stages ending in a 12/6 um inverter, which gave 3.48 ns (SAE to SO 1.27 ns, ACT to SAE 1.55 ns). SAE to SO still misses its 0.60 ns budget line, mostly because the enable ramp now takes about 576 ps against 266 ps in the schematic. A smaller ramp capacitor (0.5 by 0.5 um in place of 1 by 1 um) passed DRC and LVS but was not taken, because the schematic slice, on which the block benches run, would then enable the second stage too early. The two driver stages are common to both taps, so the margin ratio in the macro rose from about 0.71 to 0.74 to 0.749, inside the 0.75 bar but with little room. The timer capacitors before the margin tap are to be retuned for the new driver. The larger driver and the extracted wiring also raised the active current at tt from 126 uA to 182 uA against 200 uA.
 
 Macro benches
 -------------
@@ -263,3 +263,5 @@ Total analysis time from rusage in the whole run of commit 7fc21c8, the longest 
      - 2.8
 
 The pattern runs at ss_cold and fs_hot stopped early, so their times do not stand for a whole run.
+
+In the whole run of commit 42a0fba, with the extracted pairs, a 0.2 ns maximum step on the macro decks and 1 ns on the pattern deck, the longest runs were pattern 3,037 s (sf_cold, of the three that completed), access 270 s, active 236 s, bl_diff_mismatch 212 s, bl_diff 197 s and cycle_6ns 195 s. The spec check of the macro took 57 minutes of wall time on 8 cores and all of .ci/run 63 minutes.

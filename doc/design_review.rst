@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
+The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - One timer output timed SAE, the output latch and the end of the pulse, so SAE stayed high for about 0.2 ns against the 0.6 ns the sense amplifier needs, and margin mode shortened it further.
      - The timer gives SAE (nominal or 70% tap), LE and END. END sits past the nominal tap and ignores MARGIN.
      - control bench at tt, ss_cold and ff_hot with MARGIN 0 and 1 (rows control_sae_high, control_sae_high_margin, control_act_width); access bench; margin reads of the pattern bench
-     - met: ACT 1.62 to 3.48 ns, SAE high at least 1.19 ns
+     - met: ACT 1.62 to 3.46 ns, SAE high at least 1.19 ns
    * - R2
      - high
      - Active-low NAND2 predecode into a NAND3 row gate fired the nine unaddressed rows and never the addressed one, and the address complements were missing.
@@ -30,25 +30,25 @@ The plan was reviewed before design by reviewers who read only the specification
      - About 2,750 PSP instances over a 128-cycle pattern run twice exceed the CI time aim and signoff's default 30-minute run limit.
      - One pattern run of 194 cycles serves both modes, with its run limit at 90 minutes. The cost per cycle was measured on short runs first.
      - 4- and 16-cycle pattern runs at tt and ss_cold (table in the simulation cost section of the design notes); CPU time of every bench in the CI log
-     - recorded; the 30-minute aim is not met (60 minutes of signoff run)
+     - recorded; the 30-minute aim is not met (57 minutes of signoff run, 63 minutes of .ci/run)
    * - R4
      - medium
      - With the inputs near VDD the input pair's drain falls below its saturation edge, and the S1 balance level sits under the second-stage threshold.
      - Operating-point rule at ss_cold and fs_hot, at the precharge level and at VDD - 0.25 V: drain 50 mV above saturation, first-stage gain at least 3 at second-stage enable, S1 0.1 V above the second-stage threshold.
      - sa_op bench (rows sa_op_*)
-     - open and listed: saturation -149 mV, gain 2.59 at ss_cold
+     - open and listed: saturation -149 mV at fs_hot, gain 2.33 at ss_cold (see F2)
    * - R5
      - medium
      - After a full-swing read the data lines only equalized to about 0.85 V, and SAE to SO reached 2 ns.
      - DL and DLB are precharged as well as equalized, and the wordline falls at SAE on reads. The amplifier must work at VDD - 0.25 V.
      - access bench reading each value right after writing the opposite one to the same column; offset_low_mv of sa_offset
-     - met where run; two ss_cold and ff_hot access runs stopped (listed)
+     - met: all 15 access runs complete, 3.48 ns worst with the extracted pair
    * - R6
      - medium
      - The offset budget assumed a first-stage gain of 4 at the second-stage enable, where the gain was about 2, and the mirror refers by gm_p/gm_n.
      - Second stage enabled four first-stage time constants after SAE, input and mirror devices of at least 2 um2.
      - sa_offset with 50 samples at every corner (locked row sa_offset_sigma); gain of sa_op
-     - offset sigma met (5.74 mV worst); gain at enable open
+     - offset sigma met (6.56 mV worst on the schematic slice); gain at enable open
    * - R7
      - medium
      - The access budget counted CLK to ACT inside the sense delay, and the development rate was six times too slow, so the margin screen tested almost nothing.
@@ -72,13 +72,13 @@ The plan was reviewed before design by reviewers who read only the specification
      - The standby split gave the array 7 uA against a need of 3.2 uA while the periphery needed more than its 2 uA.
      - Array 4 uA, periphery 4 uA, 2 uA held back. The write driver holds both write lines at VDD when idle.
      - standby at ff_hot; standby_split on the blocks alone (rows standby_array, standby_periphery)
-     - met: ACT 1.62 to 3.48 ns, SAE high at least 1.19 ns0
+     - met: standby 2.63 uA, array 0.97 uA, periphery 1.70 uA
    * - R11
      - low
      - ngspice starts every symmetric cell and latch at its metastable point, so a standby run without set-up draws crowbar current, and a first cycle after power-up was unusable.
      - Every macro bench sets its state by writing or by explicit initial conditions. The control clears itself within one pulse width after power-up.
      - standby bench with a checkerboard set in the array; control_start bench from each state of the pulse latch (row control_start)
-     - met: ACT 1.62 to 3.48 ns, SAE high at least 1.19 ns1
+     - met: 0 stuck start states at every corner
    * - S1
      - high
      - At ss_cold END stays high after ACT falls for as long as the chain delays the rising edge, so the next edge of a 6 ns cycle finds END high and its pulse is cut short.
@@ -96,12 +96,37 @@ The plan was reviewed before design by reviewers who read only the specification
      - Nothing checks that MARGIN shortens the sense delay, so a dead or inverted pin passes every row.
      - ACT to SAE is measured with MARGIN low and high, and their ratio is held between 0.65 and 0.75.
      - bl_diff at every corner (row margin_ratio); control bench (row control_margin_ratio)
-     - fixed: 0.69 to 0.74 where run; ss_cold 25 C run stopped (listed)
+     - fixed: 0.71 to 0.73 at the control and 0.736 to 0.749 in the macro; the bl_diff run at fs_hot stopped (listed)
    * - S4
      - medium
      - Only DL, DLB, SO and SOB were precharged, so S1 and S1B kept part of the previous read, an input-referred shift of up to about 49 mV that the offset bench, starting symmetrical, cannot see.
      - S1, S1B and the mirror nodes are equalized by PMOS while SAE is low.
      - sa_history bench, offset after a full read of each value (row sa_history_shift)
-     - fixed: shift 2.83 mV worst
+     - fixed: shift 4.31 mV worst (ss_cold)
+
+   * - F1
+     - major
+     - Macro runs stopped with "timestep too small" at the end of the access pulse (pattern at ss_cold and fs_hot, access and bl_diff at -40 C), with a step of 1e-21 s and NaN on every node, and solver options only moved the stop.
+     - Traced to a Newton step across the fold of the pulse latch: the iterate reached megavolts, the kit's PSP103 returned NaN there, and ngspice retries every rejected step from the failed iterate. Macro decks take a 0.2 ns maximum step, and the configuration keeps only gear integration with ngspice's defaults. The simulator's retry is outside the project, so the rows that a stop can void are listed with a 'tool:' reason.
+     - every macro bench at every corner in the whole run; the trace is in the design notes
+     - open and listed (tool): the pattern runs at ss_cold and fs_hot, the bl_diff run at fs_hot and 1 of 20 mismatch samples stopped; every other macro run completed, access in all 15 runs
+   * - F2
+     - major
+     - The sense amplifier's input pair is in triode at the precharge level (sa_op -81 mV at ss_cold and -149 mV at fs_hot against +50 mV, first-stage gain 2.59 and 1.80).
+     - The cascade with its current-mirror first stage was kept for the drawn slice, because the offset, history and differential rows that the rule protects hold with margin. The operating-point rows stay listed with their three attempts.
+     - sa_op, sa_history and sa_offset at every corner; pair_offset on the extracted pair
+     - kept and listed: saturation -81 mV at ss_cold and -149 mV at fs_hot, gain 2.33 at ss_cold; offset sigma 6.56 mV and history shift 4.31 mV met
+   * - F3
+     - minor
+     - bl_diff used nominal cells and a nominal sense amplifier, while a weak cell in a slow column is what the 5-sigma row protects.
+     - A mismatch run of the differential at ss_cold, 20 fixed-seed samples of the far cells in both columns and both values, with its own row of at least 60 mV for the worst sample.
+     - bl_diff_mismatch (row bitline_differential_mismatch)
+     - met where run: 155.0 mV worst of 19 samples; sample 7 stopped (listed)
+   * - F4
+     - minor
+     - The corners pair slow with cold and worst-case passives and fast with hot and best-case ones, so no run showed fast transistors at 1.08 V and 105 C, or passives against the transistors.
+     - Each block's shortest bench runs once at three crossings (make crossings), written to the crossings page, outside CI.
+     - doc/crossings.rst
+     - 55 of 60 figures met; the 5 misses are the operating-point rule of F2
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).

@@ -1,6 +1,6 @@
 # igurin
 
-igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery-backed microcontroller on IHP SG13G2. It holds 32 words of 8 bits in a 16 by 16 array of full-CMOS 6T cells with 2:1 column muxing, runs from one supply of 1.08 to 1.32 V between -40 and 105 C, and returns latched read data within 4.0 ns of the rising clock edge. Its sense amplifier is a cascade of a current-mirror first stage and a PMOS cross-coupled second stage. A MARGIN pin brings sense enable forward to 70% of the nominal sense delay, so a production tester can reject columns whose offset has little slack. Every circuit is hand-written SPICE on the kit's thin-oxide sg13_lv devices.
+igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery-backed microcontroller on IHP SG13G2. It holds 32 words of 8 bits in a 16 by 16 array of full-CMOS 6T cells with 2:1 column muxing, runs from one supply of 1.08 to 1.32 V between -40 and 105 C, and returns latched read data within 4.0 ns of the rising clock edge. Its sense amplifier is a cascade of a current-mirror first stage and a PMOS cross-coupled second stage. A MARGIN pin brings sense enable forward to 70% of the nominal sense delay, so a production tester can reject columns whose offset has little slack. Every circuit is hand-written SPICE on the kit's thin-oxide sg13_lv devices. The eight column slices are drawn as four mirrored pairs by a klayout.db script, and the macro is simulated with the extracted pairs.
 
 ```
             CLK CE WE MARGIN             A[4:0]          D[7:0]
@@ -31,24 +31,28 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), in the `signoff run` of commit 7fc21c8 made on 2026-12-24 by `.ci/run` in a clean clone. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot).
+The figures below come from the `signoff run` of commit 42a0fba (the .ci/run of a clean clone, 2026-12-24), with the column pairs simulated from their extracted layout and every other block from its schematic. The model rows are not built yet. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot).
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Read access time | at most 4.0 ns | 2.805 ns worst of 13 runs; 2 runs stopped (see below) | ss_cold, 105 C |
-| Patterns, normal mode | 0 bits | 0 bits at tt, ff_hot, sf_cold; ss_cold and fs_hot stopped | |
-| Patterns, margin mode | 0 bits | 0 bits at tt, ff_hot, sf_cold; ss_cold and fs_hot stopped | |
-| Whole macro at typical (function_typical) | 0 bits | 0 bits, met | tt |
-| Offset sigma, 50 samples | at most 12 mV | 5.74 mV (4.27 to 5.74), met | sf_cold |
-| Bitline differential at SAE | at least 60 mV | 226.4 mV at 105 C; -40 C run stopped | ss_cold |
-| Read SNM, worst of 50 samples | at least 100 mV | 146.4 mV, met | fs_hot, 105 C, 1.08 V |
-| Standby current | at most 10 uA | 2.55 uA, met | ff_hot |
-| Active current, 50 MHz | at most 200 uA | 126.3 uA, met | tt |
-| Model access error | at most 15% | not built | |
-| Access time at typical (stretch) | at most 2.5 ns | 1.75 ns, met | tt, 25 C |
-| Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | |
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| Read access time | at most 4.0 ns | 3.48 ns, worst of 15 runs (1.40 to 3.48 ns) | ss_cold, 105 C | extracted pair |
+| Patterns, normal mode | 0 bits | 0 bits at tt, ff_hot and sf_cold; ss_cold and fs_hot stopped | | extracted pair |
+| Patterns, margin mode | 0 bits | 0 bits at tt, ff_hot and sf_cold; ss_cold and fs_hot stopped | | extracted pair |
+| Whole macro at typical (function_typical) | 0 bits | 0 bits, met | tt | extracted pair |
+| Offset sigma, 50 samples | at most 12 mV | 6.56 mV (4.44 to 6.56) | sf_cold | schematic slice |
+| Offset sigma of the drawn pair, 30 samples | at most 12 mV | 3.12 mV | tt | extracted pair |
+| Bitline differential at SAE | at least 60 mV | 116.9 mV (margin mode) | ss_cold, 105 C | extracted pair |
+| Bitline differential, 20 mismatch samples | at least 60 mV | 155.0 mV worst of the 19 samples that ran; sample 7 stopped | ss_cold | extracted pair |
+| Read SNM, worst of 50 samples | at least 100 mV | 146.4 mV | fs_hot, 105 C, 1.08 V | schematic |
+| Standby current | at most 10 uA | 2.63 uA (array 0.97, periphery 1.70) | ff_hot | extracted pair |
+| Active current, 50 MHz | at most 200 uA | 182.0 uA | tt | extracted pair |
+| Model access error | at most 15% | not built | | |
+| Access time at typical (stretch) | at most 2.5 ns | 2.13 ns | tt, 25 C | extracted pair |
+| Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | | extracted pair |
 
-A run "stopped" where ngspice ended it with "timestep too small" near the end of the access pulse. Those rows stay open in signoff/pending, and the attempts at the cause are recorded in doc/design_notes.rst. The review rows of signoff/igurin.toml are met at every corner run, except the sense amplifier's operating-point rule (input pair saturation and first-stage gain at ss_cold and fs_hot), which is open and listed.
+A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of the pulse latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. The rows that such a stop can void are listed in signoff/pending with a reason that starts with 'tool:', and their figures are printed wherever the run completes. The review rows of signoff/igurin.toml are met at every corner, except the sense amplifier's operating-point rule (input pair saturation and first-stage gain at ss_cold and fs_hot), which stays open with the reasons in the design notes. The margin ratio in the macro is 0.736 to 0.749 against 0.65 to 0.75. The drawn pair passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml).
+
+![Column pair](doc/igurin_column_pair.png)
 
 ## Running
 
@@ -56,13 +60,15 @@ The main job simulates the typical pattern run (every word written and read with
 
     make pattern
 
-The tests regenerate the netlists, run the project's own tests, run `signoff run` on the configuration in signoff/ and print the list of open items:
+The tests regenerate the netlists, draw the column pair into build/, run the project's own tests, run `signoff run` on each configuration in signoff/ (signoff/igurin.toml for the macro, signoff/igurin_column_pair.toml for the drawn pair) and print the list of open items:
 
     make test
 
+The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pair.png) by `make doc/igurin_column_pair.png`. The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst.
+
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-The pattern run costs 48 to 53 CPU-minutes at one corner (tt 3,008 s, ff_hot 2,860 s, sf_cold 3,194 s in that run), and the whole `signoff run` took 60 minutes of wall time on 8 cores, with about 68 minutes for all of `.ci/run`. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
+In that run the pattern bench cost 2,711 to 3,037 s of ngspice analysis time at the three corners where it completed (tt 2,862 s, ff_hot 2,711 s, sf_cold 3,037 s), the whole `signoff run` of the macro took 57 minutes of wall time on 8 cores, and all of `.ci/run` took 63 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
 
 ## Layout of the repository
 
@@ -70,10 +76,13 @@ The pattern run costs 48 to 53 CPU-minutes at one corner (tt 3,008 s, ff_hot 2,8
 |---|---|
 | circuit/ | one SPICE subcircuit a block; igurin_array.sp is generated by scripts/gen_array.py |
 | benches/ | ngspice testbenches; the macro benches are generated by scripts/gen_benches.py |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | design notes and the design review |
+| scripts/ | netlist and bench generators, the crossings runner and the own measurement of two kit layout rules |
+| layout/ | the klayout.db script of the column pair and the script of its picture |
+| signoff/ | the configurations, the locked limits and the list of open items |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| doc/ | design notes, the design review, the crossings and the layout picture |
 | tests/ | the project's own tests, with test decks in tests/cases/ |
 
 ## Packages
 
-python3 with numpy, scipy, matplotlib and pytest, ngspice, the IHP SG13G2 kit under $PDK_ROOT and signoff. `.ci/run` installs the Python packages with pip and GNU make and rsync with apt.
+python3 with numpy, scipy, matplotlib, pytest and the klayout module, KLayout, ngspice, the IHP SG13G2 kit under $PDK_ROOT and signoff. `.ci/run` installs the Python packages with pip and GNU make and rsync with apt.
