@@ -6,7 +6,7 @@ GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benche
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
 	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
 
-.PHONY: all netlists pattern crossings layout test pytest signoff pending clean
+.PHONY: all netlists pattern crossings layout model bist bist-flow datasheet test pytest signoff pending clean
 
 all: netlists
 
@@ -31,6 +31,19 @@ layout:
 
 doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
 	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@
+
+model: netlists
+	signoff sim $(CONFIG) model
+
+bist:
+	$(PYTHON) rtl/bist.py bench
+	$(PYTHON) rtl/bist.py reset
+
+bist-flow:
+	$(PYTHON) flow/bist_flow.py
+
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py
 
 test: netlists layout pytest signoff pending
 

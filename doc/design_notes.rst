@@ -201,6 +201,151 @@ Cause of the time step collapse
 Timer loaded by gate capacitance
    The plan allowed kit capacitors in the timer. The timer now loads every stage with an NMOS gate instead, because the MIM model's series resistor leaves a stiff node under each capacitor, and it was retuned in the control bench. Gate capacitance follows the oxide of each corner, which a MIM does not. With the five short end-of-pulse stages the sense delay is 0.86 ns at tt, 1.42 ns at ss_cold and 0.62 ns at ff_hot, the margin ratio 0.69 to 0.71 over the five corners, ACT 3.48 ns at ss_cold and 1.62 ns at ff_hot, and LE follows SAE by 0.72 ns at ss_cold.
 
+Read path model
+---------------
+
+The model in model/igurin_model.py follows one read from the rising clock edge to Q. Its parameters come from short block runs that model/bench.py makes at each corner through the corner's models and the macro's own cells, the column pairs extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Gives
+   * - periphery
+     - CLK to ACT, ACT to the selected wordline, ACT to SAE and to LE in both modes, with the decoder, one row of cells, the four pairs and the eight output latches as loads
+   * - column
+     - cell read current (both bitlines and the wordline at VDD) and the capacitance of bitline, mux and data line (a 20 uA sink on a released, selected column)
+   * - read, twice
+     - data line differential 0.25 to 2 ns after the wordline, one cell holding 0 and then 1
+   * - sense, four times
+     - SAE to SO with the data lines held 50, 100, 200 and 400 mV apart
+   * - latch
+     - SO to Q and LE to Q into the testbench's output load
+   * - sense_op and devices
+     - tail and mirror voltages of the first stage with SAE high, then gm, gds and drain current of the input and load devices at those voltages
+
+The data line differential is Vsat (1 - exp(-S (t - tWL - td) / Vsat)), with S = Icell / Cline. The PMOS mux loses drive as the line falls, so the differential settles toward Vsat. Vsat and td are fitted to the smaller of the two reads at each time. SAE to SO is t0 + tau ln(dVref / dV), fitted on the four sense runs and held at their range, because at large differentials the second stage's enable delay sets it. Access time is CLK to ACT plus the later of SO + (SO to Q) and LE + (LE to Q). The offset sigma adds, for each mirror of the first stage, the pair's and the loads' threshold mismatch (the loads scaled by gm_p / gm_n) and both current factor mismatches times Id / gm_n, all from the kit's Pelgrom coefficients (3.9 and 2.2 mV um, 0.5 and 0.33 % um). S1 - S1B averages the two mirrors, and the second stage's pair is divided by the first stage's differential gain 2 gm_n / (gds_n + gds_p). The width and length mismatch terms of the kit are left out. The read error rate is Phi(-dV(t) / sigma) at sense delay t.
+
+The first cut used a straight line, Icell (t - tWL) / Cline. It gave 536 mV at SAE at ss_cold and an access time 26.7% short at tt, because SAE to SO was extrapolated from the sense runs far past 240 mV. In the macro's own read at ss_cold the data line stops well short of the bitline, which falls to 0.18 V while the data line is still at 0.66 V. The settling form and the hold at the ends of the sense runs fixed both.
+
+In the model bench run of 2026-12-24 (signoff sim of the model bench at every corner), with the extracted pairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Icell (uA)
+     - Cline (fF)
+     - dV at SAE, normal / margin (mV)
+     - Offset sigma (mV)
+     - Model access (ns)
+     - Transistors (ns)
+     - Error (%)
+   * - tt
+     - 60.1
+     - 64.0
+     - 366 / 265
+     - 3.22
+     - 2.115
+     - 2.135
+     - 0.93
+   * - ss_cold
+     - 32.8
+     - 68.9
+     - 302 / 222
+     - 3.26
+     - 3.299
+     - 3.323
+     - 0.71
+   * - ff_hot
+     - 85.0
+     - 63.0
+     - 417 / 289
+     - 3.14
+     - 1.614
+     - 1.644
+     - 1.78
+   * - sf_cold
+     - 37.6
+     - 65.3
+     - 309 / 216
+     - 2.89
+     - 2.605
+     - 2.639
+     - 1.29
+   * - fs_hot
+     - 45.8
+     - 66.3
+     - 335 / 250
+     - 5.30
+     - 2.785
+     - 2.805
+     - 0.71
+
+The transistor figure is the access deck's, simulated by the same command at the corner's own temperature. The model's offset sigma at tt, 3.22 mV, is close to the 3.12 mV of the drawn pair's 30 mismatch samples (run of commit 42a0fba). At fs_hot the first stage's DC gain is only 0.70, so the second stage's pair dominates and the sigma rises to 5.30 mV. The model's differential at SAE agrees with the access deck's normal-mode read of word 31, bit 0, at ss_cold and -40 C, whose data lines were 326 mV apart at SAE (model 302 mV) and 229 mV apart 1.12 ns after ACT, the time of the margin tap (model 222 mV). Both are well above the worst bit of the bitline differential bench (190 mV normal at -40 C and 116.9 mV margin at 105 C, run of commit 42a0fba). That bench reads all eight bits of the far words with every other cell of the column holding the opposite value. Which bits set its minimum has not been traced yet. With 3 mV of sigma against some 200 mV the model's error rates are below 1e-400, far beneath anything a tester can see, so the error rate against sense delay matters only at delays well short of the margin tap.
+
+Self-test logic
+---------------
+
+The march C- engine in rtl/igurin_bist.sv runs up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up(r0) over the 32 words with the solid backgrounds 8'h00 and 8'hFF, one operation in each 20 ns cycle and 320 in all. While test_mode is high, CE, WE, A and D of the macro are driven from flip-flops clocked on the falling edge, which gives the input latches half a cycle of setup and hold. Otherwise sys_ce, sys_we, sys_a and sys_d pass through to the macro. Q of each read is compared on the rising edge after the one on which the macro latched the read. Coupling between bits of one word is not covered by solid backgrounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - self-test clock, 50 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - test_mode
+     - in
+     - hands the macro to the self-test and starts the march
+   * - done
+     - out
+     - march complete, cleared when test_mode falls
+   * - fail
+     - out
+     - a read differed from its expectation, held until reset
+   * - sys_ce, sys_we, sys_a, sys_d
+     - in
+     - system side, passed to the macro outside test mode
+   * - mem_ce, mem_we, mem_a, mem_d
+     - out
+     - to CE, WE, A and D of the macro
+   * - mem_q
+     - in
+     - from Q of the macro
+
+The testbench runs three copies against the behavioural model in rtl/tb/: a clean macro, word 13 bit 5 stuck at 0, and an idempotent coupling fault in which a rising write on word 21 bit 2 sets word 6 bit 2. The aggressor lies above the victim, so only the descending element down(r0,w1) detects it. The model returns an unknown Q from 0.1 ns after a read edge until the 4.0 ns access time and counts every input change within 1.0 ns before or 0.3 ns after a rising edge. A case fails on a wrong FAIL, on DONE missing after 400 cycles or on a timing violation at the model. The reset test drives clk, rst_n and test_mode and leaves the system side and mem_q unknown. The pass-through of the system side is not exercised by any testbench.
+
+The constraints give the macro inputs an output delay of 1.0 ns for setup and -0.3 ns for hold, and mem_q an input delay of 4.0 ns at most and 0 at least. The tester and system ports have 4 ns (20% of the period). The flow repairs the slow and fast corners, and the routed block is timed with the extracted parasitics at each Liberty corner with a derate of 0.95 early and 1.05 late. In `signoff sim` of the three logic benches on 2026-12-24 the testbench gave 0 failures, the reset test 0 unknown outputs, and the flow 0 route violations, setup slack 5.16 ns slow and 5.65 ns fast, and hold slack 0.379 ns slow and 0.160 ns fast, in 75 s. The worst setup path is the recovery of rst_n at the falling-edge flops, which have half a cycle. The gate-level netlist has not been simulated against the macro's transistors in ngspice.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure with the fault
+   * - margin branch of the SAE tap on the nominal tap (sense timer)
+     - control_margin_ratio_max
+     - margin ratio about 0.95
+   * - labels of the mirrored slice left unmirrored (pair layout)
+     - LVS of the pair
+     - mismatch
+   * - bitcell access devices at 1.3 um (bitcell)
+     - bitline_differential
+     - 21.8 mV at ss_cold and 105 C, 37.6 mV at -40 C, margin mode (signoff sim of the bl_diff bench on a patched copy, 2026-12-24). In the model bench on the same copy at ss_cold the read current fell from 32.8 to 14.6 uA, the differential at SAE from 302 to 173 mV (margin tap 222 to 99.7 mV) and the model's access time rose from 3.299 to 3.382 ns
+   * - down(r0,w1) stepped upward (self-test)
+     - bist_bench_failures
+     - 1 failure, the coupling case
+
 CPU time of the benches
 -----------------------
 

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at one corner, the model's read path, and the macro's read for comparison."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import igurin_model as model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+ACCESS_DECK = ROOT / "benches" / "access.sp"
+SENSE_DIFFERENTIALS_MV = (50.0, 100.0, 200.0, 400.0)
+READ_TIMES_NS = (0.25, 0.5, 1.0, 1.5, 2.0)
+SENSE_DELAYS_NS = np.linspace(0.2, 2.5, 47)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def parse_figures(text, names):
+    """The named 'name = value' lines of an ngspice log; every name must be there once and be finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise RunError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError("missing from the run: " + ", ".join(missing))
+    bad = [name for name, value in found.items() if not np.isfinite(value)]
+    if bad:
+        raise RunError("not finite: " + ", ".join(bad))
+    return found
+
+
+def with_includes(deck_text, header, netlist, params=None):
+    """The deck with the corner's header and the cells after its title line."""
+    title, _, body = deck_text.partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value:.6g}")
+    return "\n".join(lines) + "\n" + body
+
+
+def macro_read_deck(access_text):
+    """The access deck with its own copy of the drawn pair left out, since the netlist brings the extracted one."""
+    kept = [line for line in access_text.splitlines() if line.strip() != ".include circuit/igurin_column_pair.sp"]
+    if len(kept) == len(access_text.splitlines()):
+        raise RunError("the access deck no longer includes the pair where expected")
+    return "\n".join(kept) + "\n"
+
+
+def run_ngspice(name, deck_text, folder, names):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"ngspice stopped on {name} (exit {result.returncode}), see {log}")
+    try:
+        return parse_figures(result.stdout, names)
+    except RunError as error:
+        raise RunError(f"{name}: {error}, see {log}") from None
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        raise RunError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    folder = Path(folder)
+
+    def block(name, names, params=None, run=None):
+        text = with_includes((DECKS / f"{name}.sp").read_text(), header, netlist, params)
+        return run_ngspice(run or name, text, folder, names)
+
+    # block runs
+    timing = block("periphery", ["clk_act_ns", "act_wl_ns", "act_sae_ns", "act_le_ns",
+                                 "act_sae_margin_ns", "act_le_margin_ns"])
+    column = block("column", ["icell_ua", "cline_ff"])
+    read_names = [f"dv_{int(1e3 * t)}ps_mv" for t in READ_TIMES_NS]
+    reads = [block("read", read_names, {"stored": stored}, run=f"read_{stored}") for stored in (0, 1)]
+    read_dv = model.worse_read(*[[run[name] for name in read_names] for run in reads])
+    latch = block("latch", ["so_q_ns", "le_q_ns"])
+    sense = [block("sense", ["sae_so_ns"], {"dv": dv / 1e3}, run=f"sense_{dv:.0f}mv")
+             for dv in SENSE_DIFFERENTIALS_MV]
+    op = block("sense_op", ["tail_v", "mirror_v"])
+    devices = block("devices", ["id_n_ua", "gm_n_us", "gds_n_us", "id_p_ua", "gm_p_us", "gds_p_us"],
+                    {"tail_v": op["tail_v"], "mirror_v": op["mirror_v"]})
+
+    sense_ref_mv, sense_ref_ns, sense_tau_ns = model.fit_sense_time(
+        SENSE_DIFFERENTIALS_MV, [run["sae_so_ns"] for run in sense])
+    dv_sat_mv, line_delay_ns = model.fit_line(
+        READ_TIMES_NS, read_dv,
+        model.line_slope_mv_per_ns(column["icell_ua"], column["cline_ff"]))
+    path = model.ReadPath(
+        clk_act_ns=timing["clk_act_ns"], act_wl_ns=timing["act_wl_ns"],
+        act_sae_ns=timing["act_sae_ns"], act_sae_margin_ns=timing["act_sae_margin_ns"],
+        act_le_ns=timing["act_le_ns"], act_le_margin_ns=timing["act_le_margin_ns"],
+        icell_ua=column["icell_ua"], cline_ff=column["cline_ff"],
+        dv_sat_mv=dv_sat_mv, line_delay_ns=line_delay_ns,
+        sense_ref_mv=sense_ref_mv, sense_ref_ns=sense_ref_ns, sense_tau_ns=sense_tau_ns,
+        sense_low_mv=min(SENSE_DIFFERENTIALS_MV), sense_high_mv=max(SENSE_DIFFERENTIALS_MV),
+        so_q_ns=latch["so_q_ns"], le_q_ns=latch["le_q_ns"])
+    bias = model.StageBias(id_ua=devices["id_n_ua"], gm_n_us=devices["gm_n_us"], gm_p_us=devices["gm_p_us"],
+                           gds_n_us=devices["gds_n_us"], gds_p_us=devices["gds_p_us"])
+
+    # the macro's own read
+    macro = run_ngspice("macro_read", with_includes(macro_read_deck(ACCESS_DECK.read_text()), header, netlist),
+                        folder, ["access_ns"])
+
+    # model figures
+    sigma = model.offset_sigma_mv(bias)
+    access = model.access_time_ns(path)
+    access_margin = model.access_time_ns(path, margin=True)
+    curve = model.read_error_rate(SENSE_DELAYS_NS, path, sigma)
+    np.savetxt(folder / "error_rate.csv", np.column_stack([SENSE_DELAYS_NS, curve]), delimiter=",",
+               header="sense_delay_ns,read_error_rate", comments="")
+
+    figures = {
+        "icell_ua": path.icell_ua,
+        "cline_ff": path.cline_ff,
+        "dv_sat_mv": path.dv_sat_mv,
+        "line_delay_ps": 1e3 * path.line_delay_ns,
+        "clk_act_ns": path.clk_act_ns,
+        "act_wl_ns": path.act_wl_ns,
+        "act_sae_ns": path.act_sae_ns,
+        "act_sae_margin_ns": path.act_sae_margin_ns,
+        "sense_tau_ps": 1e3 * path.sense_tau_ns,
+        "dv_sae_mv": float(model.line_differential_mv(path.act_sae_ns, path)),
+        "dv_sae_margin_mv": float(model.line_differential_mv(path.act_sae_margin_ns, path)),
+        "first_stage_gain": model.first_stage_gain(bias),
+        "offset_sigma_mv": sigma,
+        "error_log10_normal": model.read_error_log10(path.act_sae_ns, path, sigma),
+        "error_log10_margin": model.read_error_log10(path.act_sae_margin_ns, path, sigma),
+        "model_access_ns": access,
+        "model_access_margin_ns": access_margin,
+        "transistor_access_ns": macro["access_ns"],
+        "access_error_pct": model.error_pct(access, macro["access_ns"]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -31,7 +31,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-The figures below come from the `signoff run` of commit 42a0fba (the .ci/run of a clean clone, 2026-12-24), with the column pairs simulated from their extracted layout and every other block from its schematic. The model rows are not built yet. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot).
+The transistor figures below come from the `signoff run` of commit 42a0fba (the .ci/run of a clean clone, 2026-12-24), with the column pairs simulated from their extracted layout and every other block from its schematic. The model and self-test rows come from `signoff sim` of their benches on 2026-12-24 (the model bench at every corner, the logic benches once). Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -46,7 +46,10 @@ The figures below come from the `signoff run` of commit 42a0fba (the .ci/run of 
 | Read SNM, worst of 50 samples | at least 100 mV | 146.4 mV | fs_hot, 105 C, 1.08 V | schematic |
 | Standby current | at most 10 uA | 2.63 uA (array 0.97, periphery 1.70) | ff_hot | extracted pair |
 | Active current, 50 MHz | at most 200 uA | 182.0 uA | tt | extracted pair |
-| Model access error | at most 15% | not built | | |
+| Model access error | at most 15% | 1.78% (0.71 to 1.78) | ff_hot | model against the macro's access deck with the extracted pairs |
+| Self-test testbench, three cases | 0 failures | 0 | | RTL in Icarus |
+| Self-test outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| Self-test routed in the kit's OpenROAD flow | 0 violations, slack at least 0 | 0 violations, setup 5.16 / 5.65 ns, hold 0.379 / 0.160 ns (slow / fast, 5% derate) | | routed netlist with its parasitics |
 | Access time at typical (stretch) | at most 2.5 ns | 2.13 ns | tt, 25 C | extracted pair |
 | Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | | extracted pair |
 
@@ -63,6 +66,8 @@ The main job simulates the typical pattern run (every word written and read with
 The tests regenerate the netlists, draw the column pair into build/, run the project's own tests, run `signoff run` on each configuration in signoff/ (signoff/igurin.toml for the macro, signoff/igurin_column_pair.toml for the drawn pair) and print the list of open items:
 
     make test
+
+The model of the read path is run at every corner by `make model`, which prints its parameters, its access time and the transistors' beside it. The march C- self-test logic is simulated by `make bist` (the self-checking testbench and the reset test in Icarus) and taken through the kit's OpenROAD flow by `make bist-flow`, which times the routed block at the slow and fast Liberty corners and works in build/bist/flow/. The datasheet's plots are redrawn from the tables in doc/plots/ by `make datasheet`.
 
 The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pair.png) by `make doc/igurin_column_pair.png`. The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst.
 
@@ -81,8 +86,11 @@ In that run the pattern bench cost 2,711 to 3,037 s of ngspice analysis time at 
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
 | doc/ | design notes, the design review, the crossings and the layout picture |
-| tests/ | the project's own tests, with test decks in tests/cases/ |
+| model/ | the Python model of the read path, its command bench and its block decks in model/decks/ |
+| rtl/ | the march C- self-test logic, its testbenches and macro model in rtl/tb/, and their runner |
+| flow/ | the OpenROAD flow configuration, constraints and runner of the self-test logic |
+| tests/ | the project's own tests, with test decks in tests/cases/ and planted faults in tests/faults/ |
 
 ## Packages
 
-python3 with numpy, scipy, matplotlib, pytest and the klayout module, KLayout, ngspice, the IHP SG13G2 kit under $PDK_ROOT and signoff. `.ci/run` installs the Python packages with pip and GNU make and rsync with apt.
+python3 with numpy, scipy, matplotlib, pytest and the klayout module, KLayout, ngspice, Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and signoff. `.ci/run` installs the Python packages with pip and GNU make and rsync with apt. The simulators, the flow and signoff come with the machine, and `.ci/run` stops if one is missing.
