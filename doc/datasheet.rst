@@ -192,11 +192,11 @@ The figures below come from the sign-off run of commit 42a0fba, the CI run of a 
      - extracted pair
    * - Model access error (%)
      - at most 15
-     - 0.93
-     - 0.71
-     - 1.78
-     - 1.29
-     - 0.71
+     - 0.46
+     - 0.58
+     - 1.57
+     - 0.55
+     - 0.31
      - model against extracted pair, model bench run
    * - Access time at typical, 25 C, stretch (ns)
      - at most 2.5
@@ -232,13 +232,13 @@ The slow corner at 1.08 V sets the access time at every temperature, and the acc
 
    Data line differential against time after ACT at each corner, from the model's line with the cell current, line capacitance and saturation of each corner. Circles mark the nominal SAE tap and triangles the margin tap. The horizontal line is the 60 mV limit of the bitline differential row. Model bench run of 2026-12-24, model.
 
-In the model the margin tap leaves at least 216 mV at every corner. The limit row is judged on the transistors, which give less. At ss_cold and -40 C the bitline differential testbench gives 189.7 mV at the nominal tap and 118.4 mV at the margin tap, against 302 and 222 mV in the model.
+In the model the margin tap leaves at least 159 mV at every corner. The limit row is judged on the transistors, which give less. At ss_cold and -40 C the bitline differential testbench gives 189.7 mV at the nominal tap and 118.4 mV at the margin tap, against 221 and 163 mV in the model.
 
 .. figure:: plots/error_rate.png
 
    Read error rate against sense delay after ACT, the chance that an offset of the corner's sigma exceeds and opposes the data line differential at sense enable. The rate is plotted on a log scale and clipped at 1e-30. Solid vertical lines mark the nominal SAE tap and dotted lines the margin tap. Model bench run of 2026-12-24, model.
 
-In the model both taps lie well past the point where the rate falls below 1e-30 at every corner, the margin tap by at least 0.25 ns (ff_hot). The model's differential and offset sigma are optimistic (see Model), so this slack is an upper bound.
+In the model both taps lie well past the point where the rate falls below 1e-30 at every corner, the margin tap by at least 0.15 ns (ff_hot). The model's margin-tap differential and its offset sigma are optimistic (see Model), so this slack is an upper bound.
 
 .. figure:: plots/standby_temperature.png
 
@@ -256,7 +256,7 @@ Model
 The Python model of the read path predicts the access time and the read error rate at each corner from block runs at the same corner. The model bench runs each block in ngspice and fits the model to them:
 
 - the control and row decoder with their loads, for CLK to ACT and ACT to the wordline, to SAE and to LE in normal and margin mode;
-- one column of the extracted pair, for the cell read current and the data line capacitance, and a read against time, for the line's saturation and delay;
+- one column of the extracted pair, for the cell read current and the data line capacitance, and a read against time with the cell of the neighbouring column on the same wordline holding the opposite value, for the line's saturation and delay;
 - the sense amplifier held at 50, 100, 200 and 400 mV, for SAE to SO, fitted as a logarithm of the differential;
 - the first stage at its operating point, for the gm and gds that set the offset sigma from the kit's mismatch coefficients;
 - the output latch, for SO to Q and LE to Q.
@@ -274,11 +274,11 @@ The access time is CLK to ACT plus the later of two paths, SAE with its sense ti
      - sf_cold
      - fs_hot
    * - Model access time (ns)
-     - 2.115
-     - 3.299
-     - 1.614
-     - 2.605
-     - 2.785
+     - 2.125
+     - 3.342
+     - 1.618
+     - 2.625
+     - 2.797
    * - Transistor access time (ns)
      - 2.135
      - 3.323
@@ -286,17 +286,17 @@ The access time is CLK to ACT plus the later of two paths, SAE with its sense ti
      - 2.639
      - 2.805
    * - Access error (%)
-     - 0.93
-     - 0.71
-     - 1.78
-     - 1.29
-     - 0.71
+     - 0.46
+     - 0.58
+     - 1.57
+     - 0.55
+     - 0.31
    * - Data line differential at SAE, nominal and margin (mV)
-     - 366 and 265
-     - 302 and 222
-     - 417 and 289
-     - 309 and 216
-     - 335 and 250
+     - 288 and 192
+     - 221 and 163
+     - 331 and 199
+     - 240 and 159
+     - 260 and 189
    * - Offset sigma (mV)
      - 3.22
      - 3.26
@@ -304,4 +304,4 @@ The access time is CLK to ACT plus the later of two paths, SAE with its sense ti
      - 2.89
      - 5.30
 
-The figures are from the model bench run of 2026-12-24 (signoff sim of the model bench at every corner). Each corner is run at its own temperature, and the transistor access times equal those of the run of commit 42a0fba at the same corner and temperature. The model meets the 15% row at every corner, with errors of at most 1.78%. Its data line differential is 1.6 to 1.9 times the worst bit of the bitline differential testbench in the macro at ss_cold, and its offset sigma is below that of the 50-sample mismatch runs at four corners (fs_hot 5.30 against 4.51 mV), so its read error rates are optimistic.
+The figures are from the model bench run of 2026-12-24 (signoff sim of the model bench at every corner). Each corner is run at its own temperature, and the transistor access times equal those of the run of commit 42a0fba at the same corner and temperature. The model meets the 15% row at every corner, with errors of at most 1.57%. Its data line differential at ss_cold is 1.17 times the worst bit of the bitline differential testbench in the macro at the nominal tap and 1.38 times at the margin tap, and its offset sigma is below that of the 50-sample mismatch runs of the schematic slice at every corner but fs_hot (5.30 against 4.51 mV there), so its read error rates are optimistic. At tt its 3.22 mV is close to the 3.12 mV of the drawn pair's own 30 samples.

@@ -216,7 +216,7 @@ The model in model/igurin_model.py follows one read from the rising clock edge t
    * - column
      - cell read current (both bitlines and the wordline at VDD) and the capacitance of bitline, mux and data line (a 20 uA sink on a released, selected column)
    * - read, twice
-     - data line differential 0.25 to 2 ns after the wordline, one cell holding 0 and then 1
+     - data line differential 0.25 to 2 ns after the wordline, one cell holding 0 and then 1, with the cell of the other column on the same wordline holding the opposite value
    * - sense, four times
      - SAE to SO with the data lines held 50, 100, 200 and 400 mV apart
    * - latch
@@ -244,45 +244,45 @@ In the model bench run of 2026-12-24 (signoff sim of the model bench at every co
    * - tt
      - 60.1
      - 64.0
-     - 366 / 265
+     - 288 / 192
      - 3.22
-     - 2.115
+     - 2.125
      - 2.135
-     - 0.93
+     - 0.46
    * - ss_cold
      - 32.8
      - 68.9
-     - 302 / 222
+     - 221 / 163
      - 3.26
-     - 3.299
+     - 3.342
      - 3.323
-     - 0.71
+     - 0.58
    * - ff_hot
      - 85.0
      - 63.0
-     - 417 / 289
+     - 331 / 199
      - 3.14
-     - 1.614
+     - 1.618
      - 1.644
-     - 1.78
+     - 1.57
    * - sf_cold
      - 37.6
      - 65.3
-     - 309 / 216
+     - 240 / 159
      - 2.89
-     - 2.605
+     - 2.625
      - 2.639
-     - 1.29
+     - 0.55
    * - fs_hot
      - 45.8
      - 66.3
-     - 335 / 250
+     - 260 / 189
      - 5.30
-     - 2.785
+     - 2.797
      - 2.805
-     - 0.71
+     - 0.31
 
-The transistor figure is the access deck's, simulated by the same command at the corner's own temperature. The model's offset sigma at tt, 3.22 mV, is close to the 3.12 mV of the drawn pair's 30 mismatch samples (run of commit 42a0fba). At fs_hot the first stage's DC gain is only 0.70, so the second stage's pair dominates and the sigma rises to 5.30 mV. The model's differential at SAE agrees with the access deck's normal-mode read of word 31, bit 0, at ss_cold and -40 C, whose data lines were 326 mV apart at SAE (model 302 mV) and 229 mV apart 1.12 ns after ACT, the time of the margin tap (model 222 mV). Both are well above the worst bit of the bitline differential bench (190 mV normal at -40 C and 116.9 mV margin at 105 C, run of commit 42a0fba). That bench reads all eight bits of the far words with every other cell of the column holding the opposite value. Which bits set its minimum has not been traced yet. With 3 mV of sigma against some 200 mV the model's error rates are below 1e-400, far beneath anything a tester can see, so the error rate against sense delay matters only at delays well short of the margin tap.
+The transistor figure is the access deck's, simulated by the same command at the corner's own temperature. The model's offset sigma at tt, 3.22 mV, is close to the 3.12 mV of the drawn pair's 30 mismatch samples (run of commit 42a0fba). At fs_hot the first stage's DC gain is only 0.70, so the second stage's pair dominates and the sigma rises to 5.30 mV. The second cut read one cell in an otherwise idle column pair and gave 302 mV at SAE at ss_cold, against 190 mV for the worst bit of the bitline differential bench (run of commit 42a0fba). Waveforms of that bench at ss_cold and -40 C showed the cause. The cell of the other column on the same wordline is read too, since both columns share the wordline, and its bitline falls to 0 V within the sense delay. That line runs beside the selected column's high side in the drawn pair, and by SAE it had pulled the high bitline down by 130 mV and the high data line by 150 mV. The access deck's checkerboard puts the falling neighbour beside the low side, which helps the read, so the access deck's word 31 showed 326 mV at SAE. The read deck now holds the opposite value in the neighbouring cell, as the bitline differential bench does, and the model gives 221 mV at the nominal tap and 163 mV at the margin tap at ss_cold against the bench's 189.7 and 118.4 mV at -40 C. At the margin tap the model is still 1.38 times the bench. Part of that is the fit, which gives 163 mV where the read deck's own points give about 140 mV by interpolation, and the rest has not been traced. With 3 mV of sigma against some 160 mV the model's error rates are below 1e-270, far beneath anything a tester can see, so the error rate against sense delay matters only at delays well short of the margin tap.
 
 Self-test logic
 ---------------
@@ -341,7 +341,7 @@ Planted faults
      - mismatch
    * - bitcell access devices at 1.3 um (bitcell)
      - bitline_differential
-     - 21.8 mV at ss_cold and 105 C, 37.6 mV at -40 C, margin mode (signoff sim of the bl_diff bench on a patched copy, 2026-12-24). In the model bench on the same copy at ss_cold the read current fell from 32.8 to 14.6 uA, the differential at SAE from 302 to 173 mV (margin tap 222 to 99.7 mV) and the model's access time rose from 3.299 to 3.382 ns
+     - 21.8 mV at ss_cold and 105 C, 37.6 mV at -40 C, margin mode (signoff sim of the bl_diff bench on a patched copy, 2026-12-24). In the model bench on the same copy at ss_cold the read current fell from 32.8 to 14.6 uA, the differential at SAE from 221 to 121 mV (margin tap 163 to 58.7 mV) and the model's access time rose from 3.342 to 3.431 ns
    * - down(r0,w1) stepped upward (self-test)
      - bist_bench_failures
      - 1 failure, the coupling case

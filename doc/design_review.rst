@@ -59,8 +59,8 @@ The plan was reviewed before design by reviewers who read only the specification
      - medium
      - A self-test launching A, D and WE on the rising edge that closes the input latches has a hold margin of -0.03 to +0.02 ns.
      - The self-test launches from falling-edge flops, and the macro's hold is stated (at most 0.3 ns).
-     - hold bench at every corner (row input_hold); the self-test's gate-level fragment is not built yet
-     - met (0.195 ns worst); self-test fragment not built
+     - hold bench at every corner (row input_hold); the self-test's testbench, whose macro model counts any input change from 1.0 ns before to 0.3 ns after a rising edge; the flow's timing of the macro inputs against 1.0 ns setup and 0.3 ns hold
+     - met (0.195 ns worst); no violation at the testbench's model and no negative slack in the flow; a gate-level fragment driving the macro in ngspice is not built
    * - R9
      - medium
      - bl_diff was DL minus DLB, negative for half the data.

@@ -24,6 +24,27 @@ xc15 bl0 blb0 0 vdd 0 igurin_bitcell
 .ic v(xc0.q)={stored*vdd} v(xc1.q)={vdd} v(xc2.q)=0 v(xc3.q)={vdd} v(xc4.q)=0 v(xc5.q)={vdd} v(xc6.q)=0 v(xc7.q)={vdd}
 .ic v(xc8.q)=0 v(xc9.q)={vdd} v(xc10.q)=0 v(xc11.q)={vdd} v(xc12.q)=0 v(xc13.q)={vdd} v(xc14.q)=0 v(xc15.q)={vdd}
 
+* column 1 of the slice, its cell on the same wordline holding the opposite value
+* the half-selected column swings fully, and its line beside the high side couples into it
+xd0 bl1 blb1 wl vdd 0 igurin_bitcell
+xd1 bl1 blb1 0 vdd 0 igurin_bitcell
+xd2 bl1 blb1 0 vdd 0 igurin_bitcell
+xd3 bl1 blb1 0 vdd 0 igurin_bitcell
+xd4 bl1 blb1 0 vdd 0 igurin_bitcell
+xd5 bl1 blb1 0 vdd 0 igurin_bitcell
+xd6 bl1 blb1 0 vdd 0 igurin_bitcell
+xd7 bl1 blb1 0 vdd 0 igurin_bitcell
+xd8 bl1 blb1 0 vdd 0 igurin_bitcell
+xd9 bl1 blb1 0 vdd 0 igurin_bitcell
+xd10 bl1 blb1 0 vdd 0 igurin_bitcell
+xd11 bl1 blb1 0 vdd 0 igurin_bitcell
+xd12 bl1 blb1 0 vdd 0 igurin_bitcell
+xd13 bl1 blb1 0 vdd 0 igurin_bitcell
+xd14 bl1 blb1 0 vdd 0 igurin_bitcell
+xd15 bl1 blb1 0 vdd 0 igurin_bitcell
+.ic v(xd0.q)={(1-stored)*vdd} v(xd1.q)={vdd} v(xd2.q)={0} v(xd3.q)={vdd} v(xd4.q)={0} v(xd5.q)={vdd} v(xd6.q)={0} v(xd7.q)={vdd}
+.ic v(xd8.q)={0} v(xd9.q)={vdd} v(xd10.q)={0} v(xd11.q)={vdd} v(xd12.q)={0} v(xd13.q)={vdd} v(xd14.q)={0} v(xd15.q)={vdd}
+
 xpair bl0 blb0 bl1 blb1 din0 so0 sob0 bl2 blb2 bl3 blb3 din1 so1 sob1
 + pchb rselb1 rselb0 wsel1 wsel0 sae wen vdd 0 igurin_column_pair
 

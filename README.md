@@ -46,7 +46,7 @@ The transistor figures below come from the `signoff run` of commit 42a0fba (the 
 | Read SNM, worst of 50 samples | at least 100 mV | 146.4 mV | fs_hot, 105 C, 1.08 V | schematic |
 | Standby current | at most 10 uA | 2.63 uA (array 0.97, periphery 1.70) | ff_hot | extracted pair |
 | Active current, 50 MHz | at most 200 uA | 182.0 uA | tt | extracted pair |
-| Model access error | at most 15% | 1.78% (0.71 to 1.78) | ff_hot | model against the macro's access deck with the extracted pairs |
+| Model access error | at most 15% | 1.57% (0.31 to 1.57) | ff_hot | model against the macro's access deck with the extracted pairs |
 | Self-test testbench, three cases | 0 failures | 0 | | RTL in Icarus |
 | Self-test outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | Self-test routed in the kit's OpenROAD flow | 0 violations, slack at least 0 | 0 violations, setup 5.16 / 5.65 ns, hold 0.379 / 0.160 ns (slow / fast, 5% derate) | | routed netlist with its parasitics |
