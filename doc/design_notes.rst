@@ -410,3 +410,5 @@ Total analysis time from rusage in the whole run of commit 7fc21c8, the longest 
 The pattern runs at ss_cold and fs_hot stopped early, so their times do not stand for a whole run.
 
 In the whole run of commit 42a0fba, with the extracted pairs, a 0.2 ns maximum step on the macro decks and 1 ns on the pattern deck, the longest runs were pattern 3,037 s (sf_cold, of the three that completed), access 270 s, active 236 s, bl_diff_mismatch 212 s, bl_diff 197 s and cycle_6ns 195 s. The spec check of the macro took 57 minutes of wall time on 8 cores and all of .ci/run 63 minutes.
+
+In the whole run of commit bf1116b, which added the model bench, the three logic benches and two planted faults, the longest runs were pattern 3,434 s (sf_cold), the model bench's macro read 340 s, access 279 s, active 257 s, cycle_6ns 233 s and bl_diff 229 s. The model bench's block runs print no analysis time. The spec check of the macro took 64 minutes of wall time and all of .ci/run 73 minutes.

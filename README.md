@@ -31,7 +31,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-The transistor figures below come from the `signoff run` of commit 42a0fba (the .ci/run of a clean clone, 2026-12-24), with the column pairs simulated from their extracted layout and every other block from its schematic. The model and self-test rows come from `signoff sim` of their benches on 2026-12-24 (the model bench at every corner, the logic benches once). Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
+The transistor figures below come from the `signoff run` of commit 42a0fba (the .ci/run of a clean clone, 2026-12-24), with the column pairs simulated from their extracted layout and every other block from its schematic. The model and self-test rows come from the `signoff run` of commit bf1116b (the .ci/run of a clean clone, 2026-12-24), whose transistor figures repeat those of 42a0fba to every printed digit. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pai
 
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-In that run the pattern bench cost 2,711 to 3,037 s of ngspice analysis time at the three corners where it completed (tt 2,862 s, ff_hot 2,711 s, sf_cold 3,037 s), the whole `signoff run` of the macro took 57 minutes of wall time on 8 cores, and all of `.ci/run` took 63 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
+In the run of commit bf1116b the pattern bench cost 3,083 to 3,434 s of ngspice analysis time at the three corners where it completed (tt 3,183 s, ff_hot 3,083 s, sf_cold 3,434 s), the macro read of the model bench 340 s at most, the whole `signoff run` of the macro took 64 minutes of wall time on 8 cores, and all of `.ci/run` took 73 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
 
 ## Layout of the repository
 
