@@ -17,7 +17,6 @@ DECKS = ROOT / "model" / "decks"
 ACCESS_DECK = ROOT / "benches" / "access.sp"
 SENSE_DIFFERENTIALS_MV = (50.0, 100.0, 200.0, 400.0)
 READ_TIMES_NS = (0.25, 0.5, 1.0, 1.5, 2.0)
-SENSE_DELAYS_NS = np.linspace(0.2, 2.5, 47)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -126,9 +125,6 @@ def main():
     sigma = model.offset_sigma_mv(bias)
     access = model.access_time_ns(path)
     access_margin = model.access_time_ns(path, margin=True)
-    curve = model.read_error_rate(SENSE_DELAYS_NS, path, sigma)
-    np.savetxt(folder / "error_rate.csv", np.column_stack([SENSE_DELAYS_NS, curve]), delimiter=",",
-               header="sense_delay_ns,read_error_rate", comments="")
 
     figures = {
         "icell_ua": path.icell_ua,

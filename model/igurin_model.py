@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import curve_fit
-from scipy.special import erfc, log_ndtr
+from scipy.special import log_ndtr, ndtr
 
 # the kit's threshold and current factor mismatch, per square root of gate area
 AVT_NMOS_MV_UM = 3.9
@@ -16,8 +16,6 @@ ABETA_PMOS_PCT_UM = 0.33
 INPUT_W_UM, INPUT_L_UM = 15.4, 0.13
 LOAD_W_UM, LOAD_L_UM = 13.0, 0.16
 SECOND_W_UM, SECOND_L_UM = 2.0, 0.4
-
-MARGIN_TAP = 0.7
 
 
 @dataclass
@@ -146,11 +144,11 @@ def access_time_ns(path, margin=False):
 def read_error_rate(sense_delay_ns, path, sigma_mv):
     """Chance that the offset exceeds the differential at sense enable, and opposes it."""
     dv = line_differential_mv(sense_delay_ns, path)
-    return 0.5 * erfc(dv / (np.sqrt(2) * sigma_mv))
+    return ndtr(-dv / sigma_mv)
 
 
 def read_error_log10(sense_delay_ns, path, sigma_mv):
-    """log10 of the read error rate, kept finite far below what erfc can hold."""
+    """log10 of the read error rate, kept finite far below what a double can hold."""
     dv = line_differential_mv(sense_delay_ns, path)
     return float(log_ndtr(-dv / sigma_mv) / np.log(10))
 
