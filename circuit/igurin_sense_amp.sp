@@ -6,8 +6,9 @@ xeqdl DL PCHB DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * first stage, mirror with its diode on the DL side, output S1
 * shortest input gate for the highest threshold, which keeps the pair's drain off its saturation edge
-xna1 da DL ta VSS sg13_lv_nmos w=15.4u l=0.13u
-xna2 S1 DLB ta VSS sg13_lv_nmos w=15.4u l=0.13u
+* width from the offset budget: about 9 mV sigma at the worst corner, three quarters of the 12 mV limit, and half the data line load of a wider pair
+xna1 da DL ta VSS sg13_lv_nmos w=7.7u l=0.13u
+xna2 S1 DLB ta VSS sg13_lv_nmos w=7.7u l=0.13u
 * short, wide loads for the lowest source-gate drop, 2 um2 each for matching
 xpa1 da da VDD VDD sg13_lv_pmos w=13u l=0.16u
 xpa2 S1 da VDD VDD sg13_lv_pmos w=13u l=0.16u
@@ -18,8 +19,8 @@ xka ta SAE ka VSS sg13_lv_nmos w=1u l=0.13u
 xkra ka ramp VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * first stage, mirror with its diode on the DLB side, output S1B
-xnb1 S1B DL tb VSS sg13_lv_nmos w=15.4u l=0.13u
-xnb2 db DLB tb VSS sg13_lv_nmos w=15.4u l=0.13u
+xnb1 S1B DL tb VSS sg13_lv_nmos w=7.7u l=0.13u
+xnb2 db DLB tb VSS sg13_lv_nmos w=7.7u l=0.13u
 xpb1 S1B db VDD VDD sg13_lv_pmos w=13u l=0.16u
 xpb2 db db VDD VDD sg13_lv_pmos w=13u l=0.16u
 xtb tb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u

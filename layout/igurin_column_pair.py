@@ -9,7 +9,7 @@ except ImportError:
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "m3pin": (30, 2), "m4pin": (50, 2),
+    "m3pin": (30, 2), "m4pin": (50, 2), "m3text": (30, 25), "m4text": (50, 25),
 }
 WIDTH = 6.0
 PITCH = 0.42
@@ -19,78 +19,100 @@ BUSES = {"PCHB", "RSELB1", "RSELB0", "WSEL1", "WSEL0", "SAE", "WEN"}
 SUPPLIES = {"VDD", "VSS"}
 
 # strips from the array edge down: name, kind, finger width, length, diffusion and gate nets
+# the bitline part keeps each column within its own 3 um, with the write driver beside the write pass gates
 STRIPS = [
     ("ntap_top", "ntap", 0.36, 0, "VDD"),
-    # true nets on the left and complements at mirrored places, so both data lines see alike loads
-    ("precharge", "p", 1.0, 0.13, "BL0 PCHB VDD PCHB BL1 | DL PCHB VDD PCHB DLB | BLB1 PCHB VDD PCHB BLB0"),
-    ("equalize_0", "p", 0.5, 0.13, "BL0 PCHB BLB0"),
-    ("equalize_data", "p", 0.5, 0.13, "DL PCHB DLB"),
-    ("equalize_1", "p", 0.5, 0.13, "BL1 PCHB BLB1"),
-    ("read_mux", "p", 0.6, 0.13, "BL0 RSELB0 DL RSELB1 BL1 | BLB1 RSELB1 DLB RSELB0 BLB0"),
-    ("ntap_mux", "ntap", 0.36, 0, "VDD"),
-    ("ptap_mux", "ptap", 0.36, 0, "VSS"),
-    ("write_mux", "n", 1.0, 0.13, "BL0 WSEL0 WD WSEL1 BL1 | BLB1 WSEL1 WDB WSEL0 BLB0"),
-    ("ntap_load", "ntap", 0.36, 0, "VDD"),
-    # mirror loads and input pairs in common centroid, with dummies at both ends
-    # a dummy has gate, source and drain on one net, the only kind that lvs drops
-    ("load_a", "p", 6.5, 0.16, "da da da da VDD da S1 da VDD da da da da"),
-    ("load_b", "p", 6.5, 0.16, "db db db db VDD db S1B db VDD db db db db"),
-    ("stage1_reset", "p", 0.3, 0.13, "da SAE S1 SAE S1B SAE db"),
-    ("ntap_reset", "ntap", 0.36, 0, "VDD"),
-    ("ptap_input", "ptap", 0.36, 0, "VSS"),
-    ("input_a", "n", 3.85, 0.13, "ta ta ta DL da DL ta DLB S1 DLB ta DLB S1 DLB ta DL da DL ta ta ta"),
-    ("input_b", "n", 3.85, 0.13, "tb tb tb DLB db DLB tb DL S1B DL tb DL S1B DL tb DLB db DLB tb tb tb"),
-    ("tails_long", "n", 0.3, 0.5, "ta SAE VSS SAE tb"),
-    ("tails", "n", 1.0, 0.13, "ta SAE ka ramp VSS ramp kb SAE tb"),
-    ("stage2_pair", "n", 1.0, 0.4, "t2 S1 SOB S1 t2 S1B SO S1B t2"),
-    ("stage2_tail", "n", 1.0, 0.13, "t2 saed VSS"),
-    # the enable delay sits in one place, to keep the ramp short and its coupling to SAE small
-    ("delay_pulldown", "n", 0.3, 0.5, "ramp SAE VSS"),
-    ("delay_cap", "n", 1.0, 1.0, "VSS ramp VSS"),
-    ("delay_invert", "n", 0.4, 0.13, "saed ramp VSS"),
-    ("ptap_stage2", "ptap", 0.36, 0, "VSS"),
-    ("ntap_stage2", "ntap", 0.36, 0, "VDD"),
-    ("delay_pullup", "p", 0.3, 0.13, "ramp SAE VDD"),
-    ("delay_invert_p", "p", 0.8, 0.13, "saed ramp VDD"),
-    ("stage2_load", "p", 1.0, 0.13, "VDD SO SOB SO VDD SOB SO SOB VDD"),
-    ("output_reset", "p", 0.5, 0.13, "SO SAE VDD SAE SOB"),
-    ("write_hold", "p", 0.6, 0.13, "dinb DIN VDD | WD WEN VDD WEN WDB"),
-    ("write_keep", "p", 0.4, 0.13, "WD WDB VDD WD WDB"),
+    ("precharge", "p", 1.0, 0.13, "BL0 PCHB VDD PCHB BLB0 | BL1 PCHB VDD PCHB BLB1"),
+    # the data inverter's pmos fills the gap between the columns' equalizers
+    ("equalize", "p", 0.6, 0.13, "[0.5/0.13] BL0 PCHB BLB0 | dinb DIN VDD | [0.5/0.13] BL1 PCHB BLB1"),
+    ("write_hold", "p", 0.6, 0.13, "WD WEN VDD WEN WDB | [0.4/0.13] WD WDB VDD WD WDB"),
     ("ntap_write", "ntap", 0.36, 0, "VDD"),
     ("ptap_write", "ptap", 0.36, 0, "VSS"),
-    ("write_pull", "n", 2.0, 0.13, "WDB DIN tail dinb WD | tail WEN VSS"),
-    ("write_invert", "n", 0.3, 0.13, "dinb DIN VSS"),
+    ("write_mux", "n", 1.0, 0.13, "BL0 WSEL0 WD | WDB WSEL0 BLB0 | BL1 WSEL1 WD | WDB WSEL1 BLB1"),
+    ("write_pull", "n", 2.0, 0.13, "WDB DIN tail dinb WD | tail WEN VSS | [0.3/0.13] dinb DIN VSS"),
+    ("ptap_mux", "ptap", 0.36, 0, "VSS"),
+    ("ntap_mux", "ntap", 0.36, 0, "VDD"),
+    # the data lines cross from column to column here, below a supply track that keeps them off the bitlines
+    ("read_mux", "p", 0.6, 0.13, "BL0 RSELB0 DL | DLB RSELB0 BLB0 | BL1 RSELB1 DL | DLB RSELB1 BLB1"),
+    ("precharge_data", "p", 1.0, 0.13, "DL PCHB VDD PCHB DLB"),
+    ("equalize_data", "p", 0.5, 0.13, "DL PCHB DLB"),
+    # both mirrors' loads in one row, each in common centroid with its diode at the ends
+    ("loads", "p", 6.5, 0.16, "da da VDD da S1 da VDD da da | db db VDD db S1B db VDD db db"),
+    ("stage1_reset", "p", 0.3, 0.13, "da SAE S1 SAE S1B SAE db"),
+    ("ntap_reset", "ntap", 0.36, 0, "VDD"),
+    # input_a is drawn upside down, so that both input rows face the tie between them alike
+    # a dummy has gate, source and drain on one net, the only kind that lvs drops
+    ("input_a", "n", 1.925, 0.13, "ta ta ta DL da DL ta DLB S1 DLB ta DLB S1 DLB ta DL da DL ta ta ta"),
+    ("ptap_input", "ptap", 0.36, 0, "VSS"),
+    ("input_b", "n", 1.925, 0.13, "tb tb tb DLB db DLB tb DL S1B DL tb DL S1B DL tb DLB db DLB tb tb tb"),
+    ("tails", "n", 1.0, 0.13, "ta SAE ka ramp VSS ramp kb SAE tb"),
+    # the enable delay sits in three rows beside the tails and the second stage, with the ramp on its own trunk
+    ("tails_long", "n", 0.4, 0.5, "[0.4/0.13] saed ramp VSS | [0.3/0.5] ta SAE VSS SAE tb | [0.3/0.5] ramp SAE VSS"),
+    ("stage2_pair", "n", 1.0, 0.4, "t2 S1 SOB S1 t2 S1B SO S1B t2"),
+    ("stage2_tail", "n", 1.0, 0.13, "t2 saed VSS | [1.0/1.0] VSS ramp VSS"),
+    ("ptap_stage2", "ptap", 0.36, 0, "VSS"),
+    ("ntap_stage2", "ntap", 0.36, 0, "VDD"),
+    ("delay_pullup", "p", 0.8, 0.13, "saed ramp VDD | [0.3/0.13] ramp SAE VDD"),
+    ("stage2_load", "p", 1.0, 0.13, "VDD SO SOB SO VDD SOB SO SOB VDD"),
+    ("output_reset", "p", 0.5, 0.13, "SO SAE VDD SAE SOB"),
     ("ptap_bottom", "ptap", 0.36, 0, "VSS"),
 ]
-
-# vertical metal4 trunks, on a grid of 0.42 um from x = 0.3 um
-# each true and complement net sits at mirrored places, and nets that move during a read
-# stay off the sense amplifier's inputs and outputs, with the idle write lines between them
-TRUNKS = {
-    "VDD": 0, "BL0": 1, "DL": 2, "BL1": 3, "PCHB": 6, "BLB1": 10, "DLB": 11, "BLB0": 12, "VSS": 13,
-    "WD": 5, "WDB": 8,
-    "ta": 1, "da": 3, "S1": 4, "SAE": 6, "ramp": 7, "S1B": 9, "db": 10, "tb": 12,
-    "saed": 2, "SO": 4, "SOB": 9, "t2": 11,
-    "dinb": 1, "DIN": 6, "WEN": 7,
+FLIPPED = {"input_a"}
+# segment centres of the strips that follow the columns
+PLACES = {
+    "precharge": (1.5, 4.5),
+    "tails_long": (0.93, 3.0, 5.0),
+    "equalize": (1.5, 3.0, 4.5),
+    "write_mux": (0.95, 2.05, 3.95, 5.05),
+    "read_mux": (0.95, 2.05, 3.95, 5.05),
 }
-# track order under and over a strip, so that input_b is the mirror image of input_a
+
+# vertical metal4 trunks, 14 to a slice on a grid of WIDTH / 14, so that each column holds seven
+# bitlines at the column's own place, a supply between the columns and at both slice edges
+# true and complement nets sit at mirrored places, and nets that move during a read stay apart
+TRUNKS = {
+    "VDD": 0, "VSS": 13,
+    "BL0": 1, "dinb": 2, "WD": 3, "PCHB": 4, "BLB0": 5, "DIN": 7, "BL1": 8, "WEN": 9, "WDB": 10, "BLB1": 12,
+    "ta": 1, "S1": 2, "DL": 3, "da": 4, "SAE": 6, "db": 9, "DLB": 10, "S1B": 11, "tb": 12,
+    "ramp": 8, "SO": 3, "saed": 4, "t2": 9, "SOB": 10,
+}
+# supply trunks beside the trunks of other nets: net, place, and the strips between which they run
+SHIELDS = [
+    ("VSS", 6, "ntap_top", "ntap_mux"),
+]
+# track order under and over a strip; names joined by + share one track, and a supply not used
+# by the strip is a shield track across the slice
 ORDER = {
+    "precharge": ("BL0+BLB0+BL1+BLB1 VDD", ""),
+    "equalize": ("BL0+BLB0+BL1+BLB1 VDD dinb", ""),
+    "write_mux": ("BL0+BLB0+BL1+BLB1 WD WDB", ""),
+    "read_mux": ("BL0+BLB0+BL1+BLB1 VDD DL DLB", ""),
+    "precharge_data": ("DL+DLB VDD", ""),
     "input_a": ("da ta S1", "DL ta DLB"),
     "input_b": ("db tb S1B", "DLB tb DL"),
+    "loads": ("VDD da+db S1+S1B", "da+db"),
+    "tails": ("", "SAE VSS ramp"),
+    "tails_long": ("", "SAE VSS ramp"),
 }
+# buses reach both slice edges on one track only, so that they join the mirrored slice there
+HOME = {"PCHB": "precharge", "SAE": "tails", "WEN": "write_hold"}
 MATCHED = [("BL0", "BLB0"), ("BL1", "BLB1"), ("DL", "DLB"), ("WD", "WDB"), ("da", "db"), ("S1", "S1B"),
            ("ta", "tb"), ("SO", "SOB")]
 TOP_PORTS = ["BL0", "BLB0", "BL1", "BLB1"]
 BOTTOM_PORTS = ["DIN", "SO", "SOB"]
-CENTER = 0.3 + PITCH * 6.5
+CENTER = WIDTH / 2
 
 
 def pad_of(xs):
     return min(xs, key=lambda xc: (round(abs(xc - sum(xs) / len(xs)), 3), abs(xc - CENTER)))
 
 
+def place_x(index):
+    return round((index + 0.5) * WIDTH / 14 / 0.005) * 0.005
+
+
 def trunk_x(net):
-    return 0.3 + PITCH * TRUNKS[net]
+    return place_x(TRUNKS[net])
 
 
 class Shapes:
@@ -115,15 +137,23 @@ def stack(shapes, x, y):
     shapes.square("via2", x, y, 0.19)
 
 
-def parse(text):
-    return [part.split() for part in text.split("|")]
+def parse(text, w=0, l=0):
+    """Segments of a strip as (nets, finger width, length); a segment may open with its own [w/l]."""
+    segments = []
+    for part in text.split("|"):
+        words = part.split()
+        size = (w, l)
+        if words[0].startswith("["):
+            size = tuple(float(value) for value in words.pop(0).strip("[]").split("/"))
+        segments.append((words, *size))
+    return segments
 
 
 def terminal_counts():
     counts = Counter()
     for name, kind, w, l, text in STRIPS:
         if kind in ("p", "n"):
-            for segment in parse(text):
+            for segment, _, _ in parse(text):
                 counts.update(segment[0::2])
                 gates = segment[1::2]
                 counts.update(net for i, net in enumerate(gates) if i == 0 or gates[i - 1] != net)
@@ -149,40 +179,67 @@ def draw_tap(kind, net):
     return shapes, {net: [(0.18, 0, WIDTH)]}
 
 
+def segment_starts(name, segments):
+    widths = [0.3 + (0.38 + l) * len(segment[1::2]) for segment, _, l in segments]
+    if name in PLACES:
+        return [round((centre - width / 2) / 0.005) * 0.005 for centre, width in zip(PLACES[name], widths)]
+    total = sum(widths) + 0.3 * (len(segments) - 1)
+    x = round((CENTER - total / 2) / 0.005) * 0.005
+    starts = []
+    for width in widths:
+        starts.append(x)
+        x += width + 0.3
+    return starts
+
+
+def zone_slots(name, nets, order):
+    """Track places of a zone's nets, as lists of nets that share a track."""
+    slots, placed = [], set()
+    for word in order.split():
+        slot = [net for net in word.split("+") if net in nets or net in SUPPLIES]
+        if slot:
+            slots.append(slot)
+            placed.update(slot)
+    slots += [[net] for net in nets if net not in placed]
+    return slots
+
+
 def draw_devices(name, kind, w, l, text):
     shapes = Shapes()
-    pitch = 0.38 + l
-    segments = parse(text)
-    total = sum(0.3 + pitch * len(s[1::2]) for s in segments) + 0.3 * (len(segments) - 1)
+    segments = parse(text, w, l)
+    starts = segment_starts(name, segments)
     low, high = (0.31, WIDTH - 0.18) if kind == "p" else (0.15, WIDTH - 0.15)
-    x = round((CENTER - total / 2) / 0.005) * 0.005
-    assert x >= low and x + total <= high + 1e-9, f"{name} is {total:.2f} um wide"
     diffusions, gates = [], []
-    for segment in segments:
+    for (segment, seg_w, seg_l), x in zip(segments, starts):
         start = x
+        assert x >= low, f"{name} starts at {x:.2f} um"
         for i, net in enumerate(segment):
             if i % 2 == 0:
-                diffusions.append((net, x + 0.15))
+                diffusions.append((net, x + 0.15, seg_w))
                 x += 0.34 if i < len(segment) - 1 else 0.3
             else:
-                gates.append((net, x + l / 2))
-                x += l + 0.04
-        shapes.box("activ", start, 0, x, w)
+                gates.append((net, x + seg_l / 2, seg_w, seg_l))
+                x += seg_l + 0.04
+        assert x <= high + 1e-9, f"{name} ends at {x:.2f} um"
+        shapes.box("activ", start, 0, x, seg_w)
         if kind == "p":
-            shapes.box("psd", start - 0.18, -0.3, x + 0.18, w + 0.3)
-        x += 0.3
+            shapes.box("psd", start - 0.18, -0.3, x + 0.18, seg_w + 0.3)
 
     # diffusion contacts in one column a region
-    count = max(1, int((w - 0.3) / 0.36 + 1e-9) + 1)
-    first = (w - 0.16 - 0.36 * (count - 1)) / 2
-    for net, xc in diffusions:
+    def contacts(width):
+        count = max(1, int((width - 0.3) / 0.36 + 1e-9) + 1)
+        first = round((width - 0.16 - 0.36 * (count - 1)) / 2 / 0.005) * 0.005
+        return count, first, first + 0.36 * (count - 1) + 0.21
+
+    for net, xc, seg_w in diffusions:
+        count, first, _ = contacts(seg_w)
         for i in range(count):
             shapes.box("cont", xc - 0.08, first + 0.36 * i, xc + 0.08, first + 0.36 * i + 0.16)
 
     # gates joined by a poly strap over the strip, one contact a group
     groups = []
-    for net, xc in gates:
-        shapes.box("poly", xc - l / 2, -0.18, xc + l / 2, w + 0.36)
+    for net, xc, seg_w, seg_l in gates:
+        shapes.box("poly", xc - seg_l / 2, -0.18, xc + seg_l / 2, w + 0.36)
         if groups and groups[-1][0] == net:
             groups[-1][1].append(xc)
         else:
@@ -196,47 +253,68 @@ def draw_devices(name, kind, w, l, text):
 
     # metal3 tracks: diffusion nets below the strip, gate nets above it
     tracks = defaultdict(list)
-    below = [net for net, _ in diffusions if COUNTS[net] > 1 or net in SUPPLIES]
-    below = list(dict.fromkeys(below))
+    below = list(dict.fromkeys(net for net, _, _ in diffusions if COUNTS[net] > 1 or net in SUPPLIES))
     above = list(dict.fromkeys(net for net, _ in groups))
-    if name in ORDER:
-        below, above = ([net for net in order.split() if net in zone] + [net for net in zone if net not in order.split()]
-                        for order, zone in zip(ORDER[name], (below, above)))
-    m1_top = first + 0.36 * (count - 1) + 0.21
-    for net, xc in diffusions:
-        if net in below:
-            y = -0.45 - PITCH * below.index(net)
+    orders = ORDER.get(name, ("", ""))
+    below_slots, above_slots = zone_slots(name, below, orders[0]), zone_slots(name, above, orders[1])
+    slot_of = {}
+    for zone, slots, place in ((below, below_slots, lambda i: -0.45 - PITCH * i),
+                               (above, above_slots, lambda i: pad_y + PITCH * i)):
+        for i, slot in enumerate(slots):
+            for net in slot:
+                slot_of[(zone is below, net)] = (place(i), len(slot) > 1)
+    for net, xc, seg_w in diffusions:
+        _, first, m1_top = contacts(seg_w)
+        if (True, net) in slot_of:
+            y = slot_of[(True, net)][0]
             shapes.box("m1", xc - 0.105, y - 0.145, xc + 0.105, m1_top)
             stack(shapes, xc, y)
         else:
             shapes.box("m1", xc - 0.105, min(first - 0.05, m1_top - 0.45), xc + 0.105, m1_top)
     for net, xs in groups:
         pad = pad_of(xs)
-        y = pad_y + PITCH * above.index(net)
+        y = slot_of[(False, net)][0]
         shapes.square("via1", pad, pad_y, 0.19)
         shapes.box("m2", pad - 0.14, pad_y - 0.26, pad + 0.14, y + 0.26)
         shapes.square("via2", pad, y, 0.19)
-    for zone, place in ((below, lambda i: -0.45 - PITCH * i), (above, lambda i: pad_y + PITCH * i)):
+    for is_below, slots in ((True, below_slots), (False, above_slots)):
         extents = {}
-        for net in zone:
-            xs = [xc for n, xc in diffusions if n == net] if zone is below else \
-                [pad_of(g) for n, g in groups if n == net]
-            if net in TRUNKS:
-                xs.append(trunk_x(net))
-            left, right = (0, WIDTH) if net in BUSES | SUPPLIES else (min(xs) - 0.15, max(xs) + 0.15)
-            if right - left < 0.75:
-                left, right = (left + right) / 2 - 0.375, (left + right) / 2 + 0.375
-            extents[net] = (left, right)
+        for slot in slots:
+            for net in slot:
+                xs = [xc for n, xc, _ in diffusions if n == net] if is_below else \
+                    [pad_of(g) for n, g in groups if n == net]
+                if net in TRUNKS:
+                    xs.append(trunk_x(net))
+                if net in SUPPLIES or (net in BUSES and HOME.get(net, name) == name):
+                    left, right = 0, WIDTH
+                else:
+                    left, right = min(xs) - 0.15, max(xs) + 0.15
+                if right - left < 0.75:
+                    left, right = (left + right) / 2 - 0.375, (left + right) / 2 + 0.375
+                extents[net] = (left, right)
 
         # a true and complement track side by side run the same length
         for pair in MATCHED:
-            if all(net in extents for net in pair):
+            if all(net in extents for net in pair) and not slot_of[(is_below, pair[0])][1]:
                 union = (min(extents[net][0] for net in pair), max(extents[net][1] for net in pair))
                 extents.update((net, union) for net in pair)
-        for i, net in enumerate(zone):
-            left, right = extents[net]
-            shapes.box("m3", left, place(i) - 0.1, right, place(i) + 0.1)
-            tracks[net].append((place(i), left, right))
+        for slot in slots:
+            for net in slot:
+                left, right = extents[net]
+                # a track end near the slice edge would come too close to its mirror image
+                if 0 < left < 0.12 or right > WIDTH - 0.12 and right < WIDTH:
+                    assert net in SUPPLIES | BUSES, f"{name}: track {net} reaches the slice edge"
+                    left, right = (0 if left < 0.12 else left), (WIDTH if right > WIDTH - 0.12 else right)
+                y = slot_of[(is_below, net)][0]
+                shapes.box("m3", left, y - 0.1, right, y + 0.1)
+                tracks[net].append((y, left, right))
+    if name in FLIPPED:
+        flipped = Shapes()
+        for layer, boxes in shapes.boxes.items():
+            for x1, y1, x2, y2 in boxes:
+                flipped.box(layer, x1, w - y1, x2, w - y2)
+        shapes = flipped
+        tracks = {net: [(w - y, left, right) for y, left, right in found] for net, found in tracks.items()}
     return shapes, tracks
 
 
@@ -306,14 +384,28 @@ def build_slice(layout):
         low, high = min(spans[net][0] for net in pair), max(spans[net][1] for net in pair)
         for net in pair:
             spans[net] = [low, high]
-    for net, (low, high) in spans.items():
-        for other, (o_low, o_high) in spans.items():
-            if other != net and TRUNKS[other] == TRUNKS[net]:
-                assert high + 0.21 < o_low or o_high + 0.21 < low, f"trunks {net} and {other} overlap"
-        x = trunk_x(net)
+    trunks = [(net, TRUNKS[net], low, high) for net, (low, high) in spans.items()]
+
+    # shields run from the top of one strip to the bottom of another
+    where = {name: (y, shapes) for name, kind, w, y, shapes, tracks in placed}
+    for net, index, upper, lower in SHIELDS:
+        y_upper, shapes_upper = where[upper]
+        y_lower, shapes_lower = where[lower]
+        low = y_lower + min(shapes_lower.extent(layer)[0] for layer in ("m3", "activ") if shapes_lower.extent(layer))
+        high = y_upper + max(shapes_upper.extent(layer)[1] for layer in ("m3", "activ") if shapes_upper.extent(layer))
+        trunks.append((net, index, low, high))
+    for net, index, low, high in trunks:
+        for other, other_index, other_low, other_high in trunks:
+            if (other, other_low) != (net, low) and other_index == index:
+                assert high + 0.21 < other_low or other_high + 0.21 < low, f"trunks {net} and {other} overlap"
+        x = place_x(index)
         shapes_all.box("m4", x - 0.1, low, x + 0.1, high)
-        for ty, _, _ in tracks_all[net]:
-            shapes_all.square("via3", x, ty, 0.19)
+        for ty, left, right in tracks_all[net]:
+            if low <= ty <= high and left + 0.1 <= x <= right - 0.1:
+                shapes_all.square("via3", x, ty, 0.19)
+            else:
+                assert not (low <= ty <= high and (left - 0.3 < x < right + 0.3)), f"{net} track ends at its trunk"
+
     for layer, boxes in shapes_all.boxes.items():
         index = layout.layer(*LAYERS[layer])
         for x1, y1, x2, y2 in boxes:
@@ -325,6 +417,7 @@ def label(top, layout, layer, name, x, y):
     index = layout.layer(*LAYERS[layer + "pin"])
     top.shapes(index).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    top.shapes(layout.layer(*LAYERS[layer + "text"])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
 def main(path):
