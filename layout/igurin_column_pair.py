@@ -74,11 +74,13 @@ TRUNKS = {
     "VDD": 0, "VSS": 13,
     "BL0": 1, "dinb": 2, "WD": 3, "PCHB": 4, "BLB0": 5, "DIN": 7, "BL1": 8, "WEN": 9, "WDB": 10, "BLB1": 12,
     "ta": 1, "S1": 2, "DL": 3, "da": 4, "SAE": 6, "db": 9, "DLB": 10, "S1B": 11, "tb": 12,
-    "ramp": 8, "SO": 3, "saed": 4, "t2": 9, "SOB": 10,
+    "t2": 1, "SO": 3, "saed": 5, "ramp": 8, "SOB": 10,
 }
 # supply trunks beside the trunks of other nets: net, place, and the strips between which they run
 SHIELDS = [
     ("VSS", 6, "ntap_top", "ntap_mux"),
+    # a second precharge trunk, so that DLB sees the same precharge edge as DL
+    ("PCHB", 9, "read_mux", "equalize_data"),
 ]
 # track order under and over a strip; names joined by + share one track, and a supply not used
 # by the strip is a shield track across the slice
@@ -93,9 +95,11 @@ ORDER = {
     "loads": ("VDD da+db S1+S1B", "da+db"),
     "tails": ("", "SAE VSS ramp"),
     "tails_long": ("", "SAE VSS ramp"),
+    "stage2_pair": ("SOB SO VSS t2", ""),
+    "output_reset": ("SO+SOB VDD", ""),
 }
 # buses reach both slice edges on one track only, so that they join the mirrored slice there
-HOME = {"PCHB": "precharge", "SAE": "tails", "WEN": "write_hold"}
+HOME = {"SAE": "tails", "WEN": "write_hold"}
 MATCHED = [("BL0", "BLB0"), ("BL1", "BLB1"), ("DL", "DLB"), ("WD", "WDB"), ("da", "db"), ("S1", "S1B"),
            ("ta", "tb"), ("SO", "SOB")]
 TOP_PORTS = ["BL0", "BLB0", "BL1", "BLB1"]
@@ -394,6 +398,7 @@ def build_slice(layout):
         low = y_lower + min(shapes_lower.extent(layer)[0] for layer in ("m3", "activ") if shapes_lower.extent(layer))
         high = y_upper + max(shapes_upper.extent(layer)[1] for layer in ("m3", "activ") if shapes_upper.extent(layer))
         trunks.append((net, index, low, high))
+    trunks += fillers(trunks, tracks_all, height)
     for net, index, low, high in trunks:
         for other, other_index, other_low, other_high in trunks:
             if (other, other_low) != (net, low) and other_index == index:
@@ -401,9 +406,9 @@ def build_slice(layout):
         x = place_x(index)
         shapes_all.box("m4", x - 0.1, low, x + 0.1, high)
         for ty, left, right in tracks_all[net]:
-            if low <= ty <= high and left + 0.1 <= x <= right - 0.1:
+            if low + 0.145 <= ty <= high - 0.145 and left + 0.1 <= x <= right - 0.1:
                 shapes_all.square("via3", x, ty, 0.19)
-            else:
+            elif net not in SUPPLIES:
                 assert not (low <= ty <= high and (left - 0.3 < x < right + 0.3)), f"{net} track ends at its trunk"
 
     for layer, boxes in shapes_all.boxes.items():
@@ -411,6 +416,23 @@ def build_slice(layout):
         for x1, y1, x2, y2 in boxes:
             cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
     return cell, height, tracks_all
+
+
+def fillers(trunks, tracks, height):
+    """Supply trunks in every free stretch of every place that crosses a supply track."""
+    found = []
+    for index in range(14):
+        taken = sorted((low, high) for _, other, low, high in trunks if other == index)
+        edges = [(-1.0, 0.3 - 0.22)] + taken + [(height - 0.3 + 0.22, height + 1)]
+        for (_, start), (end, _) in zip(edges, edges[1:]):
+            low, high = start + 0.22, end - 0.22
+            if high - low < 0.8:
+                continue
+            crossings = {net: [y for y, _, _ in tracks[net] if low + 0.15 <= y <= high - 0.15] for net in SUPPLIES}
+            net = max(sorted(SUPPLIES), key=lambda name: len(crossings[name]))
+            if crossings[net]:
+                found.append((net, index, low, high))
+    return found
 
 
 def label(top, layout, layer, name, x, y):
