@@ -6,7 +6,7 @@ GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benche
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
 	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
 
-.PHONY: all netlists pattern crossings layout model bist bist-flow datasheet test pytest signoff pending clean
+.PHONY: all netlists pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending clean
 
 all: netlists
 
@@ -28,6 +28,11 @@ crossings: netlists
 layout:
 	mkdir -p build
 	klayout -zz -r layout/igurin_column_pair.py -rd output=build/igurin_column_pair.gds
+
+# coupling and true-to-complement match of the extracted pair, from the netlist that the extraction writes
+parasitics: layout
+	signoff run signoff/igurin_column_pair.toml --only pex
+	$(PYTHON) scripts/pair_parasitics.py build/signoff/igurin_column_pair/netlists/igurin_column_pair.spice
 
 doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
 	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@
