@@ -67,8 +67,8 @@ PLACES = {
     "read_mux": (0.95, 2.05, 3.95, 5.05),
 }
 
-# vertical metal4 trunks, 14 to a slice on a grid of WIDTH / 14, so that each column holds seven
-# bitlines at the column's own place, a supply between the columns and at both slice edges
+# vertical metal4 trunks on a grid of WIDTH / 14, seven places a column, with each column's bitlines
+# at its own places and a supply between the columns and at both slice edges
 # true and complement nets sit at mirrored places, and nets that move during a read stay apart
 TRUNKS = {
     "VDD": 0, "VSS": 13,
@@ -196,7 +196,7 @@ def segment_starts(name, segments):
     return starts
 
 
-def zone_slots(name, nets, order):
+def zone_slots(nets, order):
     """Track places of a zone's nets, as lists of nets that share a track."""
     slots, placed = [], set()
     for word in order.split():
@@ -260,7 +260,7 @@ def draw_devices(name, kind, w, l, text):
     below = list(dict.fromkeys(net for net, _, _ in diffusions if COUNTS[net] > 1 or net in SUPPLIES))
     above = list(dict.fromkeys(net for net, _ in groups))
     orders = ORDER.get(name, ("", ""))
-    below_slots, above_slots = zone_slots(name, below, orders[0]), zone_slots(name, above, orders[1])
+    below_slots, above_slots = zone_slots(below, orders[0]), zone_slots(above, orders[1])
     slot_of = {}
     for zone, slots, place in ((below, below_slots, lambda i: -0.45 - PITCH * i),
                                (above, above_slots, lambda i: pad_y + PITCH * i)):
