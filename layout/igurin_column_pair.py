@@ -72,16 +72,25 @@ PLACES = {
 # true and complement nets sit at mirrored places, and nets that move during a read stay apart
 TRUNKS = {
     "VDD": 0, "VSS": 13,
-    "BL0": 1, "dinb": 2, "WD": 3, "PCHB": 4, "BLB0": 5, "DIN": 7, "BL1": 8, "WEN": 9, "WDB": 10, "BLB1": 12,
+    "BL0": 1, "WD": 2, "PCHB": 3, "WDB": 4, "BLB0": 5, "DIN": 7, "BL1": 8, "dinb": 9, "WEN": 10, "BLB1": 12,
     "ta": 1, "S1": 2, "DL": 3, "da": 4, "SAE": 6, "db": 9, "DLB": 10, "S1B": 11, "tb": 12,
     "t2": 1, "SO": 3, "saed": 5, "ramp": 8, "SOB": 10,
 }
 # supply trunks beside the trunks of other nets: net, place, and the strips between which they run
 SHIELDS = [
     ("VSS", 6, "ntap_top", "ntap_mux"),
-    # a second precharge trunk, so that DLB sees the same precharge edge as DL
+    # the precharge trunk sits midway between each column's bitlines, and below the read mux it
+    # splits in two beside the data lines, so that true and complement see the same precharge edge
+    ("PCHB", 4, "read_mux", "equalize_data"),
     ("PCHB", 9, "read_mux", "equalize_data"),
+    # stubs beside the outer bitlines match those beside the inner ones over the read mux
+    ("PCHB", 2, "read_mux", "read_mux"),
+    ("PCHB", 11, "read_mux", "read_mux"),
 ]
+# the lowest strip that a trunk serves, where shields take over
+LOWEST = {"PCHB": "read_mux"}
+# tracks drawn in a strip whose devices do not use the net: strip, zone and net
+EXTRA = {"read_mux": ("above", "PCHB")}
 # track order under and over a strip; names joined by + share one track, and a supply not used
 # by the strip is a shield track across the slice
 ORDER = {
@@ -98,8 +107,11 @@ ORDER = {
     "stage2_pair": ("SOB SO VSS t2", ""),
     "output_reset": ("SO+SOB VDD", ""),
 }
-# buses reach both slice edges on one track only, so that they join the mirrored slice there
-HOME = {"SAE": "tails", "WEN": "write_hold"}
+# buses reach both slice edges only in these strips, where they join the mirrored slice
+# the precharge tracks in the bitline part cross all four bitlines alike
+HOME = {"PCHB": ("precharge", "equalize", "read_mux"), "SAE": ("tails",), "WEN": ("write_hold",)}
+# tracks that also reach a second trunk of their net
+REACH = {("precharge_data", "PCHB"): (4, 9), ("equalize_data", "PCHB"): (4, 9)}
 MATCHED = [("BL0", "BLB0"), ("BL1", "BLB1"), ("DL", "DLB"), ("WD", "WDB"), ("da", "db"), ("S1", "S1B"),
            ("ta", "tb"), ("SO", "SOB")]
 TOP_PORTS = ["BL0", "BLB0", "BL1", "BLB1"]
@@ -107,8 +119,10 @@ BOTTOM_PORTS = ["DIN", "SO", "SOB"]
 CENTER = WIDTH / 2
 
 
+# a gate group's contact sits at its centre, over the middle diffusion when the group is even,
+# so that the gate net couples alike to both ends of the group
 def pad_of(xs):
-    return min(xs, key=lambda xc: (round(abs(xc - sum(xs) / len(xs)), 3), abs(xc - CENTER)))
+    return round(sum(xs) / len(xs) / 0.005) * 0.005
 
 
 def place_x(index):
@@ -259,6 +273,8 @@ def draw_devices(name, kind, w, l, text):
     tracks = defaultdict(list)
     below = list(dict.fromkeys(net for net, _, _ in diffusions if COUNTS[net] > 1 or net in SUPPLIES))
     above = list(dict.fromkeys(net for net, _ in groups))
+    if name in EXTRA:
+        (below if EXTRA[name][0] == "below" else above).append(EXTRA[name][1])
     orders = ORDER.get(name, ("", ""))
     below_slots, above_slots = zone_slots(below, orders[0]), zone_slots(above, orders[1])
     slot_of = {}
@@ -287,9 +303,11 @@ def draw_devices(name, kind, w, l, text):
             for net in slot:
                 xs = [xc for n, xc, _ in diffusions if n == net] if is_below else \
                     [pad_of(g) for n, g in groups if n == net]
-                if net in TRUNKS:
+                if (name, net) in REACH:
+                    xs += [place_x(index) for index in REACH[(name, net)]]
+                elif net in TRUNKS:
                     xs.append(trunk_x(net))
-                if net in SUPPLIES or (net in BUSES and HOME.get(net, name) == name):
+                if net in SUPPLIES or (net in BUSES and name in HOME.get(net, (name,))):
                     left, right = 0, WIDTH
                 else:
                     left, right = min(xs) - 0.15, max(xs) + 0.15
@@ -376,11 +394,14 @@ def build_slice(layout):
             tracks_all[net] += [(ty + y, left, right) for ty, left, right in found]
 
     # trunks join every track of a net; ports run on to the slice edge
+    where = {name: (y, shapes) for name, kind, w, y, shapes, tracks in placed}
     spans = {}
     for net, found in tracks_all.items():
         if len(found) > 1 or net in TOP_PORTS + BOTTOM_PORTS:
             assert net in TRUNKS, f"{net} needs a trunk"
             ys = [ty for ty, _, _ in found]
+            if net in LOWEST:
+                ys = [ty for ty in ys if ty >= where[LOWEST[net]][0]]
             spans[net] = [0.0 if net in BOTTOM_PORTS else min(ys) - 0.15, height if net in TOP_PORTS else max(ys) + 0.15]
     for net in SUPPLIES:
         spans[net] = [0.0, height]
@@ -391,12 +412,11 @@ def build_slice(layout):
     trunks = [(net, TRUNKS[net], low, high) for net, (low, high) in spans.items()]
 
     # shields run from the top of one strip to the bottom of another
-    where = {name: (y, shapes) for name, kind, w, y, shapes, tracks in placed}
     for net, index, upper, lower in SHIELDS:
         y_upper, shapes_upper = where[upper]
         y_lower, shapes_lower = where[lower]
-        low = y_lower + min(shapes_lower.extent(layer)[0] for layer in ("m3", "activ") if shapes_lower.extent(layer))
-        high = y_upper + max(shapes_upper.extent(layer)[1] for layer in ("m3", "activ") if shapes_upper.extent(layer))
+        low = y_lower + min(shapes_lower.extent(layer)[0] for layer in ("m3", "activ") if shapes_lower.extent(layer)) - 0.05
+        high = y_upper + max(shapes_upper.extent(layer)[1] for layer in ("m3", "activ") if shapes_upper.extent(layer)) + 0.05
         trunks.append((net, index, low, high))
     trunks += fillers(trunks, tracks_all, height)
     for net, index, low, high in trunks:
