@@ -418,6 +418,7 @@ def build_slice(layout):
         low = y_lower + min(shapes_lower.extent(layer)[0] for layer in ("m3", "activ") if shapes_lower.extent(layer)) - 0.05
         high = y_upper + max(shapes_upper.extent(layer)[1] for layer in ("m3", "activ") if shapes_upper.extent(layer)) + 0.05
         trunks.append((net, index, low, high))
+    # supply trunks in the free places shield the moving nets and give true and complement alike metal
     trunks += fillers(trunks, tracks_all, height)
     for net, index, low, high in trunks:
         for other, other_index, other_low, other_high in trunks:
