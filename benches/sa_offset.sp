@@ -1,9 +1,6 @@
-sense amplifier input offset by bisection on a floating read
-.include circuit/igurin_column_slice.sp
-.include circuit/igurin_precharge.sp
-.include circuit/igurin_column_mux.sp
-.include circuit/igurin_sense_amp.sp
-.include circuit/igurin_write_driver.sp
+sense amplifier offset of the extracted column pair by bisection on a floating read, at the precharge level and at VDD - 0.25 V
+.include circuit/igurin_column_pair.sp
+.include circuit/igurin_bitcell.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * column of 16 idle cells with its wire load
@@ -49,20 +46,25 @@ cblb BLB VSS 10f
 vdd vdd 0 {vdd}
 vcell vcell 0 {vdd}
 
-* slice with column 0 selected for read
-xslice bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice
+* left slice reads column 0, the right slice precharges and senses with no read current
+xpair bl0 blb0 bl1 blb1 din sol sobl bl0r blb0r bl1r blb1r dinr sor sobr
++ pchb rselb1 rselb0 wsel1 wsel0 sae wen vdd 0 igurin_column_pair
 xload0 bl0 blb0 vcell 0 bitline_load
-* the unselected pair cannot reach the decision, so it carries its capacitance alone
-cbl1 bl1 0 30f
-cblb1 blb1 0 30f
+xload1 bl1 blb1 vcell 0 bitline_load
+xload0r bl0r blb0r vcell 0 bitline_load
+xload1r bl1r blb1r vcell 0 bitline_load
 vrselb1 rselb1 0 {vdd}
 vrselb0 rselb0 0 0
 vwsel1 wsel1 0 0
 vwsel0 wsel0 0 0
 vwen wen 0 0
 vdin din 0 0
-cso so 0 3f
-csob sob 0 3f
+vdinr dinr 0 0
+* output latch inputs
+csol sol 0 3f
+csobl sobl 0 3f
+csor sor 0 3f
+csobr sobr 0 3f
 
 * precharge release at 0.3 ns, sense enable at 1.8 ns
 vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
@@ -85,7 +87,7 @@ vwindow window 0 pwl(0 0 0.9n 0 0.92n 1 1.8n 1 1.82n 0)
 bpulll bl0 0 i = v(window) * max(-v(read), 0)
 bpullr blb0 0 i = v(window) * max(v(read), 0)
 
-.save v(so) v(sob) v(xslice.dl) v(xslice.dlb)
+.save v(sol) v(sobl) v(xpair.xleft_dl) v(xpair.xleft_dlb)
 
 .control
 * 12 halvings of an 8 uA window give about 0.04 mV at the data lines
@@ -105,11 +107,11 @@ foreach level 0 0.25
 
     * data line differential at sense enable, taken at the 1.8 ns breakpoint
     let index = mean(time lt 1.8001e-9) * length(time) - 1
-    let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
+    let dv = v(xpair.xleft_dl)[index] - v(xpair.xleft_dlb)[index]
     set dv = "$&dv"
     let last = length(time) - 1
-    let so_end = v(so)[last]
-    let sob_end = v(sob)[last]
+    let so_end = v(sol)[last]
+    let sob_end = v(sobl)[last]
     if abs(so_end - sob_end) < 0.5
       let count = $unresolved + 1
       set unresolved = "$&count"

@@ -1,9 +1,6 @@
-sense amplifier operating point, gain at second stage enable, delay and energy
-.include circuit/igurin_column_slice.sp
-.include circuit/igurin_precharge.sp
-.include circuit/igurin_column_mux.sp
-.include circuit/igurin_sense_amp.sp
-.include circuit/igurin_write_driver.sp
+sense amplifier operating point, gain at second stage enable, delay and energy of the extracted column pair
+.include circuit/igurin_column_pair.sp
+.include circuit/igurin_bitcell.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * column of 16 idle cells with its wire load
@@ -50,31 +47,39 @@ vdd vdd 0 {vdd}
 vcell vcell 0 {vdd}
 vbuf vbuf 0 {vdd}
 
-* slice with column 0 selected for read
-xslice bl0 blb0 bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice
+* both slices read column 0, the left one with the test current and the right one with the opposite value
+xpair bl0 blb0 bl1 blb1 din sol sobl bl0r blb0r bl1r blb1r dinr sor sobr
++ pchb rselb1 rselb0 wsel1 wsel0 sae wen vdd 0 igurin_column_pair
 xload0 bl0 blb0 vcell 0 bitline_load
 xload1 bl1 blb1 vcell 0 bitline_load
+xload0r bl0r blb0r vcell 0 bitline_load
+xload1r bl1r blb1r vcell 0 bitline_load
 vrselb1 rselb1 0 {vdd}
 vrselb0 rselb0 0 0
 vwsel1 wsel1 0 0
 vwsel0 wsel0 0 0
 vwen wen 0 0
 vdin din 0 0
-cso so 0 3f
-csob sob 0 3f
+vdinr dinr 0 0
+csol sol 0 3f
+csobl sobl 0 3f
+csor sor 0 3f
+csobr sobr 0 3f
 
-* precharge release at 0.3 ns, sense enable from 1.8 to 2.9 ns
+* precharge release at 0.3 ns, sense enable from 1.8 to 4.3 ns, the longest time SAE is high in the macro
 vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbpchb pchb pchb_in vbuf 0 sg13g2_buf_4
-vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 2.9n {vdd} 2.95n 0)
+vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 4.3n {vdd} 4.35n 0)
 xbsae sae sae_in vbuf 0 sg13g2_buf_4
 
 * starting level
-* both bitlines are pulled to the level after precharge, then left floating
+* the bitlines are pulled to the level after precharge, then left floating
 vlevel level 0 0
 vclamp clamp 0 pwl(0 0 0.36n 0 0.38n 1 0.8n 1 0.82n 0)
 bclampl bl0 0 i = v(clamp) * 2m * max(v(bl0) - {vdd} + v(level), 0)
 bclampr blb0 0 i = v(clamp) * 2m * max(v(blb0) - {vdd} + v(level), 0)
+bclamplr bl0r 0 i = v(clamp) * 2m * max(v(bl0r) - {vdd} + v(level), 0)
+bclamprr blb0r 0 i = v(clamp) * 2m * max(v(blb0r) - {vdd} + v(level), 0)
 
 * read current
 * a cell's pull-down is modelled by a current on one bitline, switched off at sense enable
@@ -82,11 +87,16 @@ vread read 0 0
 vwindow window 0 pwl(0 0 0.9n 0 0.92n 1 1.8n 1 1.82n 0)
 bpulll bl0 0 i = v(window) * max(-v(read), 0)
 bpullr blb0 0 i = v(window) * max(v(read), 0)
+bpulllr bl0r 0 i = v(window) * max(v(read), 0)
+bpullrr blb0r 0 i = v(window) * max(-v(read), 0)
 
-* balanced amplifier for the operating point, enabled, on its own supply
+* balanced pair for the operating point, enabled, on its own supply
+* every bitline sits at the input level and column 0 is selected, so both data lines follow it
 vddop vddop 0 {vdd}
 vopin opin 0 {vdd}
-xop opin opin vddop vddop opso opsob vddop 0 igurin_sense_amp
+vopsel opsel 0 0
+xop opin opin opin opin 0 opso opsob opin opin opin opin 0 opsor opsobr
++ vddop vddop opsel opsel opsel vddop opsel vddop 0 igurin_column_pair
 
 * replicas of an input device and a second stage device
 * the first is set to the operating point's terminal voltages to give its saturation voltage
@@ -98,7 +108,7 @@ vrtwog rtwog 0 0
 vrtwod rtwod 0 0.1
 xrtwo rtwod rtwog 0 0 sg13_lv_nmos w=2u l=0.4u
 
-.save v(vddop) v(opin) v(xop.ta) v(xop.da) v(xop.s1) v(so) v(sob) v(sae) i(vdd) v(xslice.dl) v(xslice.dlb) v(xslice.xsa.s1) v(xslice.xsa.s1b) v(xslice.xsa.saed)
+.save v(vddop) v(opin) v(xop.xleft_xsa_ta) v(xop.xleft_xsa_da) v(xop.xleft_xsa_s1) v(sol) v(sobl) v(sae) i(vdd) v(xpair.xleft_dl) v(xpair.xleft_dlb) v(xpair.xleft_xsa_s1) v(xpair.xleft_xsa_s1b) v(xpair.xleft_xsa_saed)
 
 .control
 op
@@ -115,9 +125,9 @@ foreach level 0 0.25
   alter @vopin[dc] = $supply - $level
   op
   let gate = v(opin)
-  let source = v(xop.ta)
-  let drain = v(xop.da)
-  let s1 = v(xop.s1)
+  let source = v(xop.xleft_xsa_ta)
+  let drain = v(xop.xleft_xsa_da)
+  let s1 = v(xop.xleft_xsa_s1)
   set source = "$&source"
   set drain = "$&drain"
   set s1 = "$&s1"
@@ -138,12 +148,12 @@ foreach level 0 0.25
     alter @vread[dc] = $value
     tran 5p 2.9n 0 50p
     let index = mean(time lt 1.8001e-9) * length(time) - 1
-    let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
-    let enable = v(xslice.xsa.saed)
+    let dv = v(xpair.xleft_dl)[index] - v(xpair.xleft_dlb)[index]
+    let enable = v(xpair.xleft_xsa_saed)
     let k = mean(enable lt $half) * length(time) - 1
     let k1 = k + 1
     let fraction = ($half - enable[k]) / (enable[k1] - enable[k])
-    let split = v(xslice.xsa.s1) - v(xslice.xsa.s1b)
+    let split = v(xpair.xleft_xsa_s1) - v(xpair.xleft_xsa_s1b)
     let split_at = split[k] + fraction * (split[k1] - split[k])
     set dv_$pass = "$&dv"
     set split_$pass = "$&split_at"
@@ -160,27 +170,27 @@ alter @vlevel[dc] = 0
 alter @vread[dc] = 4e-6
 tran 5p 2.9n 0 50p
 let index = mean(time lt 1.8001e-9) * length(time) - 1
-let dv = v(xslice.dl)[index] - v(xslice.dlb)[index]
+let dv = v(xpair.xleft_dl)[index] - v(xpair.xleft_dlb)[index]
 let current = 4e-6 * 0.06 / dv
 set current = "$&current"
 destroy all
 alter @vread[dc] = $current
-tran 5p 3.5n 0 50p
+tran 5p 4.9n 0 50p
 let enable = v(sae)
-let k = mean((time lt 2.9e-9) * (enable lt $half)) * length(time) - 1
+let k = mean((time lt 4.3e-9) * (enable lt $half)) * length(time) - 1
 let k1 = k + 1
 let start = time[k] + ($half - enable[k]) / (enable[k1] - enable[k]) * (time[k1] - time[k])
-let output = v(sob)
-let k = mean((time lt 2.9e-9) * (output gt $half)) * length(time) - 1
+let output = v(sobl)
+let k = mean((time lt 4.3e-9) * (output gt $half)) * length(time) - 1
 let k1 = k + 1
 let finish = time[k] + (output[k] - $half) / (output[k] - output[k1]) * (time[k1] - time[k])
 let delay = 1e9 * (finish - start)
 
-* energy from sense enable until the amplifier is reset
+* energy of one slice from sense enable until the amplifier is reset, half that of the pair
 let charge = integ(i(vdd))
 let k = mean(time lt 1.8001e-9) * length(time) - 1
 let last = length(time) - 1
-let energy = -1e12 * $supply * (charge[last] - charge[k])
+let energy = -0.5e12 * $supply * (charge[last] - charge[k])
 
 echo "sat_margin_mv = $margin_0"
 echo "gain = $gain_0"

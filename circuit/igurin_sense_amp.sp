@@ -33,12 +33,13 @@ xeqa da SAE S1 VDD sg13_lv_pmos w=0.3u l=0.13u
 xeqb db SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * second stage enable delay
-* a replica of one tail discharges a gate load of about the size of S1, so the delay follows the first stage
-xdp ramp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xdn ramp SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* a tail replica discharges the gate load and about 14 fF of drawn wire, so the delay follows the first stage
+xdp ramp SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xdn ramp SAE VSS VSS sg13_lv_nmos w=0.35u l=0.5u
 xdc VSS ramp VSS VSS sg13_lv_nmos w=1u l=1u
-xdip saed ramp VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-xdin saed ramp VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* strong pull-up, so the enable rises as soon as the ramp falls past the kick devices' threshold
+xdip saed ramp VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xdin saed ramp VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * second stage
 * long gates for a low threshold under the S1 balance level
@@ -47,8 +48,8 @@ xn2b SO S1B t2 VSS sg13_lv_nmos w=2u l=0.4u
 * wide loads hold the high output near VDD against the losing input at ff_hot
 xp2a SOB SO VDD VDD sg13_lv_pmos w=2u l=0.13u
 xp2b SO SOB VDD VDD sg13_lv_pmos w=2u l=0.13u
-* a moderate tail, since the losing input carries part of it for as long as SAE is high
-xt2 t2 saed VSS VSS sg13_lv_nmos w=1u l=0.13u
+* the losing input carries part of the tail for as long as SAE is high, and 2 um still holds the high output at ff_hot
+xt2 t2 saed VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * output reset
 xrso SO SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
