@@ -66,11 +66,11 @@ csob sob 0 3f
 csor sor 0 3f
 csobr sobr 0 3f
 
-* full read from 0.3 to 1.9 ns, precharge, then the decision with sense enable at 3.9 ns
-* the first sense enable lasts 1.25 ns, so the extracted pair drives its outputs to the rails at ss_cold
-vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.9n {vdd} 1.95n 0 2.9n 0 2.95n {vdd})
+* full read from 0.3 to 2.1 ns, precharge, then the decision with sense enable at 3.9 ns
+* the first sense enable lasts 1.45 ns, so the extracted pair drives its outputs to the rails at ss_cold
+vpchb pchb_in 0 pwl(0 0 0.3n 0 0.35n {vdd} 2.1n {vdd} 2.15n 0 2.9n 0 2.95n {vdd})
 xbpchb pchb pchb_in vdd 0 sg13g2_buf_4
-vsae sae_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.9n {vdd} 1.95n 0 3.9n 0 3.95n {vdd})
+vsae sae_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 2.1n {vdd} 2.15n 0 3.9n 0 3.95n {vdd})
 xbsae sae sae_in vdd 0 sg13g2_buf_4
 
 * first read
@@ -107,7 +107,7 @@ foreach value 100e-6 -100e-6
     tran 5p 6.4n 0 50p
 
     * the first read must have reached the rails before its sense enable fell
-    let first_index = mean(time lt 1.9e-9) * length(time) - 1
+    let first_index = mean(time lt 2.1e-9) * length(time) - 1
     let first_split = abs(v(so)[first_index] - v(sob)[first_index])
     if first_split < 0.8 * v(vdd)[first_index]
       let count = $short_first + 1

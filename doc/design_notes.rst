@@ -90,6 +90,70 @@ Systematic offset of the drawn pair
 Extracted sense amplifier slower than the schematic
    The drawn pair carries about 20 fF on each tail node, 18 fF on the enable ramp (6 to 8 fF of it to SAE), 27 to 31 fF on each data line against the 6 fF that the schematic assumed, and 55 fF on SAE. In the macro at ss_cold and 105 C the access time rose from 2.81 ns to 4.01 ns, above the 4.0 ns row, with SAE to SO at 1.58 ns and ACT to SAE at 1.78 ns. The SAE driver in the control had been sized for 75 fF and now saw about 220 fF. It became three stages ending in a 12/6 um inverter, which gave 3.48 ns (SAE to SO 1.27 ns, ACT to SAE 1.55 ns). SAE to SO still misses its 0.60 ns budget line, mostly because the enable ramp now takes about 576 ps against 266 ps in the schematic. A smaller ramp capacitor (0.5 by 0.5 um in place of 1 by 1 um) passed DRC and LVS but was not taken, because the schematic slice, on which the block benches run, would then enable the second stage too early. The two driver stages are common to both taps, so the margin ratio in the macro rose from about 0.71 to 0.74 to 0.749, inside the 0.75 bar but with little room. The timer capacitors before the margin tap are to be retuned for the new driver. The larger driver and the extracted wiring also raised the active current at tt from 126 uA to 182 uA against 200 uA.
 
+Sense timing of the drawn pair
+------------------------------
+
+The figures below come from ``signoff sim`` of the sense_timing bench (the extracted pair with its bitline loads, about 180 mV between the data lines, SAE through a copy of the control's driver with three more pairs on it) and of sa_op, at ss_cold, on copies of the pair drawn with each set of sizes by a copy of the layout script, on 2026-12-25. SAE to SO in this bench is 1.26 ns with the drawn sizes, against 1.27 ns in the macro's access run, and the macro adds about 0.1 ns to the faster sets.
+
+First-stage gain at the second-stage enable
+   The first stage gains almost nothing until its tails have pulled the input sources down from the precharge level, about 0.3 ns after SAE at ss_cold. Its small-signal gain then rises quickly while the kick devices are on, and slowly once the falling ramp has turned them off. With the drawn sizes, a copy of the sense_timing bench with 0.2 and 0.6 uA sinks (about 10 and 16 mV) gave a gain of 0.3 at SAE + 0.3 ns, 2.3 at 0.4 ns, 4.3 at 0.5 ns, 5.8 at 0.6 ns and 8.3 at the enable, 0.82 ns after SAE (ss_cold, -40 C). The large-signal split is 135 mV at SAE + 0.4 ns in the macro, so the enable looked late, but a small input needs that time. Every faster ramp also ends the kick sooner, because the kick devices are gated by the ramp, and the first stage then builds its split more slowly.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Enable devices (xdp, xdn, xdin, xdip, xt2, W in um)
+        - Ramp at mid-supply after SAE (ns)
+        - SAE to SO (ns)
+        - sa_op gain, precharge level / VDD - 0.25 V
+      * - 0.3, 0.3, 0.4, 0.8, 1 (drawn)
+        - 0.75
+        - 1.26
+        - 3.71 / 2.97
+      * - 0.3, 0.3, 0.3, 2.0, 2
+        - 0.78
+        - 1.15
+        - 3.66 / 2.91
+      * - 0.3, 0.35, 0.3, 2.0, 2
+        - 0.68
+        - 1.05
+        - 3.23 / 2.25
+      * - 0.3, 0.4, 0.3, 2.0, 2
+        - 0.61
+        - 0.98
+        - 2.80 / 1.45
+      * - 0.3, 0.45, 0.3, 2.0, 2
+        - 0.55
+        - 0.92
+        - 2.34 / 0.72
+      * - 0.3, 0.6, 0.3, 2.0, 2
+        - 0.44
+        - 0.78
+        - 0.84 / 0.01
+      * - 0.3, 0.8, 0.4, 0.8, 2
+        - 0.35
+        - 0.74
+        - not run
+
+   The kept set is 1.0, 0.35, 0.3, 2.0 and 2 um (xdn 0.5 um long), which gives 1.06 ns and a gain of 3.27 at the precharge level (2.32 at VDD - 0.25 V). The strong pull-up lets the enable rise as soon as the ramp falls past the kick devices' threshold, and the 2 um second-stage tail cuts about 0.1 ns after the enable. At ff_hot with about 27 mV between the data lines the 2 um tail leaves the high output at 1.16 V against 1.18 V with 1 um. Faster sets cost offset as well as gain: on 12 mismatch samples of pair_offset at fs_hot the drawn sizes gave a sigma of 3.78 mV (-5.8 to 7.9 mV), and with the strong pull-up and the 2 um tail, xdn at 0.6 um 3.33 mV (-8.9 to 2.3 mV), 0.7 um 7.31 mV (-20.7 to 1.9 mV) and 0.8 um 5.98 mV (-19.8 to -0.5 mV). The mean moves with the enable, since an early enable leaves the decision to the second stage and to the drawn pair's couplings into S1, S1B, SO and SOB.
+
+Kick devices with a lower threshold
+   Longer kick devices keep the first stage at the kick current until the enable, because the kit's longer NMOS has a lower threshold. On a copy of the layout with the four kick devices (xka, xkb, xkra, xkrb) at 2.0/0.3 um and xdn at 0.5 um, sense_timing gave 0.96 ns and sa_op a gain of 5.72 at the precharge level and 3.25 at VDD - 0.25 V, so both gain rows would hold at ss_cold. At 2.0/0.26 um with xdn at 0.6 um it gave 0.85 ns with gains of 3.85 and 2.72. Both runs kept xdp at 0.3 um. These devices are not changed here.
+
+Slow output reset after sense enable
+   SO and SOB return high only about 1 ns after SAE falls at ss_cold, with the drawn sizes as well. The second-stage tail stays on until the ramp has been pulled back up, and it holds the low output down against the 0.5 um reset devices. The ramp's pull-up (xdp) was widened from 0.3 to 1.0 um. With the strong enable pull-up and the narrow xdp the fight lasted longer, and the active current at tt rose from 182 to 193 uA. With xdp at 1.0 um it is 178 uA.
+
+Read mux left open during sensing
+   Opening the read mux at SAE, by adding saen to the column select gates, keeps the tails' common-mode kick off the selected bitlines (0.83 and 1.01 V against 0.67 and 0.78 V 2 ns after SAE). The data lines then take the kick alone and fall further, SAE to SO rose by 8 ps, and the active current at tt was 189.8 uA with the mux opened against 189.4 uA without, since the precharge restores the data lines instead of the bitlines. The extra load on saen also delayed SAE by 25 ps. The mux stays on until ACT falls.
+
+SAE driver
+   A driver 1.5 times wider in its last two stages sharpened SAE but cut SAE to SO by only 16 ps at ss_cold and 105 C, so the driver was kept.
+
+Timer taps for a 0.70 margin ratio
+   The select, the read gating and the SAE driver are common to both taps and take most of the margin-mode delay, so smaller capacitors before the margin tap alone moved the ratio only from 0.742 to 0.725. The three stages before the margin tap now drive twice as hard (0.6 um pull-downs and 1.2 um pull-ups) and carry 0.6 by 0.3 um capacitors, and the two after it 1.25 by 0.43 um. In the control bench with 220 fF on SAE the ratio is 0.686 to 0.703 over the corners and the nominal sense delay 1.40 ns at ss_cold and 105 C. A shorter nominal delay shortens the access time, but the margin-mode differential at ss_cold and 105 C is already down to 77 mV against the 60 mV row.
+
+Review benches moved onto the extracted pair
+   When the pair was drawn, the schematic slice lost the 6 fF that had stood for each data line's wire, and sa_op's gain at VDD - 0.25 V at ss_cold fell from 1.80 to 0.63. The waveforms of that deck show why. The kick devices pull the tail to about 50 mV, and the input pair's gate capacitance drags the data lines with it, from 0.85 to 0.48 V with no wire and to 0.55 V with 6 fF. At 0.48 V the input pair has about 0.43 V of gate-source voltage, under its threshold at ss_cold, so the first stage has almost no gain when the second stage is enabled. The drawn pair carries 31 fF of wire on each data line and 14 fF on the ramp, so the slice misstates both the kick and the enable delay. sa_op, sa_history and sa_offset now simulate the extracted pair, as pair_offset does. With the drawn sizes the extracted pair gives a gain of 3.71 at the precharge level and 2.97 at VDD - 0.25 V at ss_cold, and 5.41 and 5.67 at fs_hot. The operating point has no wire in it, and its saturation margin at the precharge level moved from -81.4 to -68.8 mV at ss_cold with the drawn devices' fingers and junction areas. The history bench's first read was raised to 100 uA and its sense enable to 1.45 ns, because the extracted pair did not reach the rails within the old 0.75 ns, and the bench now counts the first reads that fall short. sa_offset keeps both levels and costs about twice the CPU of the slice.
+
 Macro benches
 -------------
 
