@@ -137,7 +137,37 @@ First-stage gain at the second-stage enable
    The kept set is 1.0, 0.35, 0.3, 2.0 and 2 um (xdn 0.5 um long), which gives 1.06 ns and a gain of 3.27 at the precharge level (2.32 at VDD - 0.25 V). The strong pull-up lets the enable rise as soon as the ramp falls past the kick devices' threshold, and the 2 um second-stage tail cuts about 0.1 ns after the enable. At ff_hot with about 27 mV between the data lines the 2 um tail leaves the high output at 1.16 V against 1.18 V with 1 um. Faster sets cost offset as well as gain: on 12 mismatch samples of pair_offset at fs_hot the drawn sizes gave a sigma of 3.78 mV (-5.8 to 7.9 mV), and with the strong pull-up and the 2 um tail, xdn at 0.6 um 3.33 mV (-8.9 to 2.3 mV), 0.7 um 7.31 mV (-20.7 to 1.9 mV) and 0.8 um 5.98 mV (-19.8 to -0.5 mV). The mean moves with the enable, since an early enable leaves the decision to the second stage and to the drawn pair's couplings into S1, S1B, SO and SOB.
 
 Kick devices with a lower threshold
-   Longer kick devices keep the first stage at the kick current until the enable, because the kit's longer NMOS has a lower threshold. On a copy of the layout with the four kick devices (xka, xkb, xkra, xkrb) at 2.0/0.3 um and xdn at 0.5 um, sense_timing gave 0.96 ns and sa_op a gain of 5.72 at the precharge level and 3.25 at VDD - 0.25 V, so both gain rows would hold at ss_cold. At 2.0/0.26 um with xdn at 0.6 um it gave 0.85 ns with gains of 3.85 and 2.72. Both runs kept xdp at 0.3 um. These devices are not changed here.
+   Longer kick devices keep the first stage at the kick current until the enable, because the kit's longer NMOS has a lower threshold. On copies of the layout with the kept enable sizes and the four kick devices (xka, xkb, xkra, xkrb) lengthened, with xdn widened to restore the enable delay against their larger gates, sense_timing and sa_op at ss_cold gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Kick devices (um)
+        - xdn (um)
+        - SAE to SO (ns)
+        - sa_op gain, precharge level / VDD - 0.25 V
+      * - 1.0/0.13 (drawn)
+        - 0.35
+        - 1.06
+        - 3.27 / 2.32
+      * - 2.0/0.3
+        - 0.5
+        - 0.97
+        - 5.85 / 3.31
+      * - 2.0/0.3
+        - 0.6
+        - 0.88
+        - 4.27 / 2.86
+      * - 2.5/0.35
+        - 0.7
+        - 0.86
+        - 5.13 / 3.01
+      * - 3.0/0.4
+        - 0.8
+        - 0.85
+        - 5.81 / 3.19
+
+   The last set passes DRC and would meet both gain rows at ss_cold. In the macro it gave an access time of 3.051 ns at ss_cold and 105 C (SAE to SO 0.940 ns, ACT to SAE 1.447 ns, since the larger gates load SAE), but an active current of 206.2 uA at tt, above the 200 uA row, because the kick current now flows until the enable. These devices are not changed here.
 
 Slow output reset after sense enable
    SO and SOB return high only about 1 ns after SAE falls at ss_cold, with the drawn sizes as well. The second-stage tail stays on until the ramp has been pulled back up, and it holds the low output down against the 0.5 um reset devices. The ramp's pull-up (xdp) was widened from 0.3 to 1.0 um. With the strong enable pull-up and the narrow xdp the fight lasted longer, and the active current at tt rose from 182 to 193 uA. With xdp at 1.0 um it is 178 uA.
@@ -152,7 +182,7 @@ Timer taps for a 0.70 margin ratio
    The select, the read gating and the SAE driver are common to both taps and take most of the margin-mode delay, so smaller capacitors before the margin tap alone moved the ratio only from 0.742 to 0.725. The three stages before the margin tap now drive twice as hard (0.6 um pull-downs and 1.2 um pull-ups) and carry 0.6 by 0.3 um capacitors, and the two after it 1.25 by 0.43 um. In the control bench with 220 fF on SAE the ratio is 0.686 to 0.703 over the corners and the nominal sense delay 1.40 ns at ss_cold and 105 C. A shorter nominal delay shortens the access time, but the margin-mode differential at ss_cold and 105 C is already down to 77 mV against the 60 mV row.
 
 Figures with the kept sizes
-   On a copy of the pair drawn with the kept enable sizes (DRC and LVS clean against the schematic) and with the retuned timer, ``signoff sim`` on 2026-12-25 gave an access time of 3.134 ns at ss_cold and 105 C (CLK to ACT 0.228 ns, ACT to SAE 1.402 ns, SAE to SO 1.071 ns, SO to Q 0.433 ns) against 3.48 ns before, an active current of 177.8 uA at tt against 182.0 uA, and a margin ratio of 0.693 to 0.714 at every corner, with tt at -40 C and ss_cold at -40 and 105 C (the bl_diff run at fs_hot completed). The control bench, with its 30 fF on SAE, gives 0.668 to 0.680, and ACT is 1.555 ns at ff_hot. The margin-mode differential at ss_cold is 77.3 mV at 105 C and 81.6 mV at -40 C, and the normal-mode one 168.7 and 164.1 mV (91.4 and 188.3 mV at fs_hot). sa_op gives a gain of 3.27 and 4.93 at the precharge level and 2.32 and 4.69 at VDD - 0.25 V (ss_cold, fs_hot), and sa_history a shift of 2.75 and 4.25 mV. The aims of 0.8 ns from SAE to SO, 3.0 ns of access and 160 uA of active current are not met. The first two need the kick devices above or an earlier enable at the cost of offset. The first stage draws about 190 uA per pair at tt for as long as SAE is high (sense_timing bench), which is 1.59 ns because SAE falls only with ACT, so about 31 uA of the active bench's average goes to the four pairs' tails on its reads. A ramp pull-up of 2 um gave 175.6 uA and 18 ps more from SAE to SO, and was not taken.
+   On a copy of the pair drawn with the kept enable sizes (DRC and LVS clean against the schematic) and with the retuned timer, ``signoff sim`` on 2026-12-25 gave an access time of 3.134 ns at ss_cold and 105 C (CLK to ACT 0.228 ns, ACT to SAE 1.402 ns, SAE to SO 1.071 ns, SO to Q 0.433 ns) against 3.48 ns before, an active current of 177.8 uA at tt against 182.0 uA, and a margin ratio of 0.693 to 0.714 at every corner, with tt at -40 C and ss_cold at -40 and 105 C (the bl_diff run at fs_hot completed). The control bench, with its 30 fF on SAE, gives 0.668 to 0.680, and ACT is 1.555 ns at ff_hot. The margin-mode differential at ss_cold is 77.3 mV at 105 C and 81.6 mV at -40 C, and the normal-mode one 168.7 and 164.1 mV (91.4 and 188.3 mV at fs_hot). sa_op gives a gain of 3.27 and 4.93 at the precharge level and 2.32 and 4.69 at VDD - 0.25 V (ss_cold, fs_hot), and sa_history a shift of 2.75 and 4.25 mV. The offset sigma of 12 pair_offset samples at fs_hot is 3.15 mV (-5.0 to 5.8 mV), and that of the first 22 sa_offset samples at ss_cold 3.42 mV at the precharge level and 6.03 mV at VDD - 0.25 V. cycle_6ns reads no bit wrong at ss_cold. The aims of 0.8 ns from SAE to SO, 3.0 ns of access and 160 uA of active current are not met. The first two need the kick devices above or an earlier enable at the cost of offset. The first stage draws about 190 uA per pair at tt for as long as SAE is high (sense_timing bench), which is 1.59 ns because SAE falls only with ACT, so about 31 uA of the active bench's average goes to the four pairs' tails on its reads. A ramp pull-up of 2 um gave 175.6 uA and 18 ps more from SAE to SO, and was not taken.
 
 Sense enable ended before ACT
    On reads the output latch holds once SO and SOB are both high again, so SAE could fall before ACT and cut the first stage's tail current. The last stage of the end-of-pulse chain rises 1.26 ns after SAE at ss_cold and 105 C, 0.82 ns at tt and 0.64 ns at ff_hot, against 2.52, 1.59 and 1.20 ns for the fall of SAE (control bench with 220 fF on SAE). Gating SAE with it would save about 11 uA at tt, but would leave only 0.15 to 0.25 ns between the output latch's flip and the fall of SAE, so it was not done.
