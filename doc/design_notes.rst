@@ -179,16 +179,16 @@ SAE driver
    A driver 1.5 times wider in its last two stages sharpened SAE but cut SAE to SO by only 16 ps at ss_cold and 105 C, so the driver was kept.
 
 Timer taps for a 0.70 margin ratio
-   The select, the read gating and the SAE driver are common to both taps and take most of the margin-mode delay, so smaller capacitors before the margin tap alone moved the ratio only from 0.742 to 0.725. The three stages before the margin tap now drive twice as hard (0.6 um pull-downs and 1.2 um pull-ups) and carry 0.6 by 0.3 um capacitors, and the two after it 1.25 by 0.43 um. In the control bench with 220 fF on SAE the ratio is 0.686 to 0.703 over the corners and the nominal sense delay 1.40 ns at ss_cold and 105 C. A shorter nominal delay shortens the access time, but the margin-mode differential at ss_cold and 105 C is already down to 77 mV against the 60 mV row.
+   The select, the read gating and the SAE driver are common to both taps and take most of the margin-mode delay, so smaller capacitors before the margin tap alone moved the ratio only from 0.742 to 0.725. The three stages before the margin tap now drive twice as hard (0.6 um pull-downs and 1.2 um pull-ups) and carry 0.6 by 0.3 um capacitors, and the two after it 1.25 by 0.43 um. In a copy of the control bench with 220 fF on SAE, the extracted pairs' load, the ratio is 0.686 to 0.703 over the corners and the nominal sense delay 1.40 ns at ss_cold and 105 C. A shorter nominal delay shortens the access time, but the margin-mode differential at ss_cold and 105 C is already down to 77 mV against the 60 mV row.
 
 Figures with the kept sizes
-   On a copy of the pair drawn with the kept enable sizes (DRC and LVS clean against the schematic) and with the retuned timer, ``signoff sim`` on 2026-12-25 gave an access time of 3.134 ns at ss_cold and 105 C (CLK to ACT 0.228 ns, ACT to SAE 1.402 ns, SAE to SO 1.071 ns, SO to Q 0.433 ns) against 3.48 ns before, an active current of 177.8 uA at tt against 182.0 uA, and a margin ratio of 0.693 to 0.714 at every corner, with tt at -40 C and ss_cold at -40 and 105 C (the bl_diff run at fs_hot completed). The control bench, with its 30 fF on SAE, gives 0.668 to 0.680, and ACT is 1.555 ns at ff_hot. The margin-mode differential at ss_cold is 77.3 mV at 105 C and 81.6 mV at -40 C, and the normal-mode one 168.7 and 164.1 mV (91.4 and 188.3 mV at fs_hot). sa_op gives a gain of 3.27 and 4.93 at the precharge level and 2.32 and 4.69 at VDD - 0.25 V (ss_cold, fs_hot), and sa_history a shift of 2.75 and 4.25 mV. The offset sigma of 12 pair_offset samples at fs_hot is 3.15 mV (-5.0 to 5.8 mV), and that of the first 22 sa_offset samples at ss_cold 3.42 mV at the precharge level and 6.03 mV at VDD - 0.25 V. cycle_6ns reads no bit wrong at ss_cold. The aims of 0.8 ns from SAE to SO, 3.0 ns of access and 160 uA of active current are not met. The first two need the kick devices above or an earlier enable at the cost of offset. The first stage draws about 190 uA per pair at tt for as long as SAE is high (sense_timing bench), which is 1.59 ns because SAE falls only with ACT, so about 31 uA of the active bench's average goes to the four pairs' tails on its reads. A ramp pull-up of 2 um gave 175.6 uA and 18 ps more from SAE to SO, and was not taken.
+   On a copy of the pair drawn with the kept enable sizes (DRC and LVS clean against the schematic) and with the retuned timer, ``signoff sim`` on 2026-12-25 gave an access time of 3.134 ns at ss_cold and 105 C (CLK to ACT 0.228 ns, ACT to SAE 1.402 ns, SAE to SO 1.071 ns, SO to Q 0.433 ns) against 3.48 ns before, an active current of 177.8 uA at tt against 182.0 uA, and a margin ratio of 0.693 to 0.714 at every corner, with tt at -40 C and ss_cold at -40 and 105 C (the bl_diff run at fs_hot completed). The control bench, with its 30 fF on SAE, gives 0.668 to 0.680, and ACT is 1.555 ns at ff_hot. The margin-mode differential at ss_cold is 77.3 mV at 105 C and 81.6 mV at -40 C, and the normal-mode one 168.7 and 164.1 mV (91.4 and 188.3 mV at fs_hot). sa_op gives a gain of 3.27 and 4.93 at the precharge level and 2.32 and 4.69 at VDD - 0.25 V (ss_cold, fs_hot), and sa_history a shift of 2.75 and 4.25 mV. The offset sigma of 12 pair_offset samples at fs_hot is 3.15 mV (-5.0 to 5.8 mV), and that of the first 22 sa_offset samples at ss_cold 3.42 mV at the precharge level and 6.03 mV at VDD - 0.25 V. cycle_6ns reads no bit wrong at ss_cold. The aims of 0.8 ns from SAE to SO, 3.0 ns of access and 160 uA of active current are not met. The first two need the kick devices above or an earlier enable at the cost of offset. The first stage draws about 190 uA per pair at tt for as long as SAE is high (a copy of the sense_timing bench), which is 1.59 ns because SAE falls only with ACT, so about 31 uA of the active bench's average goes to the four pairs' tails on its reads. A ramp pull-up of 2 um gave 175.6 uA and 18 ps more from SAE to SO, and was not taken.
 
 Sense enable ended before ACT
-   On reads the output latch holds once SO and SOB are both high again, so SAE could fall before ACT and cut the first stage's tail current. The last stage of the end-of-pulse chain rises 1.26 ns after SAE at ss_cold and 105 C, 0.82 ns at tt and 0.64 ns at ff_hot, against 2.52, 1.59 and 1.20 ns for the fall of SAE (control bench with 220 fF on SAE). Gating SAE with it would save about 11 uA at tt, but would leave only 0.15 to 0.25 ns between the output latch's flip and the fall of SAE, so it was not done.
+   On reads the output latch holds once SO and SOB are both high again, so SAE could fall before ACT and cut the first stage's tail current. The last stage of the end-of-pulse chain rises 1.26 ns after SAE at ss_cold and 105 C, 0.82 ns at tt and 0.64 ns at ff_hot, against 2.52, 1.59 and 1.20 ns for the fall of SAE (the copy of the control bench with 220 fF on SAE). Gating SAE with it would save about 11 uA at tt, but would leave only 0.15 to 0.25 ns between the output latch's flip and the fall of SAE, so it was not done.
 
 Review benches moved onto the extracted pair
-   When the pair was drawn, the schematic slice lost the 6 fF that had stood for each data line's wire, and sa_op's gain at VDD - 0.25 V at ss_cold fell from 1.80 to 0.63. The waveforms of that deck show why. The kick devices pull the tail to about 50 mV, and the input pair's gate capacitance drags the data lines with it, from 0.85 to 0.48 V with no wire and to 0.55 V with 6 fF. At 0.48 V the input pair has about 0.43 V of gate-source voltage, under its threshold at ss_cold, so the first stage has almost no gain when the second stage is enabled. The drawn pair carries 31 fF of wire on each data line and 14 fF on the ramp, so the slice misstates both the kick and the enable delay. sa_op, sa_history and sa_offset now simulate the extracted pair, as pair_offset does. With the drawn sizes the extracted pair gives a gain of 3.71 at the precharge level and 2.97 at VDD - 0.25 V at ss_cold, and 5.41 and 5.67 at fs_hot. The operating point has no wire in it, and its saturation margin at the precharge level moved from -81.4 to -68.8 mV at ss_cold with the drawn devices' fingers and junction areas. The history bench's first read was raised to 100 uA and its sense enable to 1.45 ns, because the extracted pair did not reach the rails within the old 0.75 ns, and the bench now counts the first reads that fall short. sa_offset keeps both levels and costs about twice the CPU of the slice.
+   When the pair was drawn, the schematic slice lost the 6 fF that had stood for each data line's wire, and sa_op's gain at VDD - 0.25 V at ss_cold fell from 1.80 to 0.63. The waveforms of that deck show why. The kick devices pull the tail to about 50 mV, and the input pair's gate capacitance drags the data lines with it, from 0.85 to 0.48 V with no wire and to 0.55 V with 6 fF. At 0.48 V the input pair has about 0.43 V of gate-source voltage, under its threshold at ss_cold, so the first stage has almost no gain when the second stage is enabled. The drawn pair carries 31 fF of wire on each data line and 14 fF on the ramp, so the slice misstates both the kick and the enable delay. sa_op, sa_history and sa_offset now simulate the extracted pair, as pair_offset does. With the drawn sizes the extracted pair gives a gain of 3.71 at the precharge level and 2.97 at VDD - 0.25 V at ss_cold, and 5.41 and 5.67 at fs_hot. The operating point has no wire in it, and its saturation margin at the precharge level moved from -81.4 to -68.8 mV at ss_cold with the drawn devices' fingers and junction areas. The history bench's first read was raised to 100 uA and its sense enable to 1.45 ns, because the extracted pair did not reach the rails within the old 0.75 ns, and the bench now counts the first reads that fall short. sa_offset keeps both levels and costs about 2.5 times the CPU of the slice, about a minute a sample.
 
 Macro benches
 -------------
