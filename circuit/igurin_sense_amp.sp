@@ -34,8 +34,9 @@ xeqb db SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * second stage enable delay
 * a tail replica discharges the gate load and about 14 fF of drawn wire, so the delay follows the first stage
-xdp ramp SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xdn ramp SAE VSS VSS sg13_lv_nmos w=0.35u l=0.5u
+* a wide reset, so the second stage turns off soon after SAE falls instead of fighting the output reset
+xdp ramp SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xdc VSS ramp VSS VSS sg13_lv_nmos w=1u l=1u
 * strong pull-up, so the enable rises as soon as the ramp falls past the kick devices' threshold
 xdip saed ramp VDD VDD sg13_lv_pmos w=2.0u l=0.13u
