@@ -2,13 +2,13 @@
 + Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 MARGIN VDD VSS
 
 * input latches
-xlce CE latch_en ce ceb VDD VSS igurin_input_latch
-xlwe WE latch_en we web VDD VSS igurin_input_latch
-xla4 A4 latch_en a4 ab4 VDD VSS igurin_input_latch
-xla3 A3 latch_en a3 ab3 VDD VSS igurin_input_latch
-xla2 A2 latch_en a2 ab2 VDD VSS igurin_input_latch
-xla1 A1 latch_en a1 ab1 VDD VSS igurin_input_latch
-xla0 A0 latch_en a0 ab0 VDD VSS igurin_input_latch
+xlce CE latch_en ce_q ceb VDD VSS igurin_input_latch
+xlwe WE latch_en we_q web VDD VSS igurin_input_latch
+xla4 A4 latch_en a4_q ab4 VDD VSS igurin_input_latch
+xla3 A3 latch_en a3_q ab3 VDD VSS igurin_input_latch
+xla2 A2 latch_en a2_q ab2 VDD VSS igurin_input_latch
+xla1 A1 latch_en a1_q ab1 VDD VSS igurin_input_latch
+xla0 A0 latch_en a0_q ab0 VDD VSS igurin_input_latch
 xld7 D7 latch_en din7 dinb7 VDD VSS igurin_input_latch
 xld6 D6 latch_en din6 dinb6 VDD VSS igurin_input_latch
 xld5 D5 latch_en din5 dinb5 VDD VSS igurin_input_latch
@@ -19,11 +19,11 @@ xld1 D1 latch_en din1 dinb1 VDD VSS igurin_input_latch
 xld0 D0 latch_en din0 dinb0 VDD VSS igurin_input_latch
 
 * control and sense timer
-xctl CLK ce we a0 MARGIN pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en VDD VSS
+xctl CLK ce_q we_q a0_q MARGIN pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en VDD VSS
 + igurin_control
 
 * row decoder and array
-xdec a4 a3 a2 a1 ab4 ab3 ab2 ab1 wlen
+xdec a4_q a3_q a2_q a1_q ab4 ab3 ab2 ab1 wlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 VDD VSS igurin_row_decoder
 xarray bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0
