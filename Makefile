@@ -6,7 +6,7 @@ GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benche
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
 	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
 
-.PHONY: all netlists pattern crossings layout model bist bist-flow datasheet test pytest signoff pending clean
+.PHONY: all netlists pattern crossings layout model bist bist-flow datasheet test pytest signoff pending standin clean
 
 all: netlists
 
@@ -52,6 +52,11 @@ pytest:
 
 signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
+
+# stopped macro runs repeated with other solver settings, outside CI
+# RUNS and SETTINGS pick a subset by name, and EVERY=1 runs every setting after one has completed
+standin: netlists layout
+	$(PYTHON) scripts/standin.py $(if $(RUNS),--run $(RUNS)) $(if $(SETTINGS),--setting $(SETTINGS)) $(if $(EVERY),--every)
 
 pending:
 	@echo "signoff/pending:"
