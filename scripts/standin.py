@@ -46,10 +46,12 @@ class Setting:
     tmax_ns: float | None = None
     options: str = ""
     about: str = ""
+    default: bool = True
 
 
-# tried in this order, each at or inside ngspice's default tolerances
+# tried in this order, each at or inside ngspice's default tolerances; the deck's own is run only on request
 SETTINGS = [
+    Setting("deck", about="the deck's own settings, as in CI", default=False),
     Setting("tmax_0.5n", tmax_ns=0.5, about="maximum step 0.5 ns"),
     Setting("tmax_0.3n", tmax_ns=0.3, about="maximum step 0.3 ns"),
     Setting("tmax_0.1n", tmax_ns=0.1, about="maximum step 0.1 ns"),
@@ -57,6 +59,10 @@ SETTINGS = [
     Setting("order_1", options="maxord=1", about="first-order Gear at the deck's maximum step"),
     Setting("tmax_0.05n", tmax_ns=0.05, about="maximum step 0.05 ns"),
 ]
+
+def default_settings():
+    return [setting for setting in SETTINGS if setting.default]
+
 
 # signoff's own run limit; a pattern run takes 75 to 90 minutes of CPU at 0.5 ns
 MINUTES = {"pattern": 300}
@@ -202,11 +208,11 @@ def read_table(text):
 
 
 def printed_line(text, bench, where):
-    """figures that signoff printed for one run, as in 'BENCH WHERE: a=1, b=2'"""
+    """figures that signoff printed for one run ('BENCH WHERE: a=1, b=2'), as signoff wrote them"""
     for line in text.splitlines():
         if line.startswith(f"{bench} {where}: "):
             pairs = line.split(": ", 1)[1].split(", ")
-            return {name: float(value) for name, value in (pair.split("=", 1) for pair in pairs)}
+            return dict(pair.split("=", 1) for pair in pairs)
     return {}
 
 
@@ -362,12 +368,15 @@ def attempt(run, setting, config, deck_text, rows, commit):
 def summarise(run, setting, deck_text, rows, out, output):
     """one attempt, from the ngspice log of its run and signoff's files and printout"""
     bench = bench_name(run, setting)
-    where = f"{run.corner}_sample_{run.sample}" if run.sample is not None else run.corner
+    folder, where, line = run.corner, run.corner, run.corner
+    if run.sample is not None:
+        # signoff prints a mismatch set as ranges and keeps each sample's row value in values.csv
+        folder, where, line = f"{run.corner}_sample_{run.sample}", f"{run.corner} sample {run.sample}", f"{run.corner} mismatch"
     tstop, _ = deck_times(deck_text)
-    log = out / "spec" / bench / where / "run.log"
+    log = out / "spec" / bench / folder / "run.log"
     parsed = parse_log(log.read_text(errors="replace")) if log.exists() else None
 
-    printed = printed_line(output, bench, where)
+    printed = printed_line(output, bench, line)
     verdicts, values = {}, {}
     try:
         table = read_table((out / "spec/table.md").read_text())
@@ -392,6 +401,10 @@ def summarise(run, setting, deck_text, rows, out, output):
         for key in ("analysis_s", "elapsed_s", "stop_s", "stop_node"):
             if parsed.get(key) is not None:
                 result[key] = parsed[key]
+    if run.sample is not None:
+        logs = [parse_log(path.read_text(errors="replace")) for path in sorted((out / "spec" / bench).glob("*/run.log"))]
+        result["analysis_all_s"] = round(sum(entry.get("analysis_s", 0.0) for entry in logs), 1)
+        result["samples_stopped"] = sum("stop_s" in entry for entry in logs)
     if status == "stopped":
         try:
             probes = read_probes((log.parent / PROBE_FILE).read_text(), probe_nets())
@@ -465,6 +478,11 @@ def rejudge(runs, settings):
             output = (BUILD / run.name / f"{setting.name}.out").read_text()
             result = summarise(run, setting, modified_deck(deck, setting), rows, out, output)
             result.update({key: earlier[key] for key in ("commit", "command", "wall_s", "exit") if key in earlier})
+            if "wall_s" not in result:
+                # from the first file that signoff wrote to the saved printout
+                began = min(item.stat().st_mtime for item in out.rglob("*") if item.is_file())
+                ended = (BUILD / run.name / f"{setting.name}.out").stat().st_mtime
+                result["wall_s"] = round(ended - began, 1)
             path.write_text(json.dumps(result, indent=1))
 
 
@@ -487,9 +505,11 @@ def attempt_cells(setting, result):
         text += f", {block} switching ({net} moved {swing:.2f} V in the last {SWITCH_WINDOW * 1e9:g} ns)"
     elif status == "stopped":
         text += ", no probed net moving"
-    rows = "; ".join(f"{name} {number(entry['value'])} ({entry['status']})" for name, entry in result.get("rows", {}).items())
-    printed = "; ".join(f"{name} {number(value)}" for name, value in result.get("printed", {}).items())
+    rows = "; ".join(f"{name} {number(entry['value'])}, {entry['status']}" for name, entry in result.get("rows", {}).items())
+    printed = "; ".join(f"{name} {value}" for name, value in result.get("printed", {}).items())
     cpu = f"{result['analysis_s']:.0f} s" if result.get("analysis_s") is not None else ""
+    if result.get("analysis_all_s") is not None:
+        cpu += f" ({result['analysis_all_s']:.0f} s for every sample)"
     wall = f"{result['wall_s']:.0f} s" if result.get("wall_s") is not None else ""
     return [setting.about, result.get("commit", ""), text, rows or "none", printed or "none", cpu, wall]
 
@@ -502,8 +522,9 @@ def run_section(run, rows):
     _, tmax = deck_times(deck)
     text = f"In CI the deck runs with a {tmax * 1e9:g} ns maximum step and stops at {run.where}."
     if run.sample is not None:
-        text += (f" Samples 1 to {run.sample} are run again, because a sample's seed is its number,"
-                 f" and sample {run.sample} is read.")
+        text += (f" Samples 1 to {run.sample} are run again, because a sample's seed is its number."
+                 f" The row value is that of sample {run.sample}, its status and the printed ranges"
+                 f" cover the {run.sample} samples, and the CPU is that of sample {run.sample}.")
     lines.append(text)
 
     results = []
@@ -584,7 +605,7 @@ def main(argv=None):
         if name not in settings:
             parser.error(f"unknown setting {name}; listed: {', '.join(settings)}")
     runs = [names[name] for name in args.run] if args.run else RUNS
-    chosen = [settings[name] for name in args.setting] if args.setting else SETTINGS
+    chosen = [settings[name] for name in args.setting] if args.setting else default_settings()
 
     status = 0
     if args.rejudge:

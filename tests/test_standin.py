@@ -65,6 +65,12 @@ def test_probes_are_written_right_after_the_run():
     assert after.count("v(") == len(standin.probe_nets())
 
 
+def test_the_decks_own_setting_changes_nothing_but_the_probes():
+    deck = standin.modified_deck(DECK, standin.SETTINGS[0])
+    assert standin.SETTINGS[0].name == "deck" and not standin.SETTINGS[0].default
+    assert ".tran 20p 110.000n 0 0.2n" in deck and ".options" not in deck
+
+
 def test_a_step_is_tried_only_below_the_decks_own():
     settings = {setting.name: setting for setting in standin.SETTINGS}
     assert not standin.applies(settings["tmax_0.5n"], DECK)
@@ -160,8 +166,18 @@ def test_values_and_table_are_read():
 
 def test_printed_figures_come_from_signoffs_line_for_the_run():
     printed = standin.printed_line(case("bl_diff_signoff.out"), BENCH, "fs_hot")
-    assert printed["margin_ratio"] == pytest.approx(0.74324)
+    assert printed["margin_ratio"] == "0.74324"
     assert standin.printed_line(case("bl_diff_signoff.out"), BENCH, "ss_cold") == {}
+
+
+def test_a_mismatch_sample_is_read_from_its_own_row_value():
+    values = standin.read_values(case("mismatch_values.csv"))
+    seventh = [entry for entry in values if entry["where"] == "ss_cold sample 7"]
+    assert len(values) == 7 and len(seventh) == 1
+    assert seventh[0]["value"] == pytest.approx(170.2972)
+    bench = "standin_bl_diff_mismatch_ss_cold_7_tmax_0p1n"
+    printed = standin.printed_line(case("mismatch_signoff.out"), bench, "ss_cold mismatch")
+    assert printed["dv_mv"] == "167.05..185.42(sigma 6.56)"
 
 
 def test_a_table_without_its_columns_is_refused():
@@ -205,7 +221,7 @@ def test_a_short_probe_row_is_refused():
 
 def test_first_settings_of_every_run_go_ahead_of_second_ones():
     runs = [standin.RUNS[0], BL_DIFF]
-    plans = standin.plan_attempts(runs, standin.SETTINGS)
+    plans = standin.plan_attempts(runs, standin.default_settings())
     order = [(run.name, setting.name) for _, _, run, setting, _ in plans]
     assert order[:2] == [("pattern_ss_cold", "tmax_0.5n"), ("bl_diff_fs_hot", "tmax_0.1n")]
     assert ("bl_diff_fs_hot", "tmax_0.5n") not in order
