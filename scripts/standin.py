@@ -506,12 +506,11 @@ def attempt_cells(setting, result):
     elif status == "stopped":
         text += ", no probed net moving"
     rows = "; ".join(f"{name} {number(entry['value'])}, {entry['status']}" for name, entry in result.get("rows", {}).items())
-    printed = "; ".join(f"{name} {value}" for name, value in result.get("printed", {}).items())
     cpu = f"{result['analysis_s']:.0f} s" if result.get("analysis_s") is not None else ""
     if result.get("analysis_all_s") is not None:
         cpu += f" ({result['analysis_all_s']:.0f} s for every sample)"
     wall = f"{result['wall_s']:.0f} s" if result.get("wall_s") is not None else ""
-    return [setting.about, result.get("commit", ""), text, rows or "none", printed or "none", cpu, wall]
+    return [setting.about, result.get("commit", ""), text, rows or "none", cpu, wall]
 
 
 def run_section(run, rows):
@@ -535,16 +534,20 @@ def run_section(run, rows):
     if not results:
         lines += ["No stand-in has been run.", ""]
         return lines
-    first = next((pair for pair in results if pair[1]["status"] == "completed"), None)
+    first = next((pair for pair in results if pair[0].default and pair[1]["status"] == "completed"), None)
     if first:
         lines.append(f"The stand-in figures are those of {first[0].about}, on commit {first[1]['commit']}.")
     else:
         lines.append("No setting that was tried has completed, so the run has no stand-in figure.")
     lines.append("")
 
-    table = [["Setting", "Commit", "Result", "Rows (signoff)", "Printed", "CPU", "Wall"]]
+    table = [["Setting", "Commit", "Result", "Rows (signoff)", "CPU", "Wall"]]
     table += [attempt_cells(setting, result) for setting, result in results]
     lines += rst_table(table) + [""]
+
+    if first and first[1].get("printed"):
+        printed = ", ".join(f"{name} {value}" for name, value in first[1]["printed"].items())
+        lines += [f"Printed by signoff for {first[0].about}: {printed}.", ""]
 
     judged = bench_rows(run, rows)
     if judged:
@@ -573,14 +576,16 @@ def write_page(runs):
              "OSDI retry with the kit's PSP103 (design notes, cause of the time step collapse), and their "
              "rows stay pending with a tool reason. Each such run is repeated here outside CI with a "
              "smaller maximum step, a tighter reltol or first-order integration, never looser than "
-             "ngspice's defaults, through signoff sim with the locked rows of its bench copied onto the copy "
-             "as stretch rows. The first setting in the order below that completes gives the stand-in "
+             "ngspice's defaults. The copy runs through signoff sim with the locked rows of its bench "
+             "copied onto it as stretch rows, so the row values and statuses below are signoff's own. "
+             "As in CI, the column pairs are simulated from their extracted layout and the other blocks "
+             "from their schematics. The first setting in each table that completes gives the stand-in "
              "figure, and every attempt is listed.", "",
-             "A setting that completes is evidence for that run on that commit only, because a stop "
-             "depends on the step sequence and any change to the design moves it. Rows and statuses are "
-             "signoff's own. CPU is ngspice's analysis time of a single-threaded run, and wall is the "
-             "time of the whole signoff sim call. The block named at a stop is the one whose saved "
-             "nets moved most just before it, because ngspice names only the first node of its list.", ""]
+             "A completed setting is evidence for that run on that commit only, because a stop depends on "
+             "the step sequence and any change to the design moves it. CPU is ngspice's analysis time of "
+             "a single-threaded run, and wall is the time of the whole signoff sim call, extraction "
+             "included. The block named at a stop is the one whose saved nets moved most in the last "
+             f"{SWITCH_WINDOW * 1e9:g} ns before it, because ngspice names only the first node of its list.", ""]
     for run in runs:
         lines += run_section(run, rows)
     PAGE.write_text("\n".join(lines).rstrip() + "\n")
