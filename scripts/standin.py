@@ -71,13 +71,15 @@ DEFAULT_MINUTES = 60
 # macro nets saved for the state before a stop, by block; nets inside the extracted pair are avoided
 MACRO = "xh.xdut"
 PROBES = {
-    "input latches": ["latch_en"],
-    "control": ["xctl.act", "pchb", "wlen", "wen", "le", "rselb0", "rselb1"],
+    "input latches": ["latch_en", "xlwe.x", "we", "xla0.x", "a0", "ce"],
+    "pulse latch": ["xctl.clkd", "xctl.setb", "xctl.act", "xctl.actbi", "xctl.end"],
+    "control": ["pchb", "wlen", "wen", "le", "rselb0", "rselb1"],
     "row decoder": [f"wl{row}" for row in range(16)],
     "bitlines": [f"bl{column}" for column in range(4)] + [f"blb{column}" for column in range(4)],
     "sense amplifiers": ["sae"] + [f"so{bit}" for bit in range(8)] + [f"sob{bit}" for bit in range(8)],
 }
-OUTPUT_PROBES = {"output latches": [f"q{bit}" for bit in range(8)]}
+BENCH_PROBES = {"bench clock and inputs": ["clk_in", "xh.clk", "xh.ce", "xh.we", "xh.a0"],
+                "output latches": [f"q{bit}" for bit in range(8)]}
 PROBE_FILE = "standin_probes.txt"
 END_FIGURE = "standin_end_ns"
 
@@ -90,7 +92,7 @@ def probe_nets():
     nets = []
     for block, names in PROBES.items():
         nets += [(block, f"{MACRO}.{name}") for name in names]
-    for block, names in OUTPUT_PROBES.items():
+    for block, names in BENCH_PROBES.items():
         nets += [(block, name) for name in names]
     return nets
 
@@ -212,6 +214,9 @@ def printed_line(text, bench, where):
     for line in text.splitlines():
         if line.startswith(f"{bench} {where}: "):
             pairs = line.split(": ", 1)[1].split(", ")
+            # a run that gave no figures is reported on the same line with ngspice's message
+            if not all(re.match(r"\w+=", pair) for pair in pairs):
+                return {}
             return dict(pair.split("=", 1) for pair in pairs)
     return {}
 
@@ -453,7 +458,12 @@ def run_all(runs, settings, jobs, every):
                 (BUILD / run.name / f"{setting.name}.json").write_text(json.dumps(skipped, indent=1))
                 return skipped
         print(f"start {run.name} {setting.name}", flush=True)
-        result = attempt(run, setting, config, text, rows, commit)
+        try:
+            result = attempt(run, setting, config, text, rows, commit)
+        except Exception as error:
+            result = {"run": run.name, "setting": setting.name, "status": "failed", "commit": commit,
+                      "reason": f"the attempt could not be summarised ({type(error).__name__}: {error})"}
+            (BUILD / run.name / f"{setting.name}.json").write_text(json.dumps(result, indent=1))
         print(f"done {run.name} {setting.name}: {result['status']} {result['reason']}", flush=True)
         if result["status"] == "completed":
             with lock:

@@ -170,6 +170,11 @@ def test_printed_figures_come_from_signoffs_line_for_the_run():
     assert standin.printed_line(case("bl_diff_signoff.out"), BENCH, "ss_cold") == {}
 
 
+def test_a_stopped_run_prints_no_figures():
+    bench = "standin_bl_diff_fs_hot_deck"
+    assert standin.printed_line(case("bl_diff_stopped_signoff.out"), bench, "fs_hot") == {}
+
+
 def test_a_mismatch_sample_is_read_from_its_own_row_value():
     values = standin.read_values(case("mismatch_values.csv"))
     seventh = [entry for entry in values if entry["where"] == "ss_cold sample 7"]
