@@ -71,7 +71,7 @@ DEFAULT_MINUTES = 60
 # macro nets saved for the state before a stop, by block; nets inside the extracted pair are avoided
 MACRO = "xh.xdut"
 PROBES = {
-    "input latches": ["latch_en", "xlwe.x", "we", "xla0.x", "a0", "ce"],
+    "input latches": ["latch_en", "xlce.x", "xlwe.x", "xla0.x", "xla4.x"],
     "pulse latch": ["xctl.clkd", "xctl.setb", "xctl.act", "xctl.actbi", "xctl.end"],
     "control": ["pchb", "wlen", "wen", "le", "rselb0", "rselb1"],
     "row decoder": [f"wl{row}" for row in range(16)],
@@ -149,6 +149,16 @@ def modified_deck(deck, setting):
               f"let {END_FIGURE} = time[length(time) - 1] * 1e9",
               f"print {END_FIGURE}"]
     return deck[:run] + "\n".join(record) + "\n" + deck[run:]
+
+
+def deck_probes(deck):
+    """probed nets of the deck that ran, by block, since the list may have changed since"""
+    match = re.search(rf"^wrdata {PROBE_FILE} (.*)$", deck, re.MULTILINE)
+    if not match:
+        raise ValueError("the deck writes no probes")
+    blocks = {net: block for block, net in probe_nets()}
+    nets = re.findall(r"v\(([^)]*)\)", match.group(1))
+    return [(blocks.get(net, "other"), net) for net in nets]
 
 
 def expected_figures(deck):
@@ -412,8 +422,9 @@ def summarise(run, setting, deck_text, rows, out, output):
         result["samples_stopped"] = sum("stop_s" in entry for entry in logs)
     if status == "stopped":
         try:
-            probes = read_probes((log.parent / PROBE_FILE).read_text(), probe_nets())
-            result["blocks"] = [[block, net, swing] for swing, block, net in switching_blocks(probes, probe_nets())]
+            nets = deck_probes((log.parent / "run.sp").read_text())
+            probes = read_probes((log.parent / PROBE_FILE).read_text(), nets)
+            result["blocks"] = [[block, net, swing] for swing, block, net in switching_blocks(probes, nets)]
         except (OSError, ValueError) as error:
             result["blocks_error"] = str(error)
     return result

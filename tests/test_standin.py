@@ -71,6 +71,15 @@ def test_the_decks_own_setting_changes_nothing_but_the_probes():
     assert ".tran 20p 110.000n 0 0.2n" in deck and ".options" not in deck
 
 
+def test_probes_are_read_back_from_the_deck_that_ran():
+    deck = standin.modified_deck(DECK, STEP)
+    assert standin.deck_probes(deck) == standin.probe_nets()
+    older = deck.replace("v(xh.xdut.pchb) ", "v(xh.xdut.old) ")
+    assert ("other", "xh.xdut.old") in standin.deck_probes(older)
+    with pytest.raises(ValueError):
+        standin.deck_probes(DECK)
+
+
 def test_a_step_is_tried_only_below_the_decks_own():
     settings = {setting.name: setting for setting in standin.SETTINGS}
     assert not standin.applies(settings["tmax_0.5n"], DECK)
