@@ -639,7 +639,8 @@ def main(argv=None):
     elif not args.page:
         results = run_all(runs, chosen, max(1, min(args.jobs, JOBS)), args.every)
         for run in runs:
-            if not any(result["run"] == run.name and result["status"] == "completed" for result in results):
+            tried = [result for result in results if result["run"] == run.name and result["setting"] != "deck"]
+            if tried and not any(result["status"] == "completed" for result in tried):
                 print(f"no setting completed for {run.name}", file=sys.stderr)
                 status = 1
     write_page(RUNS)
