@@ -351,11 +351,17 @@ def git(*args):
     return subprocess.run(["git", *args], capture_output=True, text=True, check=True).stdout.strip()
 
 
+DESIGN = ["circuit", "benches", "layout", "signoff", "scripts/gen_array.py", "scripts/gen_benches.py"]
+
+
+def design_commit(commit="HEAD"):
+    """last commit up to this one that changed the design, its decks or its limits"""
+    return git("log", "-1", "--format=%h", commit, "--", *DESIGN)
+
+
 def commit_name():
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", "circuit", "benches", "layout", "signoff",
-                "scripts/gen_array.py", "scripts/gen_benches.py")
-    return commit + (" with uncommitted design changes" if dirty else "")
+    dirty = git("status", "--porcelain", "--", *DESIGN)
+    return design_commit() + (" with uncommitted design changes" if dirty else "")
 
 
 def attempt_folder(run, setting):
@@ -499,6 +505,9 @@ def rejudge(runs, settings):
             output = (BUILD / run.name / f"{setting.name}.out").read_text()
             result = summarise(run, setting, modified_deck(deck, setting), rows, out, output)
             result.update({key: earlier[key] for key in ("commit", "command", "wall_s", "exit") if key in earlier})
+            commit, _, rest = earlier.get("commit", "").partition(" ")
+            if commit:
+                result["commit"] = design_commit(commit) + (f" {rest}" if rest else "")
             if "wall_s" not in result:
                 # from the first file that signoff wrote to the saved printout
                 began = min(item.stat().st_mtime for item in out.rglob("*") if item.is_file())
