@@ -51,12 +51,17 @@ xpc2n PCHB pchbn VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 
 * sense enable on reads, about 220 fF of extracted column pairs and wire
 * act is in the gate too, so SAE drops with act even while the WE latch reopens
+* endb ends SAE two gates before act falls, which cuts the first stages' tail current
+* while the output latch already holds
 xsap1 saen sae_timer VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xsap2 saen read VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xsap3 saen act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsan1 saen sae_timer sa1 VSS sg13_lv_nmos w=1.2u l=0.13u
-xsan2 sa1 read sa2 VSS sg13_lv_nmos w=1.2u l=0.13u
-xsan3 sa2 act VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xsap4 saen endb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* a four-high stack, widened to keep the rising edge of SAE
+xsan1 saen sae_timer sa1 VSS sg13_lv_nmos w=1.6u l=0.13u
+xsan2 sa1 read sa2 VSS sg13_lv_nmos w=1.6u l=0.13u
+xsan3 sa2 act sa3 VSS sg13_lv_nmos w=1.6u l=0.13u
+xsan4 sa3 endb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 xsd1p sae1 saen VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 xsd1n sae1 saen VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xsd2p sae2 sae1 VDD VDD sg13_lv_pmos w=4.0u l=0.13u

@@ -13,20 +13,21 @@ xna2 S1 DLB ta VSS sg13_lv_nmos w=7.7u l=0.13u
 * short, wide loads for the lowest source-gate drop, 2 um2 each for matching
 xpa1 da da VDD VDD sg13_lv_pmos w=13u l=0.16u
 xpa2 S1 da VDD VDD sg13_lv_pmos w=13u l=0.16u
-* low tail current, since the loads' drop grows with it
-xta ta SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* low tail current, since the loads' drop grows with it, set by the length because a narrower diffusion has no room for a contact
+xta ta SAE VSS VSS sg13_lv_nmos w=0.3u l=0.6u
 * the tail alone would take most of the delay to pull the sources down from the precharge level, so a strong pull-down helps until the second stage starts
-xka ta SAE ka VSS sg13_lv_nmos w=1u l=0.13u
-xkra ka ramp VSS VSS sg13_lv_nmos w=1u l=0.13u
+* long gates for a low threshold, so the kick lasts until the enable while the ramp falls
+xka ta SAE ka VSS sg13_lv_nmos w=1.5u l=0.3u
+xkra ka ramp VSS VSS sg13_lv_nmos w=1.5u l=0.3u
 
 * first stage, mirror with its diode on the DLB side, output S1B
 xnb1 S1B DL tb VSS sg13_lv_nmos w=7.7u l=0.13u
 xnb2 db DLB tb VSS sg13_lv_nmos w=7.7u l=0.13u
 xpb1 S1B db VDD VDD sg13_lv_pmos w=13u l=0.16u
 xpb2 db db VDD VDD sg13_lv_pmos w=13u l=0.16u
-xtb tb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xkb tb SAE kb VSS sg13_lv_nmos w=1u l=0.13u
-xkrb kb ramp VSS VSS sg13_lv_nmos w=1u l=0.13u
+xtb tb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.6u
+xkb tb SAE kb VSS sg13_lv_nmos w=1.5u l=0.3u
+xkrb kb ramp VSS VSS sg13_lv_nmos w=1.5u l=0.3u
 
 * first stage reset
 * the mirror nodes float while SAE is low, so they are shorted together to clear the last read
@@ -36,7 +37,8 @@ xeqb db SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * second stage enable delay
 * a tail replica discharges the gate load and about 14 fF of drawn wire, so the delay follows the first stage
-xdn ramp SAE VSS VSS sg13_lv_nmos w=0.35u l=0.5u
+* wider than the tail, because the kick devices' gates are part of its load
+xdn ramp SAE VSS VSS sg13_lv_nmos w=0.45u l=0.5u
 * a wide reset, so the second stage turns off soon after SAE falls instead of fighting the output reset
 xdp ramp SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xdc VSS ramp VSS VSS sg13_lv_nmos w=1u l=1u

@@ -11,40 +11,36 @@ xmbn marginb MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * Stages propagate through narrow devices into a capacitor and reset through a wide one.
 
 * delay to the margin tap
-* capacitors set 0.70 of the nominal delay here, counting the select and the SAE driver
-* with eight sense amplifiers and their wire on it
-* these stages drive twice as hard as the two after the tap, because the select and the
-* driver already take most of the margin-mode delay
+* no capacitors here, because the select and the SAE driver with eight sense amplifiers
+* and their wire on it take 0.70 of the nominal delay by themselves
+* these stages drive twice as hard as the two after the tap for the same reason
 
 xd1p d1 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd1n d1 ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xcd1 VSS d1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u
 
 xd2pr d2s actb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xd2pi d2 d1 d2s VDD sg13_lv_pmos w=1.2u l=0.13u
 xd2ni d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd2nr d2 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcd2 VSS d2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u
 
 xd3pr d3 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd3pi d3 d2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xd3ni d3 d2 d3s VSS sg13_lv_nmos w=0.6u l=0.13u
 xd3nr d3s ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xcd3 VSS d3 VSS VSS sg13_lv_nmos w=0.6u l=0.3u
 
-* on to the nominal tap, 1.40 ns at ss_cold and 105 C from ACT to the SAE pin
+* on to the nominal tap, 1.37 ns at ss_cold and 105 C from ACT to the SAE pin
 
 xd4pr d4s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xd4pi d4 d3 d4s VDD sg13_lv_pmos w=0.6u l=0.13u
 xd4ni d4 d3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd4nr d4 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcd4 VSS d4 VSS VSS sg13_lv_nmos w=1.25u l=0.43u
+xcd4 VSS d4 VSS VSS sg13_lv_nmos w=1.2u l=0.43u
 
 xd5pr d5 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd5pi d5 d4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xd5ni d5 d4 d5s VSS sg13_lv_nmos w=0.3u l=0.13u
 xd5nr d5s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xcd5 VSS d5 VSS VSS sg13_lv_nmos w=1.25u l=0.43u
+xcd5 VSS d5 VSS VSS sg13_lv_nmos w=1.2u l=0.43u
 
 * tap select, an oai21 on the falling taps
 xsp1 SAE d5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u

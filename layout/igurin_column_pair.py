@@ -45,9 +45,9 @@ STRIPS = [
     ("input_a", "n", 1.925, 0.13, "ta ta ta DL da DL ta DLB S1 DLB ta DLB S1 DLB ta DL da DL ta ta ta"),
     ("ptap_input", "ptap", 0.36, 0, "VSS"),
     ("input_b", "n", 1.925, 0.13, "tb tb tb DLB db DLB tb DL S1B DL tb DL S1B DL tb DLB db DLB tb tb tb"),
-    ("tails", "n", 1.0, 0.13, "ta SAE ka ramp VSS ramp kb SAE tb"),
+    ("tails", "n", 1.5, 0.3, "ta SAE ka ramp VSS ramp kb SAE tb"),
     # the enable delay sits in three rows beside the tails and the second stage, with the ramp on its own trunk
-    ("tails_long", "n", 0.4, 0.5, "[0.3/0.13] saed ramp VSS | [0.3/0.5] ta SAE VSS SAE tb | [0.35/0.5] ramp SAE VSS"),
+    ("tails_long", "n", 0.4, 0.5, "[0.3/0.13] saed ramp VSS | [0.3/0.6] ta SAE VSS SAE tb | [0.45/0.5] ramp SAE VSS"),
     ("stage2_pair", "n", 1.0, 0.4, "t2 S1 SOB S1 t2 S1B SO S1B t2"),
     ("stage2_tail", "n", 2.0, 0.13, "t2 saed VSS | [1.0/1.0] VSS ramp VSS"),
     ("ptap_stage2", "ptap", 0.36, 0, "VSS"),
