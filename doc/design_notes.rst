@@ -248,11 +248,13 @@ Second pass on the redrawn pair
         - sense_timing, sa_op, ss_cold; active, tt
         - 0.763 ns, gain 7.18 / 3.61, sa_op energy 0.292 pJ; 180.6 uA
 
-   The margin-mode differential left room for a shorter sense delay, but the select and the SAE driver take most of the margin-mode delay, so the ratio decides how far the nominal tap can move. Without the capacitors before the margin tap the ratio stays near 0.70 with the nominal delay 20 to 40 ps shorter. The longer kick devices keep the first stage at the kick current until the enable, as in the trial above, and the wider xdn brings the enable forward against their larger gates. The kick also drags the data lines and the selected bitlines down in common mode, and the precharge then restores them, so each wider kick costs active current. The rows with tails narrower than 0.3 um were simulated from drawn copies that fail the pair's DRC, because a contact with its enclosure in active (Cnt.c, Cnt.g) needs 0.3 um, so the kept tails are 0.3 um wide and 0.6 um long.
+   The margin-mode differential left room for a shorter sense delay, but the select and the SAE driver take most of the margin-mode delay, so the ratio decides how far the nominal tap can move. Without the capacitors before the margin tap the ratio stays near 0.70 with the nominal delay about 30 ps shorter. The longer kick devices keep the first stage at the kick current until the enable, as in the trial above, and the wider xdn brings the enable forward against their larger gates. The kick also drags the data lines and the selected bitlines down in common mode, and the precharge then restores them, so each wider kick costs active current. The rows with tails narrower than 0.3 um were simulated from drawn copies that fail the pair's DRC, because a contact with its enclosure in active (Cnt.c, Cnt.g) needs 0.3 um, so the kept tails are 0.3 um wide and 0.6 um long.
 
-   SAE now also falls with endb, which the end-of-pulse chain sets two gates before ACT falls, so the first stages' tails stop drawing current earlier on reads. This is later than the tap weighed above, and the output latch has flipped well before it. Shortening the end-of-pulse chain itself would cut more, but ACT is 1.555 ns at ff_hot against the 1.5 ns row. Opening the read mux during sensing still gains nothing with the new pair.
+   SAE now also falls with endb, which the end-of-pulse chain sets two gates before ACT falls, so the first stages' tails stop drawing current earlier on reads. This is later than the tap weighed above. The active run at tt reads no bit wrong with it, and the access run at ss_cold and 105 C latches both values. Shortening the end-of-pulse chain itself would cut more, but ACT is 1.555 ns at ff_hot against the 1.5 ns row. Opening the read mux during sensing still gains nothing with the new pair.
 
-   The aim of 160 uA is not met. The best figures of three recorded attempts are 169.3 uA with the shorter end-of-pulse chain, which breaks the ACT width row at ff_hot, and 171.6 uA with the narrower tails alone, which misses 0.8 ns from SAE to SO. The kept set gives 176.7 uA.
+   With the kept set, DRC and LVS clean against the schematic, ``signoff sim`` on 2026-12-25 gave an access time of 2.957 ns at ss_cold and 105 C (CLK to ACT 0.229 ns, ACT to SAE 1.377 ns, SAE to SO 0.925 ns, SO to Q 0.426 ns), 0.763 ns from SAE to SO in sense_timing at ss_cold and an active current of 180.6 uA at tt. sa_op gives a gain of 7.18 and 6.00 at the precharge level and 3.61 and 6.97 at VDD - 0.25 V (ss_cold, fs_hot), and a saturation margin of -49.3 and -115.2 mV at the precharge level and 177.1 and 92.9 mV at VDD - 0.25 V. The margin-mode differential at ss_cold is 144.8 mV at -40 C and 129.4 mV at 105 C, the normal-mode one 284.0 and 280.8 mV, and the margin ratio 0.702 and 0.704 (0.703 to 0.707 at tt from -40 to 105 C). The control bench, with its 30 fF on SAE, gives a ratio of 0.662 to 0.680 over the five corners, ACT of 1.555 ns at ff_hot, and SAE high for 1.031 ns at ff_hot and 2.173 ns at ss_cold. The offset sigma of the pair's 30 pair_offset samples at tt is 5.21 mV. sa_history gives a shift of 8.58 mV at ss_cold, above the 6 mV row, and 1.90 mV at fs_hot. The shift was 8.98 mV at ss_cold with the sizes of the first pass on the redrawn pair, so it came with the redrawn pair and is not traced here.
+
+   The aim of 160 uA is not met. The best figures of three recorded attempts are 169.3 uA with the shorter end-of-pulse chain, which breaks the ACT width row at ff_hot, and 171.6 uA with the narrower tails alone, which misses 0.8 ns from SAE to SO and cannot be drawn. The kept set draws 2.3 uA more than the sizes of the first pass, because the kick now lasts until the enable, and buys 0.09 ns from SAE to SO and the gain row at VDD - 0.25 V.
 
 Macro benches
 -------------
