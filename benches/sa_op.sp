@@ -103,7 +103,7 @@ xop opin opin opin opin 0 opso opsob opin opin opin opin 0 opsor opsobr
 vrind rind 0 0
 vring ring 0 0
 vrins rins 0 0
-xrin rind ring rins 0 sg13_lv_nmos w=15.4u l=0.13u
+xrin rind ring rins 0 sg13_lv_nmos w=7.7u l=0.13u
 vrtwog rtwog 0 0
 vrtwod rtwod 0 0.1
 xrtwo rtwod rtwog 0 0 sg13_lv_nmos w=2u l=0.4u

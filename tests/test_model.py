@@ -42,9 +42,9 @@ def test_gain_is_gm_over_both_output_conductances():
 
 def test_offset_sigma_known_answer():
     stage = bias()
-    vt_n = 3.9 / math.sqrt(15.4 * 0.13)
+    vt_n = 3.9 / math.sqrt(7.7 * 0.13)
     vt_p = 2.2 / math.sqrt(13.0 * 0.16)
-    beta_n = 0.005 / math.sqrt(15.4 * 0.13)
+    beta_n = 0.005 / math.sqrt(7.7 * 0.13)
     beta_p = 0.0033 / math.sqrt(13.0 * 0.16)
     mirror = 2 * vt_n**2 + 2 * (vt_p * 0.5) ** 2 + 2 * (beta_n**2 + beta_p**2) * 100.0**2
     second = 2 * (3.9 / math.sqrt(0.8)) ** 2 / 4.0**2

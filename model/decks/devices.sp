@@ -3,11 +3,11 @@ vdd vdd 0 {vdd}
 
 * input device at the tail and mirror voltages, then with 1 mV more gate and 10 mV more drain
 vn0 dn0 0 {mirror_v}
-xn0 dn0 vdd sn 0 sg13_lv_nmos w=15.4u l=0.13u
+xn0 dn0 vdd sn 0 sg13_lv_nmos w=7.7u l=0.13u
 vn1 dn1 0 {mirror_v}
-xn1 dn1 gn1 sn 0 sg13_lv_nmos w=15.4u l=0.13u
+xn1 dn1 gn1 sn 0 sg13_lv_nmos w=7.7u l=0.13u
 vn2 dn2 0 {mirror_v + 0.01}
-xn2 dn2 vdd sn 0 sg13_lv_nmos w=15.4u l=0.13u
+xn2 dn2 vdd sn 0 sg13_lv_nmos w=7.7u l=0.13u
 vsn sn 0 {tail_v}
 vgn1 gn1 0 {vdd + 0.001}
 
