@@ -75,6 +75,9 @@ Hold bench overloaded
 Output latch reset path
    LE to Q falling took 0.37 ns at ss_cold because the internal node was lifted only by a 0.3 um keeper. The keeper was widened to 0.6 um and the set stacks to 1.5 um, giving 0.27 ns falling and 0.15 ns rising into a kit inverter and 15 fF.
 
+Input latches tied to their own pins
+   The latched CE, WE and address nets were named like the macro's pins apart from case, and SPICE names are case-insensitive, so each of these seven latches drove its own input. The control and the decoder saw the raw inputs, and a holding latch fought the bench's input buffer whenever an input changed. The bl_diff run at fs_hot stopped at 52.43 ns while the WE latch's storage node moved against the bench. The latched nets are now named ce_q, we_q and a4_q to a0_q. Every macro figure before this fix was measured with the fault in place. With the redrawn pair and the first timing pass, the fix gave an access time of 3.000 ns at ss_cold and 105 C and an active current of 177.0 uA at tt (signoff sim of the access and active benches).
+
 Column pair layout
 ------------------
 
@@ -89,6 +92,24 @@ Systematic offset of the drawn pair
 
 Extracted sense amplifier slower than the schematic
    The drawn pair carries about 20 fF on each tail node, 18 fF on the enable ramp (6 to 8 fF of it to SAE), 27 to 31 fF on each data line against the 6 fF that the schematic assumed, and 55 fF on SAE. In the macro at ss_cold and 105 C the access time rose from 2.81 ns to 4.01 ns, above the 4.0 ns row, with SAE to SO at 1.58 ns and ACT to SAE at 1.78 ns. The SAE driver in the control had been sized for 75 fF and now saw about 220 fF. It became three stages ending in a 12/6 um inverter, which gave 3.48 ns (SAE to SO 1.27 ns, ACT to SAE 1.55 ns). SAE to SO still misses its 0.60 ns budget line, mostly because the enable ramp now takes about 576 ps against 266 ps in the schematic. A smaller ramp capacitor (0.5 by 0.5 um in place of 1 by 1 um) passed DRC and LVS but was not taken, because the schematic slice, on which the block benches run, would then enable the second stage too early. The two driver stages are common to both taps, so the margin ratio in the macro rose from about 0.71 to 0.74 to 0.749, inside the 0.75 bar but with little room. The timer capacitors before the margin tap are to be retuned for the new driver. The larger driver and the extracted wiring also raised the active current at tt from 126 uA to 182 uA against 200 uA.
+
+Redraw for the array column
+   The pair was redrawn so that each column's bitlines reach its own 3.0 um of the array in the cell's order (BL0 BLB0 BL1 BLB1 in the left slice, mirrored in the right), with the data lines crossing between the columns in the read mux strip below a VDD track, a supply trunk between the two columns and at both slice edges, the write driver beside the write pass gates, a substrate tie row midway between the two input rows, and a supply trunk in every free metal4 place as symmetric dummy metal. The input pair was halved to 7.7 um. The height fell from 117.3 um to 88.75 um and the area from 1407 to 1066 um2. The couplings and the true and complement capacitances are printed by `make parasitics` from the extracted netlist.
+
+Precharge trunk beside one bitline
+   In the first redraw the precharge trunk ran beside BLB0 (6.0 fF against about 0.8 fF to BL0). At the release of precharge BLB0 was kicked 87 mV above BL0, and the offset bisection of pair_offset stuck at 485 mV, while DRC and LVS passed. The trunk now sits midway between each column's bitlines, with matching stubs beside the outer bitlines and a junction over the read mux, and BL0 and BLB0 see 0.77 and 0.78 fF to PCHB.
+
+Fill blocks
+   Nofill blocks on Activ and GatPoly made LVS fail (84 NMOS in the layout against 48). Metal nofill blocks passed DRC and LVS, but the extracted capacitance under them nearly vanished (S1 0.6 fF against 17 fF), and the cause was not traced. No fill blocks are drawn, and the supply trunks in the free metal4 places stand in as symmetric dummy metal.
+
+Off-grid contacts of the flipped row
+   Drawing the upper input row upside down left 88 contacts half a 5 nm step off the grid (CntB.h1). The contact offset is snapped to the grid before the row is flipped.
+
+Supply trunk ends
+   The free-place supply trunks first ended 0.05 um past a via3 (16 errors of M4.c1). Vias keep 0.145 um from the trunk ends.
+
+Unlike neighbours of the first redraw
+   The first redraw had true and complement nets 10% to 24% apart (bitlines, WD and WDB, DL and DLB, SO and SOB), because their trunks had unlike neighbours. Mirrored trunk places, supply trunks in the free places, one shared reset track for SO and SOB, and gate contacts at the centre of their group brought every pair within 2.3%.
 
 Sense timing of the drawn pair
 ------------------------------
