@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
+The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -128,5 +128,59 @@ The plan was reviewed before design by reviewers who read only the specification
      - Each block's shortest bench runs once at three crossings (make crossings), written to the crossings page, outside CI.
      - doc/crossings.rst
      - 55 of 60 figures met; the 5 misses are the operating-point rule of F2
+   * - G1
+     - major (tool)
+     - Macro runs stop in ngspice: the pattern runs at ss_cold (93.4 ns) and fs_hot (2.113 us of 3.89 us), bl_diff at fs_hot and one bl_diff_mismatch sample. The review read the cause in ngspice's source: after a rejected step every OSDI device is evaluated again at the failed Newton iterate, where PSP103 returns NaN, so a smaller step only moves the stop.
+     - The rows stay listed with a 'tool:' reason. `make standin` repeats each stopped run outside CI with several solver settings side by side, each at or inside ngspice's default tolerances, and writes every attempt to the stand-in page.
+     - stand-in runs (doc/standin.rst), figures beside the stopped rows in the README
+     - STATUS_G1
+   * - G2
+     - major
+     - Each data line ran between the two bitlines that it selects, with 5.8 to 6.6 fF of extracted coupling to each, so the unselected column's falling bitline took about 150 mV from the high data line at ss_cold.
+     - Each data line crosses between the columns in the read mux strip below a VDD track, and a supply trunk runs between every data line and every bitline that it does not select.
+     - extracted coupling of each data line to each bitline that it does not select, at most 1 fF (make parasitics); bl_diff
+     - met: at most 0.127 fF from a data line to a bitline that it does not select, and at most 0.216 fF between the columns' bitlines (make parasitics)
+   * - G3
+     - major
+     - The 15.4 um input devices loaded each data line with about 31 fF of gate when idle and 56 fF while sensing, for an offset sigma of 3.1 mV against 12 mV.
+     - The input devices are halved to 7.7 um, which keeps the offset sigma under about 6 mV at every corner and halves their gate load on the data lines.
+     - sa_offset (50 samples, five corners) and pair_offset (30 samples)
+     - STATUS_G3
+   * - G4
+     - medium
+     - WD and WDB ran 90 um through the sense amplifier (42.1 against 36.7 fF, 12.8% apart, with SAE coupling 11.9 fF onto WD), and the enable ramp ran beside SAE.
+     - The write driver sits beside the write pass gates, the enable ramp has its own trunk away from SAE, and the enable delay was retuned with the extracted wire.
+     - extracted true and complement capacitance within 3% (make parasitics); SAE to SO at ss_cold
+     - met: every true and complement pair within 2.3% (WD and WDB 0.7%), ramp to SAE 0.69 fF (make parasitics)
+   * - G5
+     - medium
+     - The bitline ports were nested (BL0 BL1 ... BLB1 BLB0), which no 3.0 um array column meets without a crossover, and the pair was 117.3 um tall.
+     - Each column presents BL and BLB at its own 3.0 um in the order of the cell, with a supply trunk between the columns. The pair is 88.75 um tall.
+     - port order and pitch of the drawn pair; LVS; pair height
+     - met for the pair: ports at the cell pitch, height 88.75 um; the abutment is checked with the drawn array
+   * - G6
+     - medium
+     - No substrate tie between the two mirrors' input rows (1.9 and 9.1 um from their taps), low metal density over the sense amplifier, and pin text only on the pin layers.
+     - A tie row sits midway between the two input rows, the upper row drawn upside down so that both face it alike. Every free metal4 place carries a supply trunk as symmetric dummy metal, and pin text is also drawn on the kit's Metal3 and Metal4 text layers.
+     - DRC, LVS, the own LU.b and wide-metal checks, pair_offset
+     - STATUS_G6
+   * - G7
+     - medium
+     - The model's read error rate ignores the spread of the cell's read current, repeats device sizes as constants, and is 1.38 times optimistic at the margin tap.
+     - Planned with the drawn cell and array, whose extracted cell gives the spread.
+     - model tests with known answers; model against bl_diff_mismatch at ss_cold
+     - open: not built yet (listed in signoff/pending)
+   * - G8
+     - medium
+     - Thin margins: access 3.48 ns against 4.0 ns, active current 182 uA against 200 uA, margin ratio 0.736 to 0.749 against about 0.70.
+     - G3 and G4 first, then the second-stage enable, the kick devices, the tails and the timer taps retuned on the extracted pair, and sense enable ended two gates before the end of the pulse (design notes, sense timing of the drawn pair).
+     - access, active and bl_diff at every corner
+     - STATUS_G8
+   * - G9
+     - medium
+     - At ss_cold the second stage was enabled about 0.4 ns after S1 and S1B had split, and the tails' turn-on kicked the data lines and, through the open read mux, the selected bitline by about 0.3 V.
+     - The enable delay pulls down faster with longer kick devices, so the second stage starts when the first stage has split. The read mux stays open until the end of the pulse, because opening it at SAE gave no gain in access time or current (attempts in the design notes).
+     - SAE to SO of the extracted pair at ss_cold; access; sa_history; pair_offset
+     - STATUS_G9
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).
