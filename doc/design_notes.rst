@@ -94,7 +94,7 @@ Extracted sense amplifier slower than the schematic
    The drawn pair carries about 20 fF on each tail node, 18 fF on the enable ramp (6 to 8 fF of it to SAE), 27 to 31 fF on each data line against the 6 fF that the schematic assumed, and 55 fF on SAE. In the macro at ss_cold and 105 C the access time rose from 2.81 ns to 4.01 ns, above the 4.0 ns row, with SAE to SO at 1.58 ns and ACT to SAE at 1.78 ns. The SAE driver in the control had been sized for 75 fF and now saw about 220 fF. It became three stages ending in a 12/6 um inverter, which gave 3.48 ns (SAE to SO 1.27 ns, ACT to SAE 1.55 ns). SAE to SO still misses its 0.60 ns budget line, mostly because the enable ramp now takes about 576 ps against 266 ps in the schematic. A smaller ramp capacitor (0.5 by 0.5 um in place of 1 by 1 um) passed DRC and LVS but was not taken, because the schematic slice, on which the block benches run, would then enable the second stage too early. The two driver stages are common to both taps, so the margin ratio in the macro rose from about 0.71 to 0.74 to 0.749, inside the 0.75 bar but with little room. The timer capacitors before the margin tap are to be retuned for the new driver. The larger driver and the extracted wiring also raised the active current at tt from 126 uA to 182 uA against 200 uA.
 
 Redraw for the array column
-   The pair was redrawn so that each column's bitlines reach its own 3.0 um of the array in the cell's order (BL0 BLB0 BL1 BLB1 in the left slice, mirrored in the right), with the data lines crossing between the columns in the read mux strip below a VDD track, a supply trunk between the two columns and at both slice edges, the write driver beside the write pass gates, a substrate tie row midway between the two input rows, and a supply trunk in every free metal4 place as symmetric dummy metal. The input pair was halved to 7.7 um. The height fell from 117.3 um to 88.75 um and the area from 1407 to 1066 um2. The couplings and the true and complement capacitances are printed by `make parasitics` from the extracted netlist.
+   The pair was redrawn so that each column's bitlines reach its own 3.0 um of the array in the cell's order (BL0 BLB0 BL1 BLB1 in the left slice, mirrored in the right), with the data lines crossing between the columns in the read mux strip below a VDD track, a supply trunk between the two columns and at both slice edges, the write driver beside the write pass gates, a substrate tie row midway between the two input rows, and a supply trunk in every free metal4 place as symmetric dummy metal. The input pair was halved to 7.7 um. The height fell from 117.3 um to 88.75 um and the area from 1407 to 1066 um2 (1098.5 um2 after the kick devices were lengthened). The couplings and the true and complement capacitances are printed by `make parasitics` from the extracted netlist.
 
 Precharge trunk beside one bitline
    In the first redraw the precharge trunk ran beside BLB0 (6.0 fF against about 0.8 fF to BL0). At the release of precharge BLB0 was kicked 87 mV above BL0, and the offset bisection of pair_offset stuck at 485 mV, while DRC and LVS passed. The trunk now sits midway between each column's bitlines, with matching stubs beside the outer bitlines and a junction over the read mux, and BL0 and BLB0 see 0.77 and 0.78 fF to PCHB.
@@ -276,6 +276,12 @@ Second pass on the redrawn pair
    With the kept set, DRC and LVS clean against the schematic, ``signoff sim`` on 2026-12-25 gave an access time of 2.957 ns at ss_cold and 105 C (CLK to ACT 0.229 ns, ACT to SAE 1.377 ns, SAE to SO 0.925 ns, SO to Q 0.426 ns), 0.763 ns from SAE to SO in sense_timing at ss_cold and an active current of 180.6 uA at tt. sa_op gives a gain of 7.18 and 6.00 at the precharge level and 3.61 and 6.97 at VDD - 0.25 V (ss_cold, fs_hot), and a saturation margin of -49.3 and -115.2 mV at the precharge level and 177.1 and 92.9 mV at VDD - 0.25 V. The margin-mode differential at ss_cold is 144.8 mV at -40 C and 129.4 mV at 105 C, the normal-mode one 284.0 and 280.8 mV, and the margin ratio 0.702 and 0.704 (0.703 to 0.707 at tt from -40 to 105 C). The control bench, with its 30 fF on SAE, gives a ratio of 0.662 to 0.680 over the five corners, ACT of 1.555 ns at ff_hot, and SAE high for 1.031 ns at ff_hot and 2.173 ns at ss_cold. The offset sigma of the pair's 30 pair_offset samples at tt is 5.21 mV. sa_history gives a shift of 8.58 mV at ss_cold, above the 6 mV row, and 1.90 mV at fs_hot. The shift was 8.98 mV at ss_cold with the sizes of the first pass on the redrawn pair, so it came with the redrawn pair and is not traced here.
 
    The aim of 160 uA is not met. The best figures of three recorded attempts are 169.3 uA with the shorter end-of-pulse chain, which breaks the ACT width row at ff_hot, and 171.6 uA with the narrower tails alone, which misses 0.8 ns from SAE to SO and cannot be drawn. The kept set draws 2.3 uA more than the sizes of the first pass, because the kick now lasts until the enable, and buys 0.09 ns from SAE to SO and the gain row at VDD - 0.25 V.
+
+Input width in the benches and the model
+   The operating-point replica of sa_op, the model's input device constants and its device deck still had the 15.4 um input width after the pair was halved, so the saturation margin of sa_op and the model's offset sigma and gain referred to a device that is no longer drawn. They now use 7.7 um. With the replica at 7.7 um, ``signoff sim`` of sa_op on the extracted pair gave a saturation margin of -40.2 mV at ss_cold and -109.0 mV at fs_hot at the precharge level (against -49.3 and -115.2 mV with the old replica), and the model bench at ss_cold an access error of 0.17%. The model still repeats device sizes as constants, which is how this went unseen.
+
+Active current aim
+   The aim of 160 uA at tt was missed after the sixteen recorded attempts of the second pass above. The lowest figure of an attempt that could be drawn was 176.1 uA (the second-stage tail at 1 um, with 0.871 ns from SAE to SO), and the kept set gives 180.6 uA, because its longer kick devices and tails buy first-stage gain and a faster enable at ss_cold. The attempts with tails narrower than 0.3 um (171.6 uA at 0.2 um) cannot be drawn, since a contacted active needs 0.3 um, and halving the end-of-pulse capacitors breaks the 1.5 ns ACT width row at ff_hot. The rest of the current is the precharge of the bitlines that the read lets fall, most of it on the unselected column, whose bitline falls fully on every read, and the control's drivers. Taking it further needs a shorter wordline pulse or a bitline swing limit, which belong with the drawn array.
 
 Macro benches
 -------------
@@ -599,3 +605,5 @@ The pattern runs at ss_cold and fs_hot stopped early, so their times do not stan
 In the whole run of commit 42a0fba, with the extracted pairs, a 0.2 ns maximum step on the macro decks and 1 ns on the pattern deck, the longest runs were pattern 3,037 s (sf_cold, of the three that completed), access 270 s, active 236 s, bl_diff_mismatch 212 s, bl_diff 197 s and cycle_6ns 195 s. The spec check of the macro took 57 minutes of wall time on 8 cores and all of .ci/run 63 minutes.
 
 In the whole run of commit bf1116b, which added the model bench, the three logic benches and two planted faults, the longest runs were pattern 3,434 s (sf_cold), the model bench's macro read 340 s, access 279 s, active 257 s, cycle_6ns 233 s and bl_diff 229 s. The model bench's block runs print no analysis time. The spec check of the macro took 64 minutes of wall time and all of .ci/run 73 minutes.
+
+In the whole run of commit d7b050d, with the redrawn pair and sa_op, sa_history and sa_offset on the extracted pair, the longest runs were pattern 3,770 s (ss_cold, which completed), bl_diff 396 s, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s. The 250 runs of sa_offset took 178 minutes in sum, about three times the 58 minutes of the schematic slice.

@@ -109,7 +109,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - Macro runs stopped with "timestep too small" at the end of the access pulse (pattern at ss_cold and fs_hot, access and bl_diff at -40 C), with a step of 1e-21 s and NaN on every node, and solver options only moved the stop.
      - Traced to a Newton step across the fold of the pulse latch: the iterate reached megavolts, the kit's PSP103 returned NaN there, and ngspice retries every rejected step from the failed iterate. Macro decks take a 0.2 ns maximum step, and the configuration keeps only gear integration with ngspice's defaults. The simulator's retry is outside the project, so the rows that a stop can void are listed with a 'tool:' reason.
      - every macro bench at every corner in the whole run; the trace is in the design notes
-     - open and listed (tool): the pattern runs at ss_cold and fs_hot, the bl_diff run at fs_hot and 1 of 20 mismatch samples stopped; every other macro run completed, access in all 15 runs
+     - open and listed (tool): in the run of d7b050d only sample 14 of the 20 mismatch samples stopped, and every pattern, access and bl_diff run completed; the input latches that drove their own pins (design notes) were switching at the earlier bl_diff stop
    * - F2
      - major
      - The sense amplifier's input pair is in triode at the precharge level (sa_op -81 mV at ss_cold and -149 mV at fs_hot against +50 mV, first-stage gain 2.59 and 1.80).
@@ -121,7 +121,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - bl_diff used nominal cells and a nominal sense amplifier, while a weak cell in a slow column is what the 5-sigma row protects.
      - A mismatch run of the differential at ss_cold, 20 fixed-seed samples of the far cells in both columns and both values, with its own row of at least 60 mV for the worst sample.
      - bl_diff_mismatch (row bitline_differential_mismatch)
-     - met where run: 155.0 mV worst of 19 samples; sample 7 stopped (listed)
+     - met where run: 237.3 mV worst of 19 samples; sample 14 stopped (listed)
    * - F4
      - minor
      - The corners pair slow with cold and worst-case passives and fast with hot and best-case ones, so no run showed fast transistors at 1.08 V and 105 C, or passives against the transistors.
@@ -133,7 +133,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - Macro runs stop in ngspice: the pattern runs at ss_cold (93.4 ns) and fs_hot (2.113 us of 3.89 us), bl_diff at fs_hot and one bl_diff_mismatch sample. The review read the cause in ngspice's source: after a rejected step every OSDI device is evaluated again at the failed Newton iterate, where PSP103 returns NaN, so a smaller step only moves the stop.
      - The rows stay listed with a 'tool:' reason. `make standin` repeats each stopped run outside CI with several solver settings side by side, each at or inside ngspice's default tolerances, and writes every attempt to the stand-in page.
      - stand-in runs (doc/standin.rst), figures beside the stopped rows in the README
-     - STATUS_G1
+     - open and listed (tool) for one run: in the run of d7b050d every pattern run completed with 0 bits wrong at every corner and bl_diff completed at every corner, and only sample 14 of the mismatch run stopped (13.3 ns); the stand-ins and their commits are on the stand-in page
    * - G2
      - major
      - Each data line ran between the two bitlines that it selects, with 5.8 to 6.6 fF of extracted coupling to each, so the unselected column's falling bitline took about 150 mV from the high data line at ss_cold.
@@ -145,7 +145,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - The 15.4 um input devices loaded each data line with about 31 fF of gate when idle and 56 fF while sensing, for an offset sigma of 3.1 mV against 12 mV.
      - The input devices are halved to 7.7 um, which keeps the offset sigma under about 6 mV at every corner and halves their gate load on the data lines.
      - sa_offset (50 samples, five corners) and pair_offset (30 samples)
-     - STATUS_G3
+     - met: offset sigma 3.99 to 4.93 mV over the five corners (sa_offset) and {5.21 mV} at tt (pair_offset), against 12 mV; the aim of about 9 mV was not reached, because the loads and the second stage set most of the offset, and a narrower pair was not tried
    * - G4
      - medium
      - WD and WDB ran 90 um through the sense amplifier (42.1 against 36.7 fF, 12.8% apart, with SAE coupling 11.9 fF onto WD), and the enable ramp ran beside SAE.
@@ -163,24 +163,24 @@ The plan was reviewed before design by reviewers who read only the specification
      - No substrate tie between the two mirrors' input rows (1.9 and 9.1 um from their taps), low metal density over the sense amplifier, and pin text only on the pin layers.
      - A tie row sits midway between the two input rows, the upper row drawn upside down so that both face it alike. Every free metal4 place carries a supply trunk as symmetric dummy metal, and pin text is also drawn on the kit's Metal3 and Metal4 text layers.
      - DRC, LVS, the own LU.b and wide-metal checks, pair_offset
-     - STATUS_G6
+     - met: DRC 0, LVS match, LU.b and wide-metal 0 (SIGNOFF PASS of the pair), pair_offset sigma {5.21 mV} at tt
    * - G7
      - medium
      - The model's read error rate ignores the spread of the cell's read current, repeats device sizes as constants, and is 1.38 times optimistic at the margin tap.
      - Planned with the drawn cell and array, whose extracted cell gives the spread.
      - model tests with known answers; model against bl_diff_mismatch at ss_cold
-     - open: not built yet (listed in signoff/pending)
+     - open: taken up with the drawn cell and array; the input width in the model now follows the halved pair (design notes, input width in the benches and the model)
    * - G8
      - medium
      - Thin margins: access 3.48 ns against 4.0 ns, active current 182 uA against 200 uA, margin ratio 0.736 to 0.749 against about 0.70.
      - G3 and G4 first, then the second-stage enable, the kick devices, the tails and the timer taps retuned on the extracted pair, and sense enable ended two gates before the end of the pulse (design notes, sense timing of the drawn pair).
      - access, active and bl_diff at every corner
-     - STATUS_G8
+     - partly met: access 2.957 ns (aim 3.0 ns) at ss_cold and 105 C, margin ratio 0.690 to 0.715 (aim 0.68 to 0.72); active current 179.2 uA at tt against the aim of 160 uA, missed (design notes, active current aim)
    * - G9
      - medium
      - At ss_cold the second stage was enabled about 0.4 ns after S1 and S1B had split, and the tails' turn-on kicked the data lines and, through the open read mux, the selected bitline by about 0.3 V.
      - The enable delay pulls down faster with longer kick devices, so the second stage starts when the first stage has split. The read mux stays open until the end of the pulse, because opening it at SAE gave no gain in access time or current (attempts in the design notes).
      - SAE to SO of the extracted pair at ss_cold; access; sa_history; pair_offset
-     - STATUS_G9
+     - met in the sense_timing bench (SAE to SO 0.763 ns at ss_cold against 0.8 ns); in the macro SAE to SO is 0.922 ns at ss_cold and 105 C, because the control drives SAE with four pairs on it
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).

@@ -31,29 +31,35 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-The transistor figures below come from the `signoff run` of commit 42a0fba (the .ci/run of a clean clone, 2026-12-24), with the column pairs simulated from their extracted layout and every other block from its schematic. The model and self-test rows come from the `signoff run` of commit bf1116b (the .ci/run of a clean clone, 2026-12-24), whose transistor figures repeat those of 42a0fba to every printed digit. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
+The transistor, model and self-test figures below come from the `signoff run` of commit d7b050d (the .ci/run of a clean clone, 2026-12-25), with the column pairs simulated from their extracted layout and every other block from its schematic. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Read access time | at most 4.0 ns | 3.48 ns, worst of 15 runs (1.40 to 3.48 ns) | ss_cold, 105 C | extracted pair |
-| Patterns, normal mode | 0 bits | 0 bits at tt, ff_hot and sf_cold; ss_cold and fs_hot stopped | | extracted pair |
-| Patterns, margin mode | 0 bits | 0 bits at tt, ff_hot and sf_cold; ss_cold and fs_hot stopped | | extracted pair |
+| Read access time | at most 4.0 ns | 2.957 ns, worst of 15 runs (1.196 to 2.957 ns) | ss_cold, 105 C | extracted pair |
+| Patterns, normal mode | 0 bits | 0 bits at every corner | | extracted pair |
+| Patterns, margin mode | 0 bits | 0 bits at every corner | | extracted pair |
 | Whole macro at typical (function_typical) | 0 bits | 0 bits, met | tt | extracted pair |
-| Offset sigma, 50 samples | at most 12 mV | 6.56 mV (4.44 to 6.56) | sf_cold | schematic slice |
-| Offset sigma of the drawn pair, 30 samples | at most 12 mV | 3.12 mV | tt | extracted pair |
-| Bitline differential at SAE | at least 60 mV | 116.9 mV (margin mode) | ss_cold, 105 C | extracted pair |
-| Bitline differential, 20 mismatch samples | at least 60 mV | 155.0 mV worst of the 19 samples that ran; sample 7 stopped | ss_cold | extracted pair |
+| Offset sigma, 50 samples | at most 12 mV | 4.93 mV (3.99 to 4.93) | ff_hot | extracted pair |
+| Offset sigma of the drawn pair, 30 samples | at most 12 mV | 5.21 mV | tt | extracted pair |
+| Bitline differential at SAE | at least 60 mV | 129.4 mV (margin mode; 280.7 mV in normal mode) | ss_cold, 105 C | extracted pair |
+| Bitline differential, 20 mismatch samples | at least 60 mV | 237.3 mV worst of the 19 samples that ran; sample 14 stopped at 13.3 ns | ss_cold | extracted pair |
 | Read SNM, worst of 50 samples | at least 100 mV | 146.4 mV | fs_hot, 105 C, 1.08 V | schematic |
-| Standby current | at most 10 uA | 2.63 uA (array 0.97, periphery 1.70) | ff_hot | extracted pair |
-| Active current, 50 MHz | at most 200 uA | 182.0 uA | tt | extracted pair |
-| Model access error | at most 15% | 1.57% (0.31 to 1.57) | ff_hot | model against the macro's access deck with the extracted pairs |
+| Standby current | at most 10 uA | 3.18 uA | ff_hot | extracted pair |
+| Active current, 50 MHz | at most 200 uA | 179.2 uA | tt | extracted pair |
+| Model access error | at most 15% | 2.35% (0.17 to 2.35) | ff_hot | model against the macro's access deck with the extracted pairs |
 | Self-test testbench, three cases | 0 failures | 0 | | RTL in Icarus |
 | Self-test outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | Self-test routed in the kit's OpenROAD flow | 0 violations, slack at least 0 | 0 violations, setup 5.16 / 5.65 ns, hold 0.379 / 0.160 ns (slow / fast, 5% derate) | | routed netlist with its parasitics |
-| Access time at typical (stretch) | at most 2.5 ns | 2.13 ns | tt, 25 C | extracted pair |
+| Access time at typical (stretch) | at most 2.5 ns | 1.832 ns | tt, 25 C | extracted pair |
 | Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | | extracted pair |
 
-A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of the pulse latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. The rows that such a stop can void are listed in signoff/pending with a reason that starts with 'tool:', and their figures are printed wherever the run completes. The review rows of signoff/igurin.toml are met at every corner, except the sense amplifier's operating-point rule (input pair saturation and first-stage gain at ss_cold and fs_hot), which stays open with the reasons in the design notes. The margin ratio in the macro is 0.736 to 0.749 against 0.65 to 0.75. The drawn pair passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml).
+A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. The rows that such a stop can void are listed in signoff/pending with a reason that starts with 'tool:', and their figures are printed wherever the run completes. In the run of d7b050d every pattern run completed, at every corner, and the only macro run that stopped was sample 14 of the mismatch run of the bitline differential, at 13.3 ns.
+
+Each stopped run is repeated outside CI by `make standin` with a smaller maximum step, a tighter reltol or first-order integration, through `signoff sim` with the bench's locked rows copied onto it, and doc/standin.rst lists every attempt with its commit. On commit 82ebfde, before the redraw, the pattern runs at ss_cold and fs_hot completed at a 0.5 ns maximum step with 0 bits wrong in normal and margin mode (4,720 s and 3,010 s of CPU), the bl_diff run at fs_hot at 0.1 ns with a margin ratio of 0.743, and mismatch sample 7 at ss_cold at 0.1 ns with 170.3 mV. On 09fba37, a commit of the redraw with the latched input nets renamed, a 0.5 ns step stopped both pattern runs (at 213.3 ns, with the pulse latch switching, and at 2.173 us), while bl_diff at fs_hot and mismatch sample 7 completed with the deck's own settings. The stand-ins of d7b050d (pattern at ss_cold and fs_hot at 0.3 ns, mismatch sample 14 at 0.1 ns) were started beside its CI run and stopped unfinished by hand, so the rows that stop on this commit have no stand-in figure of it.
+
+The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV) and the history shift at ss_cold (8.58 mV against 6 mV), which stay open in signoff/pending with their reasons. The margin ratio in the macro is 0.690 to 0.715 against 0.65 to 0.75 (bl_diff at every corner).
+
+The redrawn column pair is 88.75 um tall and 6.0 um wide for two array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml). `make parasitics` on its extraction gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.3% (target 3%). The aims set for the redraw stand as follows: access at ss_cold and 105 C 2.957 ns against 3.0 ns; SAE to SO 0.763 ns in the sense_timing bench at ss_cold against 0.8 ns, and 0.922 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.690 to 0.715 against 0.68 to 0.72; active current at tt 179.2 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
 
 ![Column pair](doc/igurin_column_pair.png)
 
@@ -73,7 +79,7 @@ The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pai
 
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-In the run of commit bf1116b the pattern bench cost 3,083 to 3,434 s of ngspice analysis time at the three corners where it completed (tt 3,183 s, ff_hot 3,083 s, sf_cold 3,434 s), the macro read of the model bench 340 s at most, the whole `signoff run` of the macro took 64 minutes of wall time on 8 cores, and all of `.ci/run` took 73 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
+In the run of commit d7b050d the pattern bench cost 2,304 to 3,770 s of ngspice analysis time (tt 2,428 s, ss_cold 3,770 s, ff_hot 2,304 s, sf_cold 2,582 s, fs_hot 2,446 s), the bl_diff bench 396 s at most, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s, and the 250 runs of sa_offset, which now simulate the extracted pair, 178 minutes in sum (64 s at most). The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
 
 ## Layout of the repository
 
