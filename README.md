@@ -31,7 +31,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-The transistor, model and self-test figures below come from the `signoff run` of commit d7b050d (the .ci/run of a clean clone, 2026-12-25), with the column pairs simulated from their extracted layout and every other block from its schematic. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
+The transistor, model and self-test figures below come from the `signoff run` of commit d7b050d (the .ci/run of a clean clone, 2026-12-25), with the column pairs simulated from their extracted layout and every other block from its schematic. That run ended SIGNOFF FAIL only because every pattern run completed, which left the two pattern rows of signoff/pending with nothing failing under them; they were removed afterwards, and the whole run has not been repeated since. The drawn pair's figures come from a separate `signoff run signoff/igurin_column_pair.toml` of the same commit, since .ci/run stops at the first failing configuration. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
