@@ -606,4 +606,4 @@ In the whole run of commit 42a0fba, with the extracted pairs, a 0.2 ns maximum s
 
 In the whole run of commit bf1116b, which added the model bench, the three logic benches and two planted faults, the longest runs were pattern 3,434 s (sf_cold), the model bench's macro read 340 s, access 279 s, active 257 s, cycle_6ns 233 s and bl_diff 229 s. The model bench's block runs print no analysis time. The spec check of the macro took 64 minutes of wall time and all of .ci/run 73 minutes.
 
-In the whole run of commit d7b050d, with the redrawn pair and sa_op, sa_history and sa_offset on the extracted pair, the longest runs were pattern 3,770 s (ss_cold, which completed), bl_diff 396 s, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s. The 250 runs of sa_offset took 178 minutes in sum, about three times the 58 minutes of the schematic slice.
+In the whole run of commit d7b050d, with the redrawn pair and sa_op, sa_history and sa_offset on the extracted pair, the longest runs were pattern 3,770 s (ss_cold, which completed), bl_diff 396 s, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s. The 250 runs of sa_offset took 178 minutes in sum, about three times the 58 minutes of the schematic slice. The spec check of the macro took 81 minutes of wall time on 8 cores and all of .ci/run 90 minutes.

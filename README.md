@@ -31,7 +31,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-The transistor, model and self-test figures below come from the `signoff run` of commit d7b050d (the .ci/run of a clean clone, 2026-12-25), with the column pairs simulated from their extracted layout and every other block from its schematic. That run ended SIGNOFF FAIL only because every pattern run completed, which left the two pattern rows of signoff/pending with nothing failing under them; they were removed afterwards, and the whole run has not been repeated since. The drawn pair's figures come from a separate `signoff run signoff/igurin_column_pair.toml` of the same commit, since .ci/run stops at the first failing configuration. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
+The transistor, model and self-test figures below come from the `signoff run` of commit d7b050d (the .ci/run of a clean clone, 2026-12-25), with the column pairs simulated from their extracted layout and every other block from its schematic. That run ended SIGNOFF OPEN for the macro, with exactly the three rows of signoff/pending failing, and SIGNOFF PASS for the drawn pair. Every pattern run completed in it, so the two pattern rows, which a stop had kept in signoff/pending, were removed from the list afterwards; the whole run has not been repeated with the shorter list. Corners are those of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). The datasheet, doc/datasheet.rst, gives pins, timing, the results at each corner and the main curves.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pai
 
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-In the run of commit d7b050d the pattern bench cost 2,304 to 3,770 s of ngspice analysis time (tt 2,428 s, ss_cold 3,770 s, ff_hot 2,304 s, sf_cold 2,582 s, fs_hot 2,446 s), the bl_diff bench 396 s at most, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s, and the 250 runs of sa_offset, which now simulate the extracted pair, 178 minutes in sum (64 s at most). The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
+In the run of commit d7b050d the pattern bench cost 2,304 to 3,770 s of ngspice analysis time (tt 2,428 s, ss_cold 3,770 s, ff_hot 2,304 s, sf_cold 2,582 s, fs_hot 2,446 s), the bl_diff bench 396 s at most, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s, and the 250 runs of sa_offset, which now simulate the extracted pair, 178 minutes in sum (64 s at most). The spec check of the macro took 81 minutes of wall time on 8 cores (4,853 s), and all of `.ci/run` 90 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
 
 ## Layout of the repository
 
