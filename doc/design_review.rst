@@ -145,7 +145,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - The 15.4 um input devices loaded each data line with about 31 fF of gate when idle and 56 fF while sensing, for an offset sigma of 3.1 mV against 12 mV.
      - The input devices are halved to 7.7 um, which keeps the offset sigma under about 6 mV at every corner and halves their gate load on the data lines.
      - sa_offset (50 samples, five corners) and pair_offset (30 samples)
-     - met: offset sigma 3.99 to 4.93 mV over the five corners (sa_offset) and {5.21 mV} at tt (pair_offset), against 12 mV; the aim of about 9 mV was not reached, because the loads and the second stage set most of the offset, and a narrower pair was not tried
+     - met: offset sigma 3.98 to 4.92 mV over the five corners (sa_offset) and {5.21 mV} at tt (pair_offset), against 12 mV; the aim of about 9 mV was not reached, because the loads and the second stage set most of the offset, and a narrower pair was not tried
    * - G4
      - medium
      - WD and WDB ran 90 um through the sense amplifier (42.1 against 36.7 fF, 12.8% apart, with SAE coupling 11.9 fF onto WD), and the enable ramp ran beside SAE.
@@ -175,7 +175,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - Thin margins: access 3.48 ns against 4.0 ns, active current 182 uA against 200 uA, margin ratio 0.736 to 0.749 against about 0.70.
      - G3 and G4 first, then the second-stage enable, the kick devices, the tails and the timer taps retuned on the extracted pair, and sense enable ended two gates before the end of the pulse (design notes, sense timing of the drawn pair).
      - access, active and bl_diff at every corner
-     - partly met: access 2.957 ns (aim 3.0 ns) at ss_cold and 105 C, margin ratio 0.690 to 0.715 (aim 0.68 to 0.72); active current 179.2 uA at tt against the aim of 160 uA, missed (design notes, active current aim)
+     - partly met: access 2.957 ns (aim 3.0 ns) at ss_cold and 105 C, margin ratio 0.690 to 0.711 (aim 0.68 to 0.72); active current 179.2 uA at tt against the aim of 160 uA, missed (design notes, active current aim)
    * - G9
      - medium
      - At ss_cold the second stage was enabled about 0.4 ns after S1 and S1B had split, and the tails' turn-on kicked the data lines and, through the open read mux, the selected bitline by about 0.3 V.

@@ -39,7 +39,7 @@ The transistor, model and self-test figures below come from the `signoff run` of
 | Patterns, normal mode | 0 bits | 0 bits at every corner | | extracted pair |
 | Patterns, margin mode | 0 bits | 0 bits at every corner | | extracted pair |
 | Whole macro at typical (function_typical) | 0 bits | 0 bits, met | tt | extracted pair |
-| Offset sigma, 50 samples | at most 12 mV | 4.93 mV (3.99 to 4.93) | ff_hot | extracted pair |
+| Offset sigma, 50 samples | at most 12 mV | 4.92 mV (3.98 to 4.92) | ff_hot | extracted pair |
 | Offset sigma of the drawn pair, 30 samples | at most 12 mV | 5.21 mV | tt | extracted pair |
 | Bitline differential at SAE | at least 60 mV | 129.4 mV (margin mode; 280.7 mV in normal mode) | ss_cold, 105 C | extracted pair |
 | Bitline differential, 20 mismatch samples | at least 60 mV | 237.3 mV worst of the 19 samples that ran; sample 14 stopped at 13.3 ns | ss_cold | extracted pair |
@@ -57,9 +57,9 @@ A run "stopped" where ngspice ended it with "timestep too small". The cause is t
 
 Each stopped run is repeated outside CI by `make standin` with a smaller maximum step, a tighter reltol or first-order integration, through `signoff sim` with the bench's locked rows copied onto it, and doc/standin.rst lists every attempt with its commit. On commit 82ebfde, before the redraw, the pattern runs at ss_cold and fs_hot completed at a 0.5 ns maximum step with 0 bits wrong in normal and margin mode (4,720 s and 3,010 s of CPU), the bl_diff run at fs_hot at 0.1 ns with a margin ratio of 0.743, and mismatch sample 7 at ss_cold at 0.1 ns with 170.3 mV. On 09fba37, a commit of the redraw with the latched input nets renamed, a 0.5 ns step stopped both pattern runs (at 213.3 ns, with the pulse latch switching, and at 2.173 us), while bl_diff at fs_hot and mismatch sample 7 completed with the deck's own settings. The stand-ins of d7b050d (pattern at ss_cold and fs_hot at 0.3 ns, mismatch sample 14 at 0.1 ns) were started beside its CI run and stopped unfinished by hand, so the rows that stop on this commit have no stand-in figure of it.
 
-The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV) and the history shift at ss_cold (8.58 mV against 6 mV), which stay open in signoff/pending with their reasons. The margin ratio in the macro is 0.690 to 0.715 against 0.65 to 0.75 (bl_diff at every corner).
+The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV) and the history shift at ss_cold (8.58 mV against 6 mV), which stay open in signoff/pending with their reasons. The margin ratio in the macro is 0.690 to 0.711 against 0.65 to 0.75 (bl_diff at every corner).
 
-The redrawn column pair is 88.75 um tall and 6.0 um wide for two array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml). `make parasitics` on its extraction gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.3% (target 3%). The aims set for the redraw stand as follows: access at ss_cold and 105 C 2.957 ns against 3.0 ns; SAE to SO 0.763 ns in the sense_timing bench at ss_cold against 0.8 ns, and 0.922 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.690 to 0.715 against 0.68 to 0.72; active current at tt 179.2 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
+The redrawn column pair is 88.75 um tall and 6.0 um wide for two array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml). `make parasitics` on its extraction gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.3% (target 3%). The aims set for the redraw stand as follows: access at ss_cold and 105 C 2.957 ns against 3.0 ns; SAE to SO 0.763 ns in the sense_timing bench at ss_cold against 0.8 ns, and 0.922 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.690 to 0.711 against 0.68 to 0.72; active current at tt 179.2 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
 
 ![Column pair](doc/igurin_column_pair.png)
 
