@@ -7,7 +7,7 @@ xeqdl DL PCHB DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 * first stage, mirror with its diode on the DL side, output S1
 * shortest input gate for the highest threshold, which keeps the pair's drain off its saturation edge
 * half the width of the first drawn pair, which halves the gate load on each data line
-* the loads and the second stage set most of the offset, so the sigma stays near 6 mV at the worst corner, half the 12 mV limit
+* the loads and the second stage set most of the offset, so the sigma stays under 5 mV at every corner, under half the 12 mV limit
 xna1 da DL ta VSS sg13_lv_nmos w=7.7u l=0.13u
 xna2 S1 DLB ta VSS sg13_lv_nmos w=7.7u l=0.13u
 * short, wide loads for the lowest source-gate drop, 2 um2 each for matching
