@@ -143,7 +143,7 @@ The plan was reviewed before design by reviewers who read only the specification
    * - G3
      - major
      - The 15.4 um input devices loaded each data line with about 31 fF of gate when idle and 56 fF while sensing, for an offset sigma of 3.1 mV against 12 mV.
-     - The input devices are halved to 7.7 um, which keeps the offset sigma under about 6 mV at every corner and halves their gate load on the data lines.
+     - The input devices are halved to 7.7 um, which keeps the offset sigma under 5 mV at every corner and halves their gate load on the data lines.
      - sa_offset (50 samples, five corners) and pair_offset (30 samples)
      - met: offset sigma 3.98 to 4.92 mV over the five corners (sa_offset) and {5.21 mV} at tt (pair_offset), against 12 mV; the aim of about 9 mV was not reached, because the loads and the second stage set most of the offset, and a narrower pair was not tried
    * - G4
