@@ -6,7 +6,7 @@ GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benche
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
 	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
 
-.PHONY: all netlists pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
+.PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
 
 all: netlists
 
@@ -18,7 +18,14 @@ circuit/igurin_array.sp: scripts/gen_array.py
 $(filter-out circuit/igurin_array.sp,$(GENERATED)) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
 
-pattern: netlists
+# start states of the macro decks, recorded from their operating points at tt, outside CI
+START_DECKS := access bl_diff bl_diff_mismatch active standby retention cycle_6ns
+
+start: netlists layout
+	$(PYTHON) scripts/record_start.py $(START_DECKS)
+	$(PYTHON) scripts/gen_benches.py
+
+pattern: netlists layout
 	signoff sim $(CONFIG) pattern --corner tt
 
 crossings: netlists
@@ -37,7 +44,7 @@ parasitics: layout
 doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
 	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@
 
-model: netlists
+model: netlists layout
 	signoff sim $(CONFIG) model
 
 bist:
@@ -55,8 +62,15 @@ test: netlists layout pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each printed whole when it ends
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
+
 signoff:
-	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+signoff-%:
+	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
+	echo "signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 # stopped macro runs repeated with other solver settings, outside CI
 # RUNS and SETTINGS pick a subset by name, and EVERY=1 runs every setting after one has completed

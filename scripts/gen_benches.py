@@ -6,6 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import record_start  # noqa: E402
+
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 INPUT_EDGE = 0.1e-9
@@ -177,8 +180,15 @@ def cell_conditions(pattern, path=MACRO + ".xarray"):
     return lines
 
 
-def output_conditions(value):
-    return [".ic " + " ".join(f"v(q{bit})={{{(value >> bit) & 1}*vdd}}" for bit in range(BITS))]
+def output_conditions(value, path=MACRO):
+    """Q and both keeper nodes, since a keeper forced only through its output inverter starts
+    metastable and sends the operating point into gmin stepping."""
+    lines = [".ic " + " ".join(f"v(q{bit})={{{(value >> bit) & 1}*vdd}}" for bit in range(BITS))]
+    for bit in range(BITS):
+        level = (value >> bit) & 1
+        latch = f"{path}.xlq{bit}" if path else f"xlq{bit}"
+        lines.append(f".ic v({latch}.qb)={{{1 - level}*vdd}} v({latch}.qi)={{{level}*vdd}}")
+    return lines
 
 
 def state_conditions(pattern, output):
@@ -188,11 +198,70 @@ def state_conditions(pattern, output):
     return cell_conditions(pattern) + output_conditions(output) + control
 
 
-def deck(title, body, control, tstop, save, tmax=TMAX):
+START = Path("benches/start")
+
+
+def start_nodesets(name, root="."):
+    """Nodesets from the recorded operating point of the deck, which converges in a few Newton
+    iterations where a start from zero takes minutes of gmin stepping."""
+    path = Path(root) / START / f"{name}.txt"
+    if not path.exists():
+        return []
+    start = record_start.read_start(path.read_text())
+    settings = [f"v({node})={{{fraction:g}*vdd}}" for node, fraction in start.items()]
+    lines = [f"* start state recorded in {START.as_posix()}/{name}.txt"]
+    for first in range(0, len(settings), 4):
+        lines.append(".nodeset " + " ".join(settings[first:first + 4]))
+    return lines
+
+
+def with_start(name, text, root="."):
+    """The deck with its start state's nodesets ahead of the save line."""
+    nodesets = start_nodesets(name, root)
+    if not nodesets:
+        return text
+    head, marker, tail = text.partition("\n.save ")
+    if not marker:
+        raise ValueError(f"{name}: the deck has no save line")
+    return head + "\n" + "\n".join(nodesets) + "\n" + marker.lstrip("\n") + tail
+
+
+# cells checked at the start, the first and the far row
+START_ROWS = (0, ROWS - 1)
+
+
+def start_check(pattern, output, path=MACRO):
+    """Control lines that count state nodes away from their intended level at the first time
+    point, and the nodes that they read; a failed operating point becomes a transient silently."""
+    intended = {f"{path}.xctl.act": 0, f"{path}.xctl.actbi": 1}
+    for bit in range(BITS):
+        level = (output >> bit) & 1
+        intended[f"q{bit}"] = level
+        intended[f"{path}.xlq{bit}.qb"] = 1 - level
+        intended[f"{path}.xlq{bit}.qi"] = level
+    for row in START_ROWS:
+        for column in range(COLUMNS):
+            bit = cell_value(pattern, row, column)
+            cell = f"{path}.xarray.xrow{row}_col{column}"
+            intended[f"{cell}.q"] = bit
+            intended[f"{cell}.qb"] = 1 - bit
+    lines = ["let start_high = 0.8 * v(vdd)[0]", "let start_low = 0.2 * v(vdd)[0]", "let start_wrong = 0"]
+    for node, level in intended.items():
+        wrong = f"v({node})[0] lt start_high" if level else f"v({node})[0] gt start_low"
+        lines.append(f"let start_wrong = start_wrong + ({wrong})")
+    lines.append("print start_wrong")
+    return lines, ["v(vdd)"] + [f"v({node})" for node in intended]
+
+
+def deck(title, body, control, tstop, save, tmax=TMAX, start=None):
     lines = [title, GENERATED] + INCLUDES + [""] + body + [""]
+    if start:
+        check, nodes = start_check(*start)
+        control = check + control
+        save = save + [node for node in nodes if node not in save]
     lines.append(".save " + " ".join(save))
     lines.append(f".tran {TSTEP * 1e12:g}p {tstop * 1e9:.3f}n 0 {tmax * 1e9:g}n")
-    lines += [".control", "run"] + control + ["rusage", ".endc", ".end"]
+    lines += [".control", "run"] + control + ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -245,9 +314,11 @@ def pattern_cycles():
 
 def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX):
     body = supplies() + harness() + sources(cycles, period)
-    body += state_conditions(lambda word: inverse(checkerboard(word)), 0x00)
+    start = (lambda word: inverse(checkerboard(word)), 0x00)
+    body += state_conditions(*start)
     control = error_count(cycles, invert, period)
-    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS], tmax)
+    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS], tmax,
+                start)
 
 
 def access_cycles():
@@ -312,7 +383,7 @@ def access_deck():
     control += [f"print {name}" for name in figures + ["access_ns"]]
     save = ["v(vdd)", "v(xh.clk)", f"v({ACT})", f"v({SAE})"] + [f"v(q{bit})" for bit in range(BITS)]
     save += [f"v({MACRO}.so{bit})" for bit in range(BITS)] + [f"v({MACRO}.sob{bit})" for bit in range(BITS)]
-    return deck("igurin access testbench", body, control, stop_time(cycles), save)
+    return deck("igurin access testbench", body, control, stop_time(cycles), save, start=(checkerboard, 0x00))
 
 
 def minimum(target, names):
@@ -392,7 +463,8 @@ def bl_diff_deck():
     control += [f"print {name}" for name in
                 ["dv_mv", "dv_normal_mv", "dv_margin_mv", "sense_delay_ns",
                  "sense_delay_margin_ns", "margin_ratio"]]
-    return deck("igurin bitline differential testbench", far_body(cycles), control, stop_time(cycles), split_saves())
+    return deck("igurin bitline differential testbench", far_body(cycles), control, stop_time(cycles), split_saves(),
+                start=(far_pattern, 0x00))
 
 
 def bl_diff_mismatch_cycles():
@@ -415,7 +487,7 @@ def bl_diff_mismatch_deck():
     control += ["let dv_mv = dv * 1e3", "let sense_delay_ns = (sae_1 - act_1) * 1e9"]
     control += [f"print {name}" for name in ["dv_mv"] + [f"{word}_mv" for word in words] + ["sense_delay_ns"]]
     title = "igurin bitline differential testbench, normal-mode reads for mismatch samples"
-    return deck(title, far_body(cycles), control, stop_time(cycles), split_saves())
+    return deck(title, far_body(cycles), control, stop_time(cycles), split_saves(), start=(far_pattern, 0x00))
 
 
 def active_cycles():
@@ -443,7 +515,7 @@ def active_deck():
     ]
     control += error_count(cycles)
     save = ["i(vdd)", "v(vdd)"] + [f"v({q})" for q in OUTPUTS]
-    return deck("igurin active current testbench", body, control, stop_time(cycles), save)
+    return deck("igurin active current testbench", body, control, stop_time(cycles), save, start=(checkerboard, 0x00))
 
 
 STANDBY_SETTLE = 30e-9
@@ -458,7 +530,7 @@ def standby_deck():
         "let idd_ua = -idd * 1e6",
         "print idd_ua",
     ]
-    return deck("igurin standby current testbench", body, control, STANDBY_STOP, ["i(vdd)"])
+    return deck("igurin standby current testbench", body, control, STANDBY_STOP, ["i(vdd)"], start=(checkerboard, 0x55))
 
 
 RETENTION_RAMP = (20e-9, 40e-9, 140e-9, 160e-9)
@@ -483,7 +555,7 @@ def retention_deck():
             control.append(f"let errors = errors + (v({cell}.q)[last] {wrong} v({cell}.qb)[last])")
             save += [f"v({cell}.q)", f"v({cell}.qb)"]
     control.append("print errors")
-    return deck("igurin retention testbench", body, control, RETENTION_STOP, save)
+    return deck("igurin retention testbench", body, control, RETENTION_STOP, save, start=(checkerboard, 0x55))
 
 
 SPLIT_BLOCKS = ["array", "slices", "decoder", "control", "input_latches", "output_latches"]
@@ -530,7 +602,7 @@ def standby_split_deck():
     body.append("* output latches holding")
     for bit in range(BITS):
         body.append(f"xlq{bit} high high low q{bit} vdd_output_latches 0 igurin_output_latch")
-    body += cell_conditions(checkerboard, path="xarray") + output_conditions(0x55)
+    body += cell_conditions(checkerboard, path="xarray") + output_conditions(0x55, path="")
 
     control = []
     for block in SPLIT_BLOCKS:
@@ -553,7 +625,7 @@ def standby_split_deck():
     lines = [title, GENERATED, INCLUDES[1], INCLUDES[2], ""] + body + [""]
     lines.append(".save " + " ".join(save))
     lines.append(f".tran {TSTEP * 1e12:g}p {STANDBY_STOP * 1e9:g}n 0 {TMAX * 1e9:g}n")
-    lines += [".control", "run"] + control + ["rusage", ".endc", ".end"]
+    lines += [".control", "run"] + control + ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -602,15 +674,19 @@ def main(argv=None):
     if args.pattern_cycles:
         sys.stdout.write(pattern_deck(pattern_cycles()[:args.pattern_cycles]))
         return 0
-    (root / "benches/pattern.sp").write_text(pattern_deck(pattern_cycles(), tmax=PATTERN_TMAX))
-    (root / "benches/access.sp").write_text(access_deck())
-    (root / "benches/bl_diff.sp").write_text(bl_diff_deck())
-    (root / "benches/bl_diff_mismatch.sp").write_text(bl_diff_mismatch_deck())
-    (root / "benches/active.sp").write_text(active_deck())
-    (root / "benches/standby.sp").write_text(standby_deck())
-    (root / "benches/retention.sp").write_text(retention_deck())
-    (root / "benches/standby_split.sp").write_text(standby_split_deck())
-    (root / "benches/cycle_6ns.sp").write_text(short_cycle_deck())
+    decks = {
+        "pattern": pattern_deck(pattern_cycles(), tmax=PATTERN_TMAX),
+        "access": access_deck(),
+        "bl_diff": bl_diff_deck(),
+        "bl_diff_mismatch": bl_diff_mismatch_deck(),
+        "active": active_deck(),
+        "standby": standby_deck(),
+        "retention": retention_deck(),
+        "standby_split": standby_split_deck(),
+        "cycle_6ns": short_cycle_deck(),
+    }
+    for name, text in decks.items():
+        (root / f"benches/{name}.sp").write_text(with_start(name, text, root))
     (root / "tests/cases/pattern_inverted.sp").write_text(inverted_case_deck())
     return 0
 
