@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
-	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
+	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
 
 .PHONY: all netlists pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
 
@@ -15,8 +15,11 @@ netlists: $(GENERATED)
 circuit/igurin_array.sp: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
-$(filter-out circuit/igurin_array.sp,$(GENERATED)) &: scripts/gen_benches.py
+$(filter-out circuit/igurin_array.sp benches/sa_offset.sp benches/sa_known.sp,$(GENERATED)) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
+
+benches/sa_offset.sp benches/sa_known.sp &: scripts/gen_offset.py
+	$(PYTHON) scripts/gen_offset.py
 
 pattern: netlists
 	signoff sim $(CONFIG) pattern --corner tt
@@ -58,10 +61,16 @@ pytest:
 signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 
-# stopped macro runs repeated with other solver settings, outside CI
-# RUNS and SETTINGS pick a subset by name, and EVERY=1 runs every setting after one has completed
+# mismatch sample 14 at ss_cold, which ngspice stops in CI, repeated outside CI at a 0.1 ns maximum step
+# A sample's seed is its number only in the first draw, so samples 1 to 13 are run again with it.
 standin: netlists layout
-	$(PYTHON) scripts/standin.py $(if $(RUNS),--run $(RUNS)) $(if $(SETTINGS),--setting $(SETTINGS)) $(if $(EVERY),--every)
+	mkdir -p build/standin
+	sed 's/^\(\.tran [^ ]* [^ ]* 0\) .*/\1 0.1n/' benches/bl_diff_mismatch.sp > build/standin/bl_diff_mismatch.sp
+	grep -q '^\.tran .* 0 0\.1n$$' build/standin/bl_diff_mismatch.sp
+	-signoff sim $(CONFIG) bl_diff_mismatch --corner ss_cold --samples 14 -j 2 \
+		-D mismatch_deck=build/standin/bl_diff_mismatch.sp --out build/standin/sim
+	grep -h '^dv_mv = ' build/standin/sim/spec/bl_diff_mismatch/ss_cold_sample_14/run.log > build/standin/dv_mv.txt
+	cat build/standin/dv_mv.txt
 
 pending:
 	@echo "signoff/pending:"

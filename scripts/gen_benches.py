@@ -395,6 +395,10 @@ def bl_diff_deck():
     return deck("igurin bitline differential testbench", far_body(cycles), control, stop_time(cycles), split_saves())
 
 
+# the mismatch run ends 3 ns after its last clock edge, over 1 ns after sense enable at ss_cold
+MISMATCH_TAIL = 3e-9
+
+
 def bl_diff_mismatch_cycles():
     """The normal-mode reads of the bitline differential bench, without the margin-mode half."""
     return [cycle for cycle in bl_diff_cycles() if cycle.op == "read" and not cycle.margin]
@@ -415,7 +419,9 @@ def bl_diff_mismatch_deck():
     control += ["let dv_mv = dv * 1e3", "let sense_delay_ns = (sae_1 - act_1) * 1e9"]
     control += [f"print {name}" for name in ["dv_mv"] + [f"{word}_mv" for word in words] + ["sense_delay_ns"]]
     title = "igurin bitline differential testbench, normal-mode reads for mismatch samples"
-    return deck(title, far_body(cycles), control, stop_time(cycles), split_saves())
+    tstop = edge_time(len(cycles) - 1) + MISMATCH_TAIL
+    text = deck(title, far_body(cycles), control, tstop, split_saves())
+    return text.replace("\nrusage\n", "\nrusage all\n")
 
 
 def active_cycles():

@@ -191,6 +191,15 @@ def test_bl_diff_mismatch_takes_the_smallest_of_every_bit():
     assert "let dv = (dv + dv_w31 - abs(dv - dv_w31)) / 2" in lines
     assert "print dv_mv" in lines
     assert not any("margin" in line for line in lines if line.startswith(("let", "print")))
-    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2].rstrip("n"))
-    assert stop == pytest.approx(gen.stop_time(gen.bl_diff_mismatch_cycles()) * 1e9)
-    assert stop < gen.stop_time(gen.bl_diff_cycles()) * 1e9
+    assert "rusage all" in lines
+
+
+def test_bl_diff_mismatch_ends_after_the_last_sense_enable():
+    lines = gen.bl_diff_mismatch_deck().splitlines()
+    cycles = gen.bl_diff_mismatch_cycles()
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2].rstrip("n")) * 1e-9
+    last_edge = gen.edge_time(len(cycles) - 1)
+    # SAE rises about 1.8 ns after the clock at ss_cold
+    assert last_edge + 2.5e-9 < stop < gen.stop_time(cycles)
+    starts = [float(line.split("from=")[1].split("n")[0]) * 1e-9 for line in lines if "from=" in line]
+    assert max(starts) < last_edge
