@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/igurin.toml
 CONFIGS := $(wildcard signoff/*.toml)
+JOBS ?= 2
 
 GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
@@ -62,12 +63,12 @@ signoff:
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 
 # mismatch sample 14 at ss_cold, which ngspice stops in CI, repeated outside CI at a 0.1 ns maximum step
-# A sample's seed is its number only in the first draw, so samples 1 to 13 are run again with it.
+# --seed starts another draw, so sample 14 is reached by running samples 1 to 14
 standin: netlists layout
 	mkdir -p build/standin
 	sed 's/^\(\.tran [^ ]* [^ ]* 0\) .*/\1 0.1n/' benches/bl_diff_mismatch.sp > build/standin/bl_diff_mismatch.sp
 	grep -q '^\.tran .* 0 0\.1n$$' build/standin/bl_diff_mismatch.sp
-	-signoff sim $(CONFIG) bl_diff_mismatch --corner ss_cold --samples 14 -j 2 \
+	-signoff sim $(CONFIG) bl_diff_mismatch --corner ss_cold --samples 14 -j $(JOBS) \
 		-D mismatch_deck=build/standin/bl_diff_mismatch.sp --out build/standin/sim
 	grep -h '^dv_mv = ' build/standin/sim/spec/bl_diff_mismatch/ss_cold_sample_14/run.log > build/standin/dv_mv.txt
 	cat build/standin/dv_mv.txt
