@@ -64,7 +64,7 @@ foreach {loop} {' '.join(values)}
   set lo = {-WINDOW:g}
   set hi = {WINDOW:g}
   set step = 0
-  * an offset outside the window leaves one of these scalar, and the interpolation then fails
+  * an offset outside the window leaves one of these a scalar, so that the interpolation fails
   let split_lo = 0
   let split_hi = 0
   while $step < {STEPS}
