@@ -54,6 +54,190 @@ Offset bench with held bitlines
 Idle bitcells started metastable
    The bitline loads of the slice benches started at q = qb = 0.56 V. Every load cell now gets an explicit initial state.
 
+Shorter offset bisection
+   The offset bench ran 12 bisection steps at each of its two start levels, each step a 4.3 ns transient of the extracted pair with 16 transistor cells on every one of its four columns. That cost about 43 s of CPU a sample in CI, 178 minutes for the 250 runs. The bisection is now written once, by scripts/gen_offset.py, for both sa_offset and sa_known, and it differs in two ways.
+
+   1. It takes 7 steps over the same 8 uA window, which leaves an interval of about 0.75 mV at the data lines. The output split (SO - SOB) of each run is kept on a 5 ps grid for the two ends of the interval, and the offset is interpolated between their data-line differentials at the grid point where the larger of the two splits first reaches 0.2 V. Near the flip point the split is linear in the input, so the interpolation stands in for the five steps that were left out. At ss_cold neither end reaches 0.2 V before the end of the run, and the split at 4.3 ns is used. In a trial on samples 1 and 2 at tt with 3.3 ns runs, the midpoint of the 7-step interval alone was off by up to 0.35 mV, thresholds from 0.1 to 0.5 V agreed with the 12-step figures within 0.05 mV, and 0.05 V was off by 0.10 mV.
+   2. Only the read column (BL0, BLB0) keeps its cells. The left slice reaches the other columns only through off mux devices and coupling, so each of their bitlines is a 12.9 fF capacitor, the capacitance of 16 idle cells and their wire at VDD from an AC run (12.84 fF at tt, 12.94 fF at ss_cold). With transistor cells on every column, the new deck gave the same offsets within 0.003 mV for samples 1 and 2 at ss_cold, at 53 and 61 s of CPU against 28 and 26 s. The removed cells came after the pair and the read column in the netlist, so the mismatch draws of the devices that remain are unchanged.
+
+   The run still ends at 4.3 ns, 2.5 ns after sense enable, the longest time SAE is high in the macro. Ending each run once its outputs had split (``stop when`` on a behavioural node that carries the split) was tried and dropped, because the transient after a stopped one failed to converge at its start ("Too many iterations without convergence"). The printed ``unresolved`` counts the runs whose outputs are less than 0.5 V apart at 4.3 ns, so it falls with the step count: 0 at tt in both decks, 4 to 12 of 14 runs at ss_cold against 14 to 22 of 24, always 10 fewer in the same sample.
+
+   The first ten samples at tt and at ss_cold were run with the 12-step deck of commit de52e4a and with the new deck (runs of commit 1dba7ed, on the same extracted pair), by ``signoff sim signoff/igurin.toml sa_offset --corner tt --samples 10`` and the same at ss_cold. Every figure agrees within 0.05 mV (at most 0.030 mV for offset_mv and 0.050 mV for offset_low_mv), and the sigma of the ten samples moved from 4.233 to 4.222 mV at tt and from 4.154 to 4.153 mV at ss_cold. The mean total analysis time of a sample, from ``rusage all``, fell from 95.5 to 24.5 s at tt and from 99.1 to 23.4 s at ss_cold, about a quarter. These runs shared the machine with other work, and single samples of the old deck took 74 to 118 s, against 43 s in CI.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sample
+        - offset_mv, 12 steps
+        - offset_mv, 7 steps
+        - Difference (mV)
+        - offset_low_mv, 12 steps
+        - offset_low_mv, 7 steps
+        - Difference (mV)
+      * - tt
+        - 1
+        - -1.0178
+        - -1.0335
+        - -0.0157
+        - -0.8918
+        - -0.9073
+        - -0.0155
+      * - tt
+        - 2
+        - -2.2562
+        - -2.2586
+        - -0.0025
+        - -3.4808
+        - -3.4909
+        - -0.0101
+      * - tt
+        - 3
+        - -3.3471
+        - -3.3174
+        - +0.0297
+        - -2.6464
+        - -2.6029
+        - +0.0435
+      * - tt
+        - 4
+        - -5.8859
+        - -5.9155
+        - -0.0297
+        - -4.9995
+        - -5.0289
+        - -0.0294
+      * - tt
+        - 5
+        - -4.1822
+        - -4.1979
+        - -0.0156
+        - -5.2225
+        - -5.2637
+        - -0.0412
+      * - tt
+        - 6
+        - -2.5353
+        - -2.5413
+        - -0.0061
+        - -5.5237
+        - -5.5735
+        - -0.0497
+      * - tt
+        - 7
+        - 3.9433
+        - 3.9188
+        - -0.0245
+        - 1.7400
+        - 1.6994
+        - -0.0406
+      * - tt
+        - 8
+        - -3.7248
+        - -3.7368
+        - -0.0120
+        - -2.9796
+        - -3.0027
+        - -0.0231
+      * - tt
+        - 9
+        - -0.5779
+        - -0.5924
+        - -0.0145
+        - -2.6746
+        - -2.6874
+        - -0.0128
+      * - tt
+        - 10
+        - -12.6239
+        - -12.5963
+        - +0.0276
+        - -11.1958
+        - -11.1771
+        - +0.0187
+      * - ss_cold
+        - 1
+        - 0.5492
+        - 0.5416
+        - -0.0076
+        - 1.9697
+        - 1.9652
+        - -0.0044
+      * - ss_cold
+        - 2
+        - -0.6920
+        - -0.6956
+        - -0.0036
+        - -2.5646
+        - -2.5593
+        - +0.0053
+      * - ss_cold
+        - 3
+        - -1.3957
+        - -1.3936
+        - +0.0021
+        - -0.7396
+        - -0.7337
+        - +0.0059
+      * - ss_cold
+        - 4
+        - -5.3523
+        - -5.3551
+        - -0.0028
+        - -5.1504
+        - -5.1223
+        - +0.0281
+      * - ss_cold
+        - 5
+        - -5.9535
+        - -5.9415
+        - +0.0120
+        - -7.0018
+        - -7.0188
+        - -0.0171
+      * - ss_cold
+        - 6
+        - -1.1506
+        - -1.1509
+        - -0.0003
+        - -8.9849
+        - -8.9979
+        - -0.0130
+      * - ss_cold
+        - 7
+        - 4.2879
+        - 4.2940
+        - +0.0061
+        - 0.3281
+        - 0.3339
+        - +0.0058
+      * - ss_cold
+        - 8
+        - -4.3181
+        - -4.3081
+        - +0.0100
+        - -0.8765
+        - -0.8968
+        - -0.0202
+      * - ss_cold
+        - 9
+        - -0.0839
+        - -0.0912
+        - -0.0073
+        - -3.8891
+        - -3.8751
+        - +0.0140
+      * - ss_cold
+        - 10
+        - -10.5259
+        - -10.5305
+        - -0.0046
+        - -9.9627
+        - -9.9516
+        - +0.0111
+
+   sa_known on the new bisection at tt gives errors of 0.0585 mV for the planted +15 mV and 0.0583 mV for -15 mV (0.0562 and 0.0084 mV with the 12-step deck), against 0.5 mV, at 30.6 s of CPU against 48.2 s.
+
 Control and sense timer
 -----------------------
 
@@ -294,6 +478,14 @@ Differential of inner nets in a measurement
 
 Threshold lost after linearize
    The pattern deck's error count samples linearized outputs, and linearize opens a new plot, where the supply level measured in the transient plot is not visible. The threshold is now taken from the supply linearized with the outputs.
+
+Shorter mismatch run of the bitline differential
+   The mismatch deck reads the far words 30 and 31 in normal mode, and every figure it prints is taken by the second read's sense enable, which follows that read's clock edge at 30 ns by well under 2 ns at ss_cold (ACT to SAE 1.34 to 1.42 ns). It ran to the end of the second cycle at 50 ns, and now ends at 33 ns, 3 ns after that edge. It keeps its saved nodes, the supply, ACT, SAE and the 16 data lines that the figures need, and ends with ``rusage all``. Samples 1 and 2 give the same figures as with the 50 ns run (dv_mv 260.555 and 260.669 mV).
+
+   CPU_TEXT
+
+MM_TABLE
+   STOP_TEXT
 
 Simulation cost and convergence
 -------------------------------

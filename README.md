@@ -55,7 +55,7 @@ The transistor, model and self-test figures below come from the `signoff run` of
 
 A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. The rows that such a stop can void are listed in signoff/pending with a reason that starts with 'tool:', and their figures are printed wherever the run completes. In the run of d7b050d every pattern run completed, at every corner, and the only macro run that stopped was sample 14 of the mismatch run of the bitline differential, at 13.3 ns.
 
-Each stopped run is repeated outside CI by `make standin` with a smaller maximum step, a tighter reltol or first-order integration, through `signoff sim` with the bench's locked rows copied onto it, and doc/standin.rst lists every attempt with its commit. On commit 82ebfde, before the redraw, the pattern runs at ss_cold and fs_hot completed at a 0.5 ns maximum step with 0 bits wrong in normal and margin mode (4,720 s and 3,010 s of CPU), the bl_diff run at fs_hot at 0.1 ns with a margin ratio of 0.743, and mismatch sample 7 at ss_cold at 0.1 ns with 170.3 mV. On 09fba37, a commit of the redraw with the latched input nets renamed, a 0.5 ns step stopped both pattern runs (at 213.3 ns, with the pulse latch switching, and at 2.173 us), while bl_diff at fs_hot and mismatch sample 7 completed with the deck's own settings. The stand-ins of d7b050d (pattern at ss_cold and fs_hot at 0.3 ns, mismatch sample 14 at 0.1 ns) were started beside its CI run and stopped unfinished by hand, so the rows that stop on this commit have no stand-in figure of it.
+The stopped mismatch sample is repeated outside CI by `make standin`, the same deck at a 0.1 ns maximum step through `signoff sim`, and doc/standin.rst lists every attempt with its commit, including those of earlier commits, which also tried a tighter reltol and first-order integration. On commit 82ebfde, before the redraw, the pattern runs at ss_cold and fs_hot completed at a 0.5 ns maximum step with 0 bits wrong in normal and margin mode (4,720 s and 3,010 s of CPU), the bl_diff run at fs_hot at 0.1 ns with a margin ratio of 0.743, and mismatch sample 7 at ss_cold at 0.1 ns with 170.3 mV. On 09fba37, a commit of the redraw with the latched input nets renamed, a 0.5 ns step stopped both pattern runs (at 213.3 ns, with the pulse latch switching, and at 2.173 us), while bl_diff at fs_hot and mismatch sample 7 completed with the deck's own settings. The stand-ins of d7b050d (pattern at ss_cold and fs_hot at 0.3 ns, mismatch sample 14 at 0.1 ns) were started beside its CI run and stopped unfinished by hand, so the rows that stop on this commit have no stand-in figure of it.
 
 The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV) and the history shift at ss_cold (8.58 mV against 6 mV), which stay open in signoff/pending with their reasons. The margin ratio in the macro is 0.690 to 0.711 against 0.65 to 0.75 (bl_diff at every corner).
 
@@ -75,19 +75,19 @@ The tests regenerate the netlists, draw the column pair into build/, run the pro
 
 The model of the read path is run at every corner by `make model`, which prints its parameters, its access time and the transistors' beside it. The march C- self-test logic is simulated by `make bist` (the self-checking testbench and the reset test in Icarus) and taken through the kit's OpenROAD flow by `make bist-flow`, which times the routed block at the slow and fast Liberty corners and works in build/bist/flow/. The datasheet's plots are redrawn from the tables in doc/plots/ by `make datasheet`.
 
-The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pair.png) by `make doc/igurin_column_pair.png`. `make parasitics` extracts the pair and prints the couplings of each data line to the bitlines that it does not select and of each bitline to the other column's bitlines, and the capacitance of the true and complement net of every differential pair, against their targets (at most 1 fF, within 3%). The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst. The macro runs that ngspice stops in CI are repeated outside CI by `make standin`, with a smaller maximum step, a tighter reltol or first-order integration, and every attempt is written to doc/standin.rst (RUNS and SETTINGS pick a subset by name).
+The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pair.png) by `make doc/igurin_column_pair.png`. `make parasitics` extracts the pair and prints the couplings of each data line to the bitlines that it does not select and of each bitline to the other column's bitlines, and the capacitance of the true and complement net of every differential pair, against their targets (at most 1 fF, within 3%). The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst. Sample 14 of the mismatch run of the bitline differential, which ngspice stops in CI, is repeated outside CI at a 0.1 ns maximum step by `make standin`, which writes the sample's dv_mv to build/standin/dv_mv.txt. The attempts are listed in doc/standin.rst.
 
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-In the run of commit d7b050d the pattern bench cost 2,304 to 3,770 s of ngspice analysis time (tt 2,428 s, ss_cold 3,770 s, ff_hot 2,304 s, sf_cold 2,582 s, fs_hot 2,446 s), the bl_diff bench 396 s at most, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s, and the 250 runs of sa_offset, which now simulate the extracted pair, 178 minutes in sum (64 s at most). The spec check of the macro took 81 minutes of wall time on 8 cores (4,853 s), and all of `.ci/run` 90 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
+In the run of commit d7b050d the pattern bench cost 2,304 to 3,770 s of ngspice analysis time (tt 2,428 s, ss_cold 3,770 s, ff_hot 2,304 s, sf_cold 2,582 s, fs_hot 2,446 s), the bl_diff bench 396 s at most, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s, and the 250 runs of sa_offset, which now simulate the extracted pair, 178 minutes in sum (64 s at most). Since that run the offset bisection takes 7 steps with its last interval interpolated, and loads only the read column with cells, so a sample costs about a quarter of the CPU (design notes, shorter offset bisection). The spec check of the macro took 81 minutes of wall time on 8 cores (4,853 s), and all of `.ci/run` 90 minutes. The specification aims at 30 minutes for CI. That aim is not met, because five pattern runs of about 2,700 PSP transistors over 194 clock cycles are binding, and ngspice spends about 27 ms of CPU on each Newton iteration of the macro.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; igurin_array.sp is generated by scripts/gen_array.py |
-| benches/ | ngspice testbenches; the macro benches are generated by scripts/gen_benches.py |
-| scripts/ | netlist and bench generators, the crossings and stand-in runners, the parasitics report of the drawn pair and the own measurement of two kit layout rules |
+| benches/ | ngspice testbenches; the macro benches are generated by scripts/gen_benches.py, and the two offset benches by scripts/gen_offset.py |
+| scripts/ | netlist and bench generators, the crossings runner, the parasitics report of the drawn pair and the own measurement of two kit layout rules |
 | layout/ | the klayout.db script of the column pair and the script of its picture |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
