@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/igurin.toml
 CONFIGS := $(wildcard signoff/*.toml)
+JOBS ?= 2
 
 GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
 	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
-	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
+	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
 
 .PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
 
@@ -15,8 +16,11 @@ netlists: $(GENERATED)
 circuit/igurin_array.sp: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
-$(filter-out circuit/igurin_array.sp,$(GENERATED)) &: scripts/gen_benches.py
+$(filter-out circuit/igurin_array.sp benches/sa_offset.sp benches/sa_known.sp,$(GENERATED)) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
+
+benches/sa_offset.sp benches/sa_known.sp &: scripts/gen_offset.py
+	$(PYTHON) scripts/gen_offset.py
 
 # start states of the macro decks, recorded from their operating points at tt, outside CI
 START_DECKS := access bl_diff bl_diff_mismatch active standby retention cycle_6ns
@@ -72,10 +76,16 @@ signoff-%:
 	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
 	echo "signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
-# stopped macro runs repeated with other solver settings, outside CI
-# RUNS and SETTINGS pick a subset by name, and EVERY=1 runs every setting after one has completed
+# mismatch sample 14 at ss_cold, which ngspice stops in CI, repeated outside CI at a 0.1 ns maximum step
+# --seed starts another draw, so sample 14 is reached by running samples 1 to 14
 standin: netlists layout
-	$(PYTHON) scripts/standin.py $(if $(RUNS),--run $(RUNS)) $(if $(SETTINGS),--setting $(SETTINGS)) $(if $(EVERY),--every)
+	mkdir -p build/standin
+	sed 's/^\(\.tran [^ ]* [^ ]* 0\) .*/\1 0.1n/' benches/bl_diff_mismatch.sp > build/standin/bl_diff_mismatch.sp
+	grep -q '^\.tran .* 0 0\.1n$$' build/standin/bl_diff_mismatch.sp
+	-signoff sim $(CONFIG) bl_diff_mismatch --corner ss_cold --samples 14 -j $(JOBS) \
+		-D mismatch_deck=build/standin/bl_diff_mismatch.sp --out build/standin/sim
+	grep -h '^dv_mv = ' build/standin/sim/spec/bl_diff_mismatch/ss_cold_sample_14/run.log > build/standin/dv_mv.txt
+	cat build/standin/dv_mv.txt
 
 pending:
 	@echo "signoff/pending:"
