@@ -2,9 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/igurin.toml
 CONFIGS := $(wildcard signoff/*.toml)
 
-GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
-	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
-	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp
+GENERATED := circuit/igurin_array.sp benches/pattern_1.sp benches/pattern_2.sp benches/pattern_3.sp \
+	benches/pattern_4.sp benches/access.sp benches/bl_diff.sp benches/active.sp benches/standby.sp \
+	benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp benches/bl_diff_mismatch.sp \
+	tests/cases/pattern_inverted.sp
 
 .PHONY: all netlists pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
 

@@ -1,86 +1,23 @@
 #!/usr/bin/env python3
 """Model bench: block runs at one corner, the model's read path, and the macro's read for comparison."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import igurin_model as model  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import igurin_model as model  # noqa: E402
+from command_bench import run_main, run_ngspice, signoff_paths, with_includes, without_pair  # noqa: E402
+
 DECKS = ROOT / "model" / "decks"
 ACCESS_DECK = ROOT / "benches" / "access.sp"
 SENSE_DIFFERENTIALS_MV = (50.0, 100.0, 200.0, 400.0)
 READ_TIMES_NS = (0.25, 0.5, 1.0, 1.5, 2.0)
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def parse_figures(text, names):
-    """The named 'name = value' lines of an ngspice log; every name must be there once and be finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise RunError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError("missing from the run: " + ", ".join(missing))
-    bad = [name for name, value in found.items() if not np.isfinite(value)]
-    if bad:
-        raise RunError("not finite: " + ", ".join(bad))
-    return found
-
-
-def with_includes(deck_text, header, netlist, params=None):
-    """The deck with the corner's header and the cells after its title line."""
-    title, _, body = deck_text.partition("\n")
-    lines = [title, f".include {header}", f".include {netlist}"]
-    for name, value in (params or {}).items():
-        lines.append(f".param {name}={value:.6g}")
-    return "\n".join(lines) + "\n" + body
-
-
-def macro_read_deck(access_text):
-    """The access deck with its own copy of the drawn pair left out, since the netlist brings the extracted one."""
-    kept = [line for line in access_text.splitlines() if line.strip() != ".include circuit/igurin_column_pair.sp"]
-    if len(kept) == len(access_text.splitlines()):
-        raise RunError("the access deck no longer includes the pair where expected")
-    return "\n".join(kept) + "\n"
-
-
-def run_ngspice(name, deck_text, folder, names):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"ngspice stopped on {name} (exit {result.returncode}), see {log}")
-    try:
-        return parse_figures(result.stdout, names)
-    except RunError as error:
-        raise RunError(f"{name}: {error}, see {log}") from None
-
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        raise RunError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    folder = Path(folder)
+    header, netlist, folder = signoff_paths()
 
     def block(name, names, params=None, run=None):
         text = with_includes((DECKS / f"{name}.sp").read_text(), header, netlist, params)
@@ -118,7 +55,7 @@ def main():
                            gds_n_us=devices["gds_n_us"], gds_p_us=devices["gds_p_us"])
 
     # the macro's own read
-    macro = run_ngspice("macro_read", with_includes(macro_read_deck(ACCESS_DECK.read_text()), header, netlist),
+    macro = run_ngspice("macro_read", with_includes(without_pair(ACCESS_DECK.read_text()), header, netlist),
                         folder, ["access_ns"])
 
     # model figures
@@ -152,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RunError, ValueError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "model")

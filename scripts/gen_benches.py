@@ -12,8 +12,7 @@ INPUT_EDGE = 0.1e-9
 STROBE_BEFORE_EDGE = 1e-9
 TSTEP = 20e-12
 TMAX = 0.2e-9
-# The pattern run keeps 1 ns, because its 194 cycles at 0.2 ns would come close to the 90-minute
-# run limit (about 60% more time points, estimated). A stop there is a listed simulator fault.
+# The pattern segments keep 1 ns, because 0.2 ns costs about 60% more time points (estimated).
 PATTERN_TMAX = 1e-9
 
 WORDS = 32
@@ -188,11 +187,11 @@ def state_conditions(pattern, output):
     return cell_conditions(pattern) + output_conditions(output) + control
 
 
-def deck(title, body, control, tstop, save, tmax=TMAX):
+def deck(title, body, control, tstop, save, tmax=TMAX, usage="rusage"):
     lines = [title, GENERATED] + INCLUDES + [""] + body + [""]
     lines.append(".save " + " ".join(save))
     lines.append(f".tran {TSTEP * 1e12:g}p {tstop * 1e9:.3f}n 0 {tmax * 1e9:g}n")
-    lines += [".control", "run"] + control + ["rusage", ".endc", ".end"]
+    lines += [".control", "run"] + control + [usage, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -228,8 +227,25 @@ def supply_level():
     return [f"meas tran vdd_level find v(vdd) at=1n{QUIET}"]
 
 
-def pattern_cycles():
-    words = range(WORDS)
+# centres three or more address bits apart, so that their neighbourhoods do not overlap
+SEGMENT_CENTRES = (0, 7, 25, 30)
+
+
+def segment_words():
+    """Four sets of eight words, each holding a word and its five neighbours one address bit away.
+
+    An address line that is stuck or tied to another maps two words of every set onto one cell,
+    which a segment that starts from its own initial conditions can only see among its own words.
+    Blocks of eight consecutive words would leave A3 and A4 untested."""
+    sets = [{centre ^ flip for flip in (0, 1, 2, 4, 8, 16)} for centre in SEGMENT_CENTRES]
+    rest = sorted(set(range(WORDS)) - set().union(*sets))
+    share = len(rest) // len(sets)
+    for index, word in enumerate(rest):
+        sets[index // share].add(word)
+    return [sorted(words) for words in sets]
+
+
+def segment_cycles(words):
     cycles = [write(w, checkerboard(w)) for w in words]
     cycles += [read(w, checkerboard(w)) for w in words]
     cycles.append(idle(margin=1))
@@ -243,11 +259,42 @@ def pattern_cycles():
     return cycles
 
 
-def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX):
+def pattern_segments():
+    return [segment_cycles(words) for words in segment_words()]
+
+
+def pattern_cycles():
+    return [cycle for segment in pattern_segments() for cycle in segment]
+
+
+def segment_outputs():
+    """Output latch state at the start of each segment, the last read of the segment before it."""
+    outputs = [0x00]
+    for cycles in pattern_segments()[:-1]:
+        outputs.append([cycle for cycle in cycles if cycle.op == "read"][-1].expect)
+    return outputs
+
+
+def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX,
+                 output=0x00, usage="rusage"):
     body = supplies() + harness() + sources(cycles, period)
-    body += state_conditions(lambda word: inverse(checkerboard(word)), 0x00)
+    body += state_conditions(lambda word: inverse(checkerboard(word)), output)
     control = error_count(cycles, invert, period)
-    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS], tmax)
+    save = ["v(vdd)"] + [f"v({q})" for q in OUTPUTS]
+    return deck(title, body, control, stop_time(cycles, period), save, tmax, usage)
+
+
+def segment_deck(number, cycles, output):
+    # the end time is printed before linearize, since an index past a short run only warns
+    title = f"igurin pattern testbench, segment {number} of {len(segment_words())}"
+    text = pattern_deck(cycles, title=title, tmax=PATTERN_TMAX, output=output, usage="rusage all")
+    end = ["let end_ns = time[length(time) - 1] * 1e9", "print end_ns"]
+    return text.replace("\nrun\n", "\nrun\n" + "\n".join(end) + "\n", 1)
+
+
+def segment_decks():
+    return {f"benches/pattern_{number}.sp": segment_deck(number, cycles, output)
+            for number, (cycles, output) in enumerate(zip(pattern_segments(), segment_outputs()), start=1)}
 
 
 def access_cycles():
@@ -602,7 +649,8 @@ def main(argv=None):
     if args.pattern_cycles:
         sys.stdout.write(pattern_deck(pattern_cycles()[:args.pattern_cycles]))
         return 0
-    (root / "benches/pattern.sp").write_text(pattern_deck(pattern_cycles(), tmax=PATTERN_TMAX))
+    for name, text in segment_decks().items():
+        (root / name).write_text(text)
     (root / "benches/access.sp").write_text(access_deck())
     (root / "benches/bl_diff.sp").write_text(bl_diff_deck())
     (root / "benches/bl_diff_mismatch.sp").write_text(bl_diff_mismatch_deck())

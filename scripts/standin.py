@@ -33,8 +33,6 @@ class Run:
 
 # runs that stop in CI, with where they stopped there
 RUNS = [
-    Run("pattern_ss_cold", "pattern", "ss_cold", where="93.4 ns"),
-    Run("pattern_fs_hot", "pattern", "fs_hot", where="2.113 us of 3.89 us"),
     Run("bl_diff_fs_hot", "bl_diff", "fs_hot", where="52.4 ns"),
     Run("bl_diff_mismatch_ss_cold_7", "bl_diff_mismatch", "ss_cold", sample=7, where="13.4 ns"),
 ]
@@ -64,9 +62,8 @@ def default_settings():
     return [setting for setting in SETTINGS if setting.default]
 
 
-# signoff's own run limit; a pattern run takes 75 to 90 minutes of CPU at 0.5 ns
-MINUTES = {"pattern": 300}
-DEFAULT_MINUTES = 60
+# signoff's own run limit
+MINUTES = 60
 
 # macro nets saved for the state before a stop, by block; nets inside the extracted pair are avoided
 MACRO = "xh.xdut"
@@ -325,7 +322,7 @@ def config_text(attempts, rows):
     for run, setting, deck in attempts:
         bench = bench_name(run, setting)
         lines += ["[[bench]]", f"name = {toml_value(bench)}", f"deck = {toml_value(deck)}",
-                  f"minutes = {MINUTES.get(run.bench, DEFAULT_MINUTES)}", ""]
+                  f"minutes = {MINUTES}", ""]
 
         # each locked row is copied onto the copy of its bench, so that signoff judges the figure
         for row in bench_rows(run, rows):

@@ -9,9 +9,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches as gen  # noqa: E402
 
 
-def run_memory(cycles, address_map=lambda address: address):
+def run_memory(cycles, address_map=lambda address: address, start=None, memory=None):
     """Behavioural memory: returns the number of read bits that differ from the expectation."""
-    memory = {}
+    memory = dict(start or {}) if memory is None else memory
     errors = 0
     for cycle in cycles:
         word = address_map(cycle.address)
@@ -41,26 +41,58 @@ def test_cell_value_maps_bits_to_columns():
                for row in range(16) for column in range(16)) == 128
 
 
-def test_pattern_reads_both_patterns_in_both_modes():
-    cycles = gen.pattern_cycles()
-    assert len(cycles) == 194
-    reads = [c for c in cycles if c.op == "read"]
+def start_state():
+    return {word: gen.inverse(gen.checkerboard(word)) for word in range(gen.WORDS)}
+
+
+def test_segments_read_both_patterns_in_both_modes():
+    words = [word for segment in gen.segment_words() for word in segment]
+    assert sorted(words) == list(range(gen.WORDS))
+    reads = [c for c in gen.pattern_cycles() if c.op == "read"]
     for margin in (0, 1):
-        for word in range(32):
-            values = {c.expect for c in reads if c.address == word and c.margin == margin}
-            assert values == {gen.checkerboard(word), gen.inverse(gen.checkerboard(word))}
+        for word in range(gen.WORDS):
+            values = [c.expect for c in reads if c.address == word and c.margin == margin]
+            assert sorted(values) == sorted([gen.checkerboard(word), gen.inverse(gen.checkerboard(word))])
 
 
-def test_pattern_passes_a_good_memory():
-    assert run_memory(gen.pattern_cycles()) == 0
+def test_segments_pass_a_good_memory_from_their_start_state():
+    for cycles in gen.pattern_segments():
+        assert run_memory(cycles, start=start_state()) == 0
 
 
-@pytest.mark.parametrize("upper, lower", [(4, 3), (3, 4), (1, 0), (0, 1), (2, 1)])
-def test_pattern_catches_aliased_address_lines(upper, lower):
+def test_each_segment_leaves_its_start_state():
+    for cycles in gen.pattern_segments():
+        memory = start_state()
+        run_memory(cycles, memory=memory)
+        assert memory == start_state()
+
+
+def test_each_segment_starts_from_the_outputs_left_before_it():
+    segments = gen.pattern_segments()
+    outputs = gen.segment_outputs()
+    assert outputs[0] == 0x00
+    for before, output in zip(segments, outputs[1:]):
+        assert [c for c in before if c.op == "read"][-1].expect == output
+    assert outputs[1] != outputs[3]
+
+
+@pytest.mark.parametrize("upper, lower", [(4, 3), (3, 4), (1, 0), (0, 1), (2, 1), (4, 0), (3, 2)])
+def test_every_segment_catches_aliased_address_lines(upper, lower):
     def aliased(address):
         bit = (address >> lower) & 1
         return (address & ~(1 << upper)) | (bit << upper)
-    assert run_memory(gen.pattern_cycles(), aliased) > 0
+    for cycles in gen.pattern_segments():
+        assert run_memory(cycles, aliased, start=start_state()) > 0
+
+
+def test_segment_decks_start_from_their_outputs_and_record_their_cost():
+    decks = gen.segment_decks()
+    assert list(decks) == [f"benches/pattern_{number}.sp" for number in range(1, 5)]
+    second = decks["benches/pattern_2.sp"]
+    assert ".ic v(q0)={0*vdd} v(q1)={1*vdd}" in second
+    assert ".tran 20p 1010.000n 0 1n" in second
+    assert second.index("print end_ns") < second.index("linearize")
+    assert second.rstrip().splitlines()[-3] == "rusage all"
 
 
 def test_margin_changes_only_in_idle_cycles():

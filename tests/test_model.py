@@ -1,6 +1,4 @@
 import math
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -9,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench  # noqa: E402
+import command_bench  # noqa: E402
 import igurin_model as model  # noqa: E402
 
 
@@ -155,61 +155,10 @@ def test_access_error_in_both_orders():
 
 # runs
 
-def test_parse_reads_the_named_figures():
-    text = "Doing analysis\nt_x = 1e-9 targ=2\naccess_ns = 3.1226e+00\nother = 4\n"
-    assert bench.parse_figures(text, ["access_ns"]) == {"access_ns": pytest.approx(3.1226)}
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "access_ns = \n",
-    "access_ns = 3.1.2\n",
-    "access_ns = nan\n",
-    "access_ns = 1.0\naccess_ns = 2.0\n",
-])
-def test_parse_fails_on_a_missing_or_garbled_figure(text):
-    with pytest.raises(bench.RunError):
-        bench.parse_figures(text, ["access_ns"])
-
-
-def test_macro_deck_drops_the_pair_schematic_and_keeps_the_rest():
-    deck = "title\n.include circuit/igurin_array.sp\n.include circuit/igurin_column_pair.sp\n.end\n"
-    out = bench.macro_read_deck(deck)
-    assert "igurin_column_pair.sp" not in out
-    assert "igurin_array.sp" in out
-    with pytest.raises(bench.RunError):
-        bench.macro_read_deck("title\n.end\n")
-
-
-def test_includes_follow_the_title_line():
-    out = bench.with_includes("title\nbody\n", "/h.spice", "/n.spice", {"dv": 0.1})
-    assert out.splitlines() == ["title", ".include /h.spice", ".include /n.spice", ".param dv=0.1", "body"]
-
-
-def fake_ngspice(tmp_path, monkeypatch, script):
-    tool = tmp_path / "bin" / "ngspice"
-    tool.parent.mkdir()
-    tool.write_text("#!/bin/sh\n" + script)
-    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
-
-
-def test_a_run_that_stops_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'timestep too small'\nexit 1\n")
-    with pytest.raises(bench.RunError):
-        bench.run_ngspice("read", "title\n.end\n", tmp_path, ["access_ns"])
-
-
-def test_a_run_without_its_figure_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'access_ns = failed'\nexit 0\n")
-    with pytest.raises(bench.RunError):
-        bench.run_ngspice("read", "title\n.end\n", tmp_path, ["access_ns"])
-
-
 def test_the_bench_fails_without_its_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(bench.RunError):
+    with pytest.raises(command_bench.RunError):
         bench.main()
 
 

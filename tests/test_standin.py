@@ -234,8 +234,9 @@ def test_a_short_probe_row_is_refused():
 # order of attempts
 
 def test_first_settings_of_every_run_go_ahead_of_second_ones():
-    runs = [standin.RUNS[0], BL_DIFF]
+    runs = [standin.RUNS[-1], BL_DIFF]
     plans = standin.plan_attempts(runs, standin.default_settings())
     order = [(run.name, setting.name) for _, _, run, setting, _ in plans]
-    assert order[:2] == [("pattern_ss_cold", "tmax_0.5n"), ("bl_diff_fs_hot", "tmax_0.1n")]
+    assert order[:3] == [("bl_diff_mismatch_ss_cold_7", "tmax_0.1n"), ("bl_diff_fs_hot", "tmax_0.1n"),
+                         ("bl_diff_mismatch_ss_cold_7", "reltol_1e-4")]
     assert ("bl_diff_fs_hot", "tmax_0.5n") not in order

@@ -1,0 +1,105 @@
+"""Steps shared by the command benches: the corner's includes, ngspice runs and the figures they print."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PAIR_INCLUDE = ".include circuit/igurin_column_pair.sp"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    code: int
+    stdout: str
+    log: Path
+
+
+def signoff_paths():
+    """Header, netlist and working folder that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        raise RunError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    return header, netlist, Path(folder)
+
+
+def parse_figures(text, names):
+    """The named 'name = value' lines of an ngspice log; every name must be there once and be finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise RunError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError("missing from the run: " + ", ".join(missing))
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise RunError("not finite: " + ", ".join(bad))
+    return found
+
+
+def with_includes(deck_text, header, netlist, params=None):
+    """The deck with the corner's header and the cells after its title line."""
+    title, _, body = deck_text.partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value:.6g}")
+    return "\n".join(lines) + "\n" + body
+
+
+def without_pair(deck_text):
+    """The deck without its own copy of the drawn pair, since the netlist brings the extracted one."""
+    lines = deck_text.splitlines()
+    kept = [line for line in lines if line.strip() != PAIR_INCLUDE]
+    if len(kept) == len(lines):
+        raise RunError("the deck no longer includes the pair where expected")
+    return "\n".join(kept) + "\n"
+
+
+def rooted(deck_text):
+    """The project's own includes made absolute, for a deck that runs outside the project's root."""
+    return re.sub(r"^\.include (circuit|benches)/", rf".include {ROOT}/\1/", deck_text, flags=re.MULTILINE)
+
+
+def simulate(name, deck_text, folder, cwd=ROOT):
+    """One batch run of ngspice; its deck and log are kept in the folder."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    return Run(result.returncode, result.stdout, log)
+
+
+def run_ngspice(name, deck_text, folder, names):
+    run = simulate(name, deck_text, folder)
+    if run.code != 0:
+        raise RunError(f"ngspice stopped on {name} (exit {run.code}), see {run.log}")
+    try:
+        return parse_figures(run.stdout, names)
+    except RunError as error:
+        raise RunError(f"{name}: {error}, see {run.log}") from None
+
+
+def run_main(main, bench):
+    """Run a bench's main, with a failure reported on stderr and a non-zero exit."""
+    try:
+        main()
+    except (RunError, ValueError, OSError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
