@@ -35,6 +35,7 @@ class Result:
     tmax_ns: float
     figures: dict
     usage: dict
+    cpu_s: float
 
 
 def nanoseconds(text):
@@ -102,7 +103,7 @@ def run_segment(name, deck_text, folder, run=simulate, tmax_settings=TMAX_NS):
             print(f"{name} at a {tmax_ns:g} ns maximum step gave no figures ({error}), see {attempt.log}",
                   file=sys.stderr)
             continue
-        return Result(tmax_ns, figures, usage)
+        return Result(tmax_ns, figures, usage, attempt.cpu_s)
     raise RunError(f"{name} stopped at every maximum step ({'; '.join(reasons)})")
 
 
@@ -133,7 +134,8 @@ def summary(results):
         usage = result.usage
         lines += [
             f"{name}_tmax_ns = {result.tmax_ns:g}",
-            f"{name}_cpu_s = {usage['analysis_s']:.1f}",
+            f"{name}_cpu_s = {result.cpu_s:.1f}",
+            f"{name}_analysis_s = {usage['analysis_s']:.1f}",
             f"{name}_start_s = {usage['analysis_s'] - usage['transient_s']:.1f}",
             f"{name}_points = {usage['points']:.0f}",
             f"{name}_rejected = {usage['rejected']:.0f}",

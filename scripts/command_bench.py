@@ -23,6 +23,7 @@ class Run:
     code: int
     stdout: str
     log: Path
+    cpu_s: float
 
 
 def signoff_paths():
@@ -80,10 +81,18 @@ def simulate(name, deck_text, folder, cwd=ROOT):
     """One batch run of ngspice; its deck and log are kept in the folder."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    output = folder / f"{name}.stdout"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    return Run(result.returncode, result.stdout, log)
+
+    # the child is reaped here for its own CPU time, since ngspice's analysis time is wall time
+    with open(output, "w") as stdout, open(log, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = output.read_text()
+    log.write_text(text + log.read_text())
+    output.unlink()
+    return Run(process.returncode, text, log, usage.ru_utime + usage.ru_stime)
 
 
 def run_ngspice(name, deck_text, folder, names):

@@ -75,3 +75,23 @@ def test_a_failed_bench_exits_non_zero(capsys):
         command_bench.run_main(main, "pattern")
     assert stop.value.code == 1
     assert "pattern bench failed: segment_2 stopped" in capsys.readouterr().err
+
+
+def test_a_run_keeps_both_streams_in_its_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'errors = 0'\necho 'Timestep too small' >&2\nexit 3\n")
+    run = command_bench.simulate("segment", "title\n.end\n", tmp_path)
+    assert run.code == 3
+    assert run.stdout == "errors = 0\n"
+    assert run.log.read_text() == "errors = 0\nTimestep too small\n"
+
+
+def test_run_time_is_the_child_cpu_not_the_wall_time(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 0.6\n")
+    idle = command_bench.simulate("idle", "title\n.end\n", tmp_path)
+    (tmp_path / "busy").mkdir()
+    fake_ngspice(tmp_path / "busy", monkeypatch,
+                 f"{sys.executable} -c 'import time\nend = time.process_time() + 0.6\n"
+                 "while time.process_time() < end: pass'\n")
+    busy = command_bench.simulate("busy", "title\n.end\n", tmp_path)
+    assert idle.cpu_s < 0.2
+    assert 0.5 < busy.cpu_s < 2.0

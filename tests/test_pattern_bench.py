@@ -43,7 +43,7 @@ class FakeNgspice:
         code, output = self.answers[len(self.steps) - 1]
         log = folder / f"{name}.log"
         log.write_text(output)
-        return command_bench.Run(code, output, log)
+        return command_bench.Run(code, output, log, 42.0)
 
 
 def test_a_finished_segment_runs_once(tmp_path):
@@ -101,7 +101,7 @@ def test_counts_are_summed_over_the_segments(tmp_path):
         code, output = answers[segment].pop(0)
         log = folder / f"{name}.log"
         log.write_text(output)
-        return command_bench.Run(code, output, log)
+        return command_bench.Run(code, output, log, 42.0)
 
     results = pattern.run_segments({"segment_1": DECK, "segment_2": DECK}, tmp_path, fake)
     lines = pattern.summary(results)
@@ -110,6 +110,8 @@ def test_counts_are_summed_over_the_segments(tmp_path):
     assert "segment_1_tmax_ns = 1" in lines
     assert "segment_2_tmax_ns = 0.5" in lines
     assert "segment_1_start_s = 60.0" in lines
+    assert "segment_1_analysis_s = 1000.0" in lines
+    assert "segment_1_cpu_s = 42.0" in lines
 
 
 def test_one_failed_segment_fails_the_bench(tmp_path):
@@ -119,7 +121,7 @@ def test_one_failed_segment_fails_the_bench(tmp_path):
         code, output = answers[name.rsplit("_tmax", 1)[0]].pop(0)
         log = folder / f"{name}.log"
         log.write_text(output)
-        return command_bench.Run(code, output, log)
+        return command_bench.Run(code, output, log, 42.0)
 
     with pytest.raises(command_bench.RunError, match="segment_2"):
         pattern.run_segments({"segment_1": DECK, "segment_2": DECK}, tmp_path, fake)
