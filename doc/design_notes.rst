@@ -295,6 +295,13 @@ Differential of inner nets in a measurement
 Threshold lost after linearize
    The pattern deck's error count samples linearized outputs, and linearize opens a new plot, where the supply level measured in the transient plot is not visible. The threshold is now taken from the supply linearized with the outputs.
 
+Pattern split into segments
+   The pattern bench runs four segment decks side by side, each of 50 cycles (1.01 us) at 50 MHz. Each segment writes eight words with the checkerboard and reads them in normal mode, switches to margin mode in an idle cycle, reads each word and writes its inverse, reads the inverses in margin mode and, after an idle cycle back to normal mode, reads them once more. Every segment starts from the inverse checkerboard in every cell, which is also the state it leaves, and its output latches start at the last value read by the segment before it (0x00 for the first).
+
+   The words of a segment are not consecutive. Segment k holds one word, its five neighbours one address bit away and two more words (0, 1, 2, 4, 8, 10, 11, 16; 3, 5, 6, 7, 12, 13, 15, 23; 9, 17, 18, 19, 24, 25, 27, 29; 14, 20, 21, 22, 26, 28, 30, 31). A segment only sees an address fault among its own words, because it starts from initial conditions and not from what another segment wrote. With blocks of eight consecutive words, A4 tied to A3 or A3 tied to A4 would map each block one to one onto another block holding the same checkerboard, and no segment would read a wrong bit. With the chosen sets, every segment reads wrong bits for each of the aliasing cases of tests/test_gen_benches.py.
+
+   ngspice stops a segment now and then with "timestep too small" (cause of the time step collapse, below). The bench then runs that segment again at a maximum step of 0.5 ns and then 0.25 ns, with the tolerances left at ngspice's defaults, and prints the step that gave each segment's figures. A run counts only if ngspice exits with 0, its log has no error, no stop and no index warning, it prints its end time at the deck's stop time before the outputs are linearized, and both counts are whole numbers. The end time and the log are checked because a stopped run still prints both counts (64 bits wrong in each mode in segment 1 at ss_cold, which stopped at 93.2 ns), and an index past the end of a short vector only draws a warning. The bench fails when a segment gives no figures at any of the three steps.
+
 Simulation cost and convergence
 -------------------------------
 
