@@ -3,9 +3,10 @@ CONFIG := signoff/igurin.toml
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= 2
 
-GENERATED := circuit/igurin_array.sp benches/pattern.sp benches/access.sp benches/bl_diff.sp \
-	benches/active.sp benches/standby.sp benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp \
-	benches/bl_diff_mismatch.sp tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
+GENERATED := circuit/igurin_array.sp benches/pattern_1.sp benches/pattern_2.sp benches/pattern_3.sp \
+	benches/pattern_4.sp benches/access.sp benches/bl_diff.sp benches/active.sp benches/standby.sp \
+	benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp benches/bl_diff_mismatch.sp \
+	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
 
 .PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
 
@@ -23,7 +24,7 @@ benches/sa_offset.sp benches/sa_known.sp &: scripts/gen_offset.py
 	$(PYTHON) scripts/gen_offset.py
 
 # start states of the macro decks, recorded from their operating points at tt, outside CI
-START_DECKS := access bl_diff bl_diff_mismatch active standby retention cycle_6ns
+START_DECKS := pattern_1 pattern_2 pattern_3 pattern_4 access bl_diff bl_diff_mismatch active standby retention cycle_6ns
 
 start: netlists layout
 	$(PYTHON) scripts/record_start.py $(START_DECKS)

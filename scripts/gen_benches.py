@@ -15,8 +15,7 @@ INPUT_EDGE = 0.1e-9
 STROBE_BEFORE_EDGE = 1e-9
 TSTEP = 20e-12
 TMAX = 0.2e-9
-# The pattern run keeps 1 ns, because its 194 cycles at 0.2 ns would come close to the 90-minute
-# run limit (about 60% more time points, estimated). A stop there is a listed simulator fault.
+# The pattern segments keep 1 ns, because 0.2 ns costs about 60% more time points (estimated).
 PATTERN_TMAX = 1e-9
 
 WORDS = 32
@@ -297,8 +296,25 @@ def supply_level():
     return [f"meas tran vdd_level find v(vdd) at=1n{QUIET}"]
 
 
-def pattern_cycles():
-    words = range(WORDS)
+# centres three or more address bits apart, so that their neighbourhoods do not overlap
+SEGMENT_CENTRES = (0, 7, 25, 30)
+
+
+def segment_words():
+    """Four sets of eight words, each holding a word and its five neighbours one address bit away.
+
+    An address line that is stuck or tied to another maps two words of every set onto one cell,
+    which a segment that starts from its own initial conditions can only see among its own words.
+    Blocks of eight consecutive words would leave A3 and A4 untested."""
+    sets = [{centre ^ flip for flip in (0, 1, 2, 4, 8, 16)} for centre in SEGMENT_CENTRES]
+    rest = sorted(set(range(WORDS)) - set().union(*sets))
+    share = len(rest) // len(sets)
+    for index, word in enumerate(rest):
+        sets[index // share].add(word)
+    return [sorted(words) for words in sets]
+
+
+def segment_cycles(words):
     cycles = [write(w, checkerboard(w)) for w in words]
     cycles += [read(w, checkerboard(w)) for w in words]
     cycles.append(idle(margin=1))
@@ -312,13 +328,43 @@ def pattern_cycles():
     return cycles
 
 
-def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX):
+def pattern_segments():
+    return [segment_cycles(words) for words in segment_words()]
+
+
+def pattern_cycles():
+    return [cycle for segment in pattern_segments() for cycle in segment]
+
+
+def segment_outputs():
+    """Output latch state at the start of each segment, the last read of the segment before it."""
+    outputs = [0x00]
+    for cycles in pattern_segments()[:-1]:
+        outputs.append([cycle for cycle in cycles if cycle.op == "read"][-1].expect)
+    return outputs
+
+
+def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX,
+                 output=0x00):
     body = supplies() + harness() + sources(cycles, period)
-    start = (lambda word: inverse(checkerboard(word)), 0x00)
+    start = (lambda word: inverse(checkerboard(word)), output)
     body += state_conditions(*start)
     control = error_count(cycles, invert, period)
-    return deck(title, body, control, stop_time(cycles, period), ["v(vdd)"] + [f"v({q})" for q in OUTPUTS], tmax,
-                start)
+    save = ["v(vdd)"] + [f"v({q})" for q in OUTPUTS]
+    return deck(title, body, control, stop_time(cycles, period), save, tmax, start)
+
+
+def segment_deck(number, cycles, output):
+    # the end time is printed before linearize, since an index past a short run only warns
+    title = f"igurin pattern testbench, segment {number} of {len(segment_words())}"
+    text = pattern_deck(cycles, title=title, tmax=PATTERN_TMAX, output=output)
+    end = ["let end_ns = time[length(time) - 1] * 1e9", "print end_ns"]
+    return text.replace("\nrun\n", "\nrun\n" + "\n".join(end) + "\n", 1)
+
+
+def segment_decks():
+    return {f"benches/pattern_{number}.sp": segment_deck(number, cycles, output)
+            for number, (cycles, output) in enumerate(zip(pattern_segments(), segment_outputs()), start=1)}
 
 
 def access_cycles():
@@ -679,8 +725,8 @@ def main(argv=None):
     if args.pattern_cycles:
         sys.stdout.write(pattern_deck(pattern_cycles()[:args.pattern_cycles]))
         return 0
-    decks = {
-        "pattern": pattern_deck(pattern_cycles(), tmax=PATTERN_TMAX),
+    decks = {Path(path).stem: text for path, text in segment_decks().items()}
+    decks.update({
         "access": access_deck(),
         "bl_diff": bl_diff_deck(),
         "bl_diff_mismatch": bl_diff_mismatch_deck(),
@@ -689,7 +735,7 @@ def main(argv=None):
         "retention": retention_deck(),
         "standby_split": standby_split_deck(),
         "cycle_6ns": short_cycle_deck(),
-    }
+    })
     for name, text in decks.items():
         (root / f"benches/{name}.sp").write_text(with_start(name, text, root))
     (root / "tests/cases/pattern_inverted.sp").write_text(inverted_case_deck())
