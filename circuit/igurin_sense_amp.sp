@@ -34,6 +34,11 @@ xkrb kb ramp VSS VSS sg13_lv_nmos w=1.5u l=0.3u
 xeqs S1 SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
 xeqa da SAE S1 VDD sg13_lv_pmos w=0.3u l=0.13u
 xeqb db SAE S1B VDD sg13_lv_pmos w=0.3u l=0.13u
+* at about 0.7 V the equalizers are barely on, and at ss_cold da and db were still about 90 mV apart 1.7 ns after a read
+* so the mirror gates are pulled up to VDD, and the equalizers take S1 and S1B up with them
+* two fingers of 0.3 um finish within about 1 ns, and wider ones would load SAE for little gain
+xrda da SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xrdb db SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * second stage enable delay
 * a tail replica discharges the gate load and about 14 fF of drawn wire, so the delay follows the first stage

@@ -38,7 +38,8 @@ STRIPS = [
     ("equalize_data", "p", 0.5, 0.13, "DL PCHB DLB"),
     # both mirrors' loads in one row, each in common centroid with its diode at the ends
     ("loads", "p", 6.5, 0.16, "da da VDD da S1 da VDD da da | db db VDD db S1B db VDD db db"),
-    ("stage1_reset", "p", 0.3, 0.13, "da SAE S1 SAE S1B SAE db"),
+    # the mirror gates' pull-ups sit at both ends of the equalizer chain
+    ("stage1_reset", "p", 0.3, 0.13, "da SAE VDD SAE da SAE S1 SAE S1B SAE db SAE VDD SAE db"),
     ("ntap_reset", "ntap", 0.36, 0, "VDD"),
     # input_a is drawn upside down, so that both input rows face the tie between them alike
     # a dummy has gate, source and drain on one net, the only kind that lvs drops
@@ -102,6 +103,7 @@ ORDER = {
     "input_a": ("da ta S1", "DL ta DLB"),
     "input_b": ("db tb S1B", "DLB tb DL"),
     "loads": ("VDD da+db S1+S1B", "da+db"),
+    "stage1_reset": ("da+db S1 S1B VDD", ""),
     "tails": ("", "SAE VSS ramp"),
     "tails_long": ("", "SAE VSS ramp"),
     "stage2_pair": ("SOB SO VSS t2", ""),
