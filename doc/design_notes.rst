@@ -238,6 +238,11 @@ Shorter offset bisection
 
    sa_known on the new bisection at tt gives errors of 0.0585 mV for the planted +15 mV and 0.0583 mV for -15 mV (0.0562 and 0.0084 mV with the 12-step deck), against 0.5 mV, at 30.6 s of CPU against 48.2 s.
 
+History shift of the redrawn pair
+   sa_history gave a shift of 8.58 mV at ss_cold on the extracted redrawn pair (+3.28 mV after a full read of one, -5.31 mV after zero) against the 6 mV row, where the schematic slice had given 4.31 mV. A copy of the bench at ss_cold on commit 043b4fa, with the read current at zero and the mirror gates (da, db), S1 and S1B saved, shows what carries the last decision. At the decision's sense enable, 1.75 ns after the first read's enable fell, da - db was +39.4 mV after the first read of one polarity and -44.0 mV after the other, and S1 - S1B +22.3 and -23.1 mV, with da at 0.69 V against a 1.08 V supply. Between reads da and db were reset only through the equalizers from S1 and S1B, PMOS devices whose source sits near 0.7 V at ss_cold and which are barely on, so the first stage started each decision from the imbalance of the one before.
+
+   Attempt 1, kept: two PMOS devices of 0.6 um (xrda, xrdb in circuit/igurin_sense_amp.sp) pull da and db to VDD while SAE is low, and the equalizers take S1 and S1B up with them. They are drawn in the first stage's reset strip of the pair, whose run of signoff/igurin_column_pair.toml gave SIGNOFF PASS (DRC, LVS, the own rules, 1098.5 um2), and ``make parasitics`` gives the same couplings as before (at most 0.127 fF from a data line to an unselected bitline, 0.216 fF between the columns' bitlines, true and complement within 2.2%). The same copy of the bench then gives da at 1.071 V and da - db within 0.5 mV at the decision's enable after either first read. ``signoff sim signoff/igurin.toml sa_history`` on commit ee8bdac gives a shift of 0.471 mV at ss_cold, 0.148 mV at tt, 0.043 mV at ff_hot, 0.149 mV at sf_cold and 0.354 mV at fs_hot, with no first read short of the rails, and the row leaves the pending list. The four gates load SAE: the access run at ss_cold and 105 C on the same commit gives 2.975 ns against 2.957 ns (ACT to SAE 1.382 against 1.377 ns, SAE to SO 0.935 against 0.925 ns).
+
 Control and sense timer
 -----------------------
 
@@ -278,7 +283,7 @@ Extracted sense amplifier slower than the schematic
    The drawn pair carries about 20 fF on each tail node, 18 fF on the enable ramp (6 to 8 fF of it to SAE), 27 to 31 fF on each data line against the 6 fF that the schematic assumed, and 55 fF on SAE. In the macro at ss_cold and 105 C the access time rose from 2.81 ns to 4.01 ns, above the 4.0 ns row, with SAE to SO at 1.58 ns and ACT to SAE at 1.78 ns. The SAE driver in the control had been sized for 75 fF and now saw about 220 fF. It became three stages ending in a 12/6 um inverter, which gave 3.48 ns (SAE to SO 1.27 ns, ACT to SAE 1.55 ns). SAE to SO still misses its 0.60 ns budget line, mostly because the enable ramp now takes about 576 ps against 266 ps in the schematic. A smaller ramp capacitor (0.5 by 0.5 um in place of 1 by 1 um) passed DRC and LVS but was not taken, because the schematic slice, on which the block benches run, would then enable the second stage too early. The two driver stages are common to both taps, so the margin ratio in the macro rose from about 0.71 to 0.74 to 0.749, inside the 0.75 bar but with little room. The timer capacitors before the margin tap are to be retuned for the new driver. The larger driver and the extracted wiring also raised the active current at tt from 126 uA to 182 uA against 200 uA.
 
 Redraw for the array column
-   The pair was redrawn so that each column's bitlines reach its own 3.0 um of the array in the cell's order (BL0 BLB0 BL1 BLB1 in the left slice, mirrored in the right), with the data lines crossing between the columns in the read mux strip below a VDD track, a supply trunk between the two columns and at both slice edges, the write driver beside the write pass gates, a substrate tie row midway between the two input rows, and a supply trunk in every free metal4 place as symmetric dummy metal. The input pair was halved to 7.7 um. The height fell from 117.3 um to 88.75 um and the area from 1407 to 1066 um2 (1098.5 um2 after the kick devices were lengthened). The couplings and the true and complement capacitances are printed by `make parasitics` from the extracted netlist.
+   The pair was redrawn so that each column's bitlines reach its own 3.0 um of the array in the cell's order (BL0 BLB0 BL1 BLB1 in the left slice, mirrored in the right), with the data lines crossing between the columns in the read mux strip below a VDD track, a supply trunk between the two columns and at both slice edges, the write driver beside the write pass gates, a substrate tie row midway between the two input rows, and a supply trunk in every free metal4 place as symmetric dummy metal. The input pair was halved to 7.7 um. The height fell from 117.3 um to 88.75 um and the area from 1407 to 1066 um2 (1098.5 um2 and 91.54 um tall, 12.0 um wide, after the kick devices were lengthened). The couplings and the true and complement capacitances are printed by `make parasitics` from the extracted netlist.
 
 Precharge trunk beside one bitline
    In the first redraw the precharge trunk ran beside BLB0 (6.0 fF against about 0.8 fF to BL0). At the release of precharge BLB0 was kicked 87 mV above BL0, and the offset bisection of pair_offset stuck at 485 mV, while DRC and LVS passed. The trunk now sits midway between each column's bitlines, with matching stubs beside the outer bitlines and a junction over the read mux, and BL0 and BLB0 see 0.77 and 0.78 fF to PCHB.

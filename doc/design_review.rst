@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
+The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut added L1 and L3 (its other findings concern the drawn array and the retention mode and are entered with them). Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +155,9 @@ The plan was reviewed before design by reviewers who read only the specification
    * - G5
      - medium
      - The bitline ports were nested (BL0 BL1 ... BLB1 BLB0), which no 3.0 um array column meets without a crossover, and the pair was 117.3 um tall.
-     - Each column presents BL and BLB at its own 3.0 um in the order of the cell, with a supply trunk between the columns. The pair is 88.75 um tall.
+     - Each column presents BL and BLB at its own 3.0 um in the order of the cell, with a supply trunk between the columns. The pair is 12.0 by 91.54 um.
      - port order and pitch of the drawn pair; LVS; pair height
-     - met for the pair: ports at the cell pitch, height 88.75 um; the abutment is checked with the drawn array
+     - met for the pair: ports at the cell pitch, height 91.54 um (1.54 um over the 90 um aim, K7); the abutment is checked with the drawn array
    * - G6
      - medium
      - No substrate tie between the two mirrors' input rows (1.9 and 9.1 um from their taps), low metal density over the sense amplifier, and pin text only on the pin layers.
@@ -182,5 +182,59 @@ The plan was reviewed before design by reviewers who read only the specification
      - The enable delay pulls down faster with longer kick devices, so the second stage starts when the first stage has split. The read mux stays open until the end of the pulse, because opening it at SAE gave no gain in access time or current (attempts in the design notes).
      - SAE to SO of the extracted pair at ss_cold; access; sa_history; pair_offset
      - met in the sense_timing bench (SAE to SO 0.763 ns at ss_cold against 0.8 ns); in the macro SAE to SO is 0.922 ns at ss_cold and 105 C, because the control drives SAE with four pairs on it
+   * - K1
+     - major
+     - CI took 6,314 s of the 120 minutes that a landing allows. An access run at ss_cold and 105 C spent 28% of its analysis time before the first time point and 25% in matrix factorisation with Sparse; sa_offset cost 178 CPU-minutes, and the pattern run at ss_cold alone 3,770 s.
+     - KLU in both configurations; macro decks start from recorded operating points as nodesets, with initial conditions on the output latches' keepers, and print start_wrong, the state nodes off their intended level at the first time point; sa_offset and sa_known take a 7-step bisection with the last interval interpolated and capacitors for the idle columns' cells; bl_diff_mismatch ends 3 ns after its last clock edge; the pattern runs in four segments side by side; the two configurations run side by side (design notes, shorter offset bisection, shorter mismatch run of the bitline differential, pattern split into segments, CPU time of the benches).
+     - the CPU table of the whole run before and after; each changed bench at one corner before and after; CI wall time
+     - TODO_K1
+   * - K2
+     - medium
+     - In the access run at ss_cold and 105 C the wordline is at 1.01 V while the precharge gate is still at 0.52 V, so the row's cells fight the precharge.
+     - Not taken up here: the read is retimed on the drawn array.
+     - access segments with CLK to PCHB and PCHB to WL; active current
+     - open: taken up with the drawn array
+   * - K3
+     - medium
+     - The unselected column's bitline falls to 0.12 V and the selected one by 0.60 V before sense enable, which costs precharge current and access time.
+     - Not taken up here: a faster common SAE path is planned with the retimed read on the drawn array.
+     - bl_diff in both modes; access; active
+     - open: taken up with the drawn array
+   * - K4
+     - medium
+     - sa_history_shift, met on the schematic slice (4.31 mV), missed on the extracted pair at ss_cold (8.58 mV against 6 mV) and was listed as pending. The mirror gates da and db were reset only through the equalizers, which are barely on at about 0.7 V, and at the next decision's enable they were still 39 to 44 mV apart at ss_cold.
+     - Two PMOS devices of 0.6 um pull da and db to VDD while SAE is low (design notes, history shift of the redrawn pair); the row leaves the pending list.
+     - sa_history at every corner; sa_offset and pair_offset compared by their sigma at every corner; access
+     - TODO_K4
+   * - K5
+     - medium
+     - ``make pattern`` and ``make model`` depended on the netlists but not on the layout, so they failed on a fresh clone for want of the pair's GDS.
+     - Both targets depend on the layout.
+     - ``make pattern`` and ``make model`` in a fresh clone with an empty HOME
+     - TODO_K5
+   * - K6
+     - tool
+     - Sample 14 of bl_diff_mismatch at ss_cold stopped at 13.33 ns with "timestep too small", and no stand-in had run on the landed commit.
+     - ``make standin`` runs the stopped deck with a 0.1 ns maximum step through ``signoff sim``, on the commit that lands (doc/standin.rst).
+     - ``make standin``
+     - TODO_K6
+   * - K7
+     - low
+     - The README gave the pair as 88.75 um tall and 6.0 um wide; its GDS is 12.0 by 91.54 um (1098.5 um2), since the kick devices were lengthened after the height was recorded.
+     - The dimensions are read from the GDS, and the miss of the 90 um aim by 1.54 um is written down.
+     - the README against the bounding box of ``make layout``
+     - met: 12.0 by 91.54 um from build/igurin_column_pair.gds on commit ee8bdac
+   * - L1
+     - major
+     - A pattern segment that ngspice stops would fail a met row that no pending row may hold, and a stop depends on the step sequence, which KLU, the new start and the split all change.
+     - The pattern bench runs a stopped segment again at a 0.5 ns and then a 0.25 ns maximum step, at ngspice's default tolerances, prints the step that gave each segment's figures, and fails only when every step stops (design notes, pattern split into segments).
+     - the segment bench at every corner, with each segment's step printed
+     - TODO_L1
+   * - L3
+     - medium
+     - The history repair edits the pair that every offset sample simulates, and the kit draws mismatch per device in netlist order, so sample-by-sample agreement of the shortened sa_offset cannot be shown after the repair; sa_known ran its own copy of the bisection.
+     - The first ten samples at tt and ss_cold were compared before the repair, on the same netlists; the repair is compared by the sigma at every corner; sa_known is generated from the same bisection as sa_offset (design notes, shorter offset bisection).
+     - the ten-sample table; sa_known; sa_offset and pair_offset sigma at every corner before and after
+     - TODO_L3
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).

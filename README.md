@@ -55,11 +55,11 @@ The transistor, model and self-test figures below come from the `signoff run` of
 
 A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. The rows that such a stop can void are listed in signoff/pending with a reason that starts with 'tool:', and their figures are printed wherever the run completes. In the run of d7b050d every pattern run completed, at every corner, and the only macro run that stopped was sample 14 of the mismatch run of the bitline differential, at 13.3 ns.
 
-The stopped mismatch sample is repeated outside CI by `make standin`, the same deck at a 0.1 ns maximum step through `signoff sim`, and doc/standin.rst lists every attempt with its commit, including those of earlier commits, which also tried a tighter reltol and first-order integration. On commit 82ebfde, before the redraw, the pattern runs at ss_cold and fs_hot completed at a 0.5 ns maximum step with 0 bits wrong in normal and margin mode (4,720 s and 3,010 s of CPU), the bl_diff run at fs_hot at 0.1 ns with a margin ratio of 0.743, and mismatch sample 7 at ss_cold at 0.1 ns with 170.3 mV. On 09fba37, a commit of the redraw with the latched input nets renamed, a 0.5 ns step stopped both pattern runs (at 213.3 ns, with the pulse latch switching, and at 2.173 us), while bl_diff at fs_hot and mismatch sample 7 completed with the deck's own settings. The stand-ins of d7b050d (pattern at ss_cold and fs_hot at 0.3 ns, mismatch sample 14 at 0.1 ns) were started beside its CI run and stopped unfinished by hand, so the rows that stop on this commit have no stand-in figure of it.
+The stopped mismatch sample is repeated outside CI by `make standin`, the same deck at a 0.1 ns maximum step through `signoff sim`, and doc/standin.rst lists every attempt with its commit, including those of earlier commits, which also tried a tighter reltol and first-order integration. On commit 82ebfde, before the redraw, the pattern runs at ss_cold and fs_hot completed at a 0.5 ns maximum step with 0 bits wrong in normal and margin mode (4,720 s and 3,010 s of CPU), the bl_diff run at fs_hot at 0.1 ns with a margin ratio of 0.743, and mismatch sample 7 at ss_cold at 0.1 ns with 170.3 mV. On 09fba37, a commit of the redraw with the latched input nets renamed, a 0.5 ns step stopped both pattern runs (at 213.3 ns, with the pulse latch switching, and at 2.173 us), while bl_diff at fs_hot and mismatch sample 7 completed with the deck's own settings. The stand-ins of d7b050d (pattern at ss_cold and fs_hot at 0.3 ns, mismatch sample 14 at 0.1 ns) have no figure: they were started beside that commit's CI run in the same working session and were still running when the session ended, which ended them. On commit ee8bdac, whose circuits and decks are those of this commit, `make standin` gave 274.1 mV for sample 14 at ss_cold against 60 mV, and every one of the 14 samples that it runs completed at the 0.1 ns step (242.3 to 276.1 mV). The pattern needs no stand-in any more: its bench runs a stopped segment again at a smaller step by itself.
 
 The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV) and the history shift at ss_cold (8.58 mV against 6 mV), which stay open in signoff/pending with their reasons. The margin ratio in the macro is 0.690 to 0.711 against 0.65 to 0.75 (bl_diff at every corner).
 
-The redrawn column pair is 88.75 um tall and 6.0 um wide for two array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml). `make parasitics` on its extraction gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.3% (target 3%). The aims set for the redraw stand as follows: access at ss_cold and 105 C 2.957 ns against 3.0 ns; SAE to SO 0.763 ns in the sense_timing bench at ss_cold against 0.8 ns, and 0.922 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.690 to 0.711 against 0.68 to 0.72; active current at tt 179.2 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
+The redrawn column pair is 12.0 um wide and 91.54 um tall, the bounding box of the GDS that `make layout` draws, for four array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It misses the aim of a pair under 90 um tall by 1.54 um, since the kick devices were lengthened after its height was first recorded. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml). `make parasitics` on its extraction gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.3% (target 3%). The aims set for the redraw stand as follows: access at ss_cold and 105 C 2.957 ns against 3.0 ns; SAE to SO 0.763 ns in the sense_timing bench at ss_cold against 0.8 ns, and 0.922 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.690 to 0.711 against 0.68 to 0.72; active current at tt 179.2 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
 
 ![Column pair](doc/igurin_column_pair.png)
 
