@@ -564,6 +564,100 @@ The pattern run was costed on its first 4 and 16 cycles before the full run, eac
 
 The 4- and 16-cycle runs at tt with reltol 1e-3 predate the initial conditions on the cells, and the runs with reltol 1e-4 and with rshunt follow them. Solver options changed little beyond the tolerance: on an 8-cycle access run at tt, a tstep of 100 ps, a tmax of 5 ns and a reltol of 2e-3 all stayed within 4% of 130 s, and KLU was slower on a 1,600-device array run. Each Newton iteration of the macro costs about 27 ms, and the macro takes about five iterations a time point, so its cost is its number of time points.
 
+Solver and start of the macro decks
+   In the review's access run at ss_cold and 105 C on the landed pair, 28% of the analysis time went before the first time point (the operating point, with dynamic gmin stepping) and 25% into matrix factorisation with Sparse 1.3 on 9,905 equations. Both configurations now give ``klu`` in their [spice] options; no bench runs .noise. On that deck KLU gave the same figures (access 2.95721 ns) and the same transient iterations, with the factor time cut from 61 to 7 s.
+
+   Each macro deck (the access, bitline differential, mismatch, active, standby, retention, shortest-cycle and pattern segment decks) now starts from its own operating point recorded at tt: ``make start`` runs each deck cut to its operating point through ``signoff sim`` (scripts/record_start.py), writes every node as a fraction of the supply to benches/start/, with nodes within 2% of a rail written as the rail, and scripts/gen_benches.py turns the file into ``.nodeset`` lines of the deck, which follow the supply at every corner. The output latches' keeper nodes (qb and qi) get initial conditions beside those of the cells, so that no latch is left to gmin stepping. Every macro deck prints ``start_wrong``, the count of the state nodes checked at the first time point (ACT and its complement, the eight outputs, both keeper nodes of each output latch and both nodes of every cell of the first and the far row) that lie beyond 20% of the supply from their intended level, because a failed operating point becomes a transient silently. The start files were recorded anew after the mirror gates' pull-up was added to the sense amplifier (commit ee8bdac).
+
+   The six decks at tt, by ``signoff sim`` on the same pair, before (commit 043b4fa: Sparse, start from zero) and after both changes (commit e66bb4f: KLU, recorded start), with two or three runs sharing the machine with others. CPU is ngspice's total analysis time, start is that less the transient analysis time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck at tt
+        - CPU before (s)
+        - CPU after (s)
+        - Start before (s)
+        - Start after (s)
+        - Points (rejected) before
+        - Points (rejected) after
+        - Iterations before
+        - Iterations after
+      * - access, 25 C
+        - 174.8
+        - 138.2
+        - 62.8
+        - 2.4
+        - 1418 (230)
+        - 1412 (227)
+        - 6451
+        - 6021
+      * - access, -40 C
+        - 233.4
+        - 133.2
+        - 71.6
+        - 1.6
+        - 1442 (244)
+        - 1440 (244)
+        - 6603
+        - 6288
+      * - access, 105 C
+        - 163.3
+        - 110.1
+        - 58.9
+        - 3.0
+        - 1374 (222)
+        - 1372 (221)
+        - 6077
+        - 5760
+      * - bl_diff, 25 C
+        - 116.9
+        - 69.3
+        - 36.5
+        - 1.3
+        - 948 (147)
+        - 942 (145)
+        - 4201
+        - 3942
+      * - active
+        - 221.1
+        - 131.8
+        - 72.4
+        - 1.5
+        - 1790 (307)
+        - 1788 (311)
+        - 8184
+        - 7873
+      * - standby
+        - 81.2
+        - 12.3
+        - 63.4
+        - 1.4
+        - 313 (2)
+        - 311 (0)
+        - 979
+        - 627
+      * - retention
+        - 97.7
+        - 33.3
+        - 56.4
+        - 1.3
+        - 1025 (2)
+        - 1023 (0)
+        - 2408
+        - 2056
+      * - cycle_6ns
+        - 143.4
+        - 88.2
+        - 46.0
+        - 1.3
+        - 865 (241)
+        - 863 (239)
+        - 5239
+        - 4923
+
+   Every printed figure of these runs is equal before and after to the digits printed, except in the fourth to seventh digit: bl_diff's normal-mode differential 319.4034 against 319.4031 mV at 25 C and 332.9326 against 332.9329 mV at -40 C, its margin-mode differential at -40 C 155.7644 against 155.7643 mV, the active current 179.150 against 179.165 uA and the standby current 32.52 against 32.49 nA. Every start_wrong is 0. The access figures at tt (1.74614, 1.83179 and 1.93950 ns at -40, 25 and 105 C, and each segment of the path) and the margin ratio (0.706833) are equal in every printed digit. In the access run at ss_cold and 105 C (commit e66bb4f against de52e4a, which has KLU only) the start fell from 58 to 6.6 s and the access time moved from 2.9572 to 2.95735 ns.
+
 Time step collapse at the end of the access pulse
    With gear and the default tolerance, the 16-cycle run at ss_cold stopped with "timestep too small" at 173 ns, and a full pattern run at tt stopped the same way at 1.672 us. Every such stop came as END rose, 2.26 ns after the clock edge at tt and 3.3 ns at ss_cold, and ngspice named the inner node of the bench's clock buffer each time, which is the first unconverged node in its order rather than the cause. A trace of the node voltages showed a step of 0.25 ns taken into the rising edge of END, with END at 0.67 V and its inverter mid-way, and no converged point after it. The attempts, each on a run that had failed:
 
@@ -680,6 +774,9 @@ In the model bench run of 2026-12-24 (signoff sim of the model bench at every co
      - 0.31
 
 The transistor figure is the access deck's, simulated by the same command at the corner's own temperature. The model's offset sigma at tt, 3.22 mV, is close to the 3.12 mV of the drawn pair's 30 mismatch samples (run of commit 42a0fba). At fs_hot the first stage's DC gain is only 0.70, so the second stage's pair dominates and the sigma rises to 5.30 mV. The second cut read one cell in an otherwise idle column pair and gave 302 mV at SAE at ss_cold, against 190 mV for the worst bit of the bitline differential bench (run of commit 42a0fba). Waveforms of that bench at ss_cold and -40 C showed the cause. The cell of the other column on the same wordline is read too, since both columns share the wordline, and its bitline falls to 0 V within the sense delay. That line runs beside the selected column's high side in the drawn pair, and by SAE it had pulled the high bitline down by 130 mV and the high data line by 150 mV. The access deck's checkerboard puts the falling neighbour beside the low side, which helps the read, so the access deck's word 31 showed 326 mV at SAE. The read deck now holds the opposite value in the neighbouring cell, as the bitline differential bench does, and the model gives 221 mV at the nominal tap and 163 mV at the margin tap at ss_cold against the bench's 189.7 and 118.4 mV at -40 C. At the margin tap the model is still 1.38 times the bench. Part of that is the fit, which gives 163 mV where the read deck's own points give about 140 mV by interpolation, and the rest has not been traced. With 3 mV of sigma against some 160 mV the model's error rates are below 1e-270, far beneath anything a tester can see, so the error rate against sense delay matters only at delays well short of the margin tap.
+
+Metastable cell in the model's read-current deck
+   With KLU in the configuration, the model bench's column deck gave a cell read current of 3.33 uA at fs_hot, on both bitlines alike, against 45.83 uA with Sparse (commit 043b4fa); the data line figures derived from it went out of range (dv_sat_mv 5000, line_delay_ps -1000), while the access error stayed under 0.1% because the access path has its own runs. The deck found the read current by an operating point with nodesets of 0 and VDD on the lone cell, and with KLU that operating point settled at the cell's metastable point, which is also a solution. The cell is now held at 0 by an initial condition and its current read at the end of the 12 ns transient that the deck runs anyway. ``signoff sim signoff/igurin.toml model --corner fs_hot,tt`` then gives 45.8324 and 60.1181 uA, with 0.08 and 0.0003 nA on the bitline of the side that holds 1, the same in their first six digits as the operating point gave where it found the held state (45.83241 uA at fs_hot with Sparse on commit 043b4fa, 60.11814 uA at tt with KLU).
 
 Self-test logic
 ---------------

@@ -9,7 +9,9 @@ vbl cbl 0 {vdd}
 vblb cblb 0 {vdd}
 vwl cwl 0 {vdd}
 xcell cbl cblb cwl vdd 0 igurin_bitcell
-.nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
+* held at 0 by an initial condition and read at the end of the transient: an operating point alone
+* settled at the cell's metastable point at fs_hot, with 3.3 uA on both bitlines
+.ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 * column 0 of the left slice with its 16 idle cells, selected and released from precharge
 xc0 bl0 blb0 0 vdd 0 igurin_bitcell
@@ -50,12 +52,11 @@ vdin1 din1 0 0
 isink bl0 0 pwl(0 0 1.5n 0 1.51n 20u)
 
 .control
-op
-let icell_ua = -i(vbl)*1e6
-let icellb_ua = -i(vblb)*1e6
-print icell_ua icellb_ua
-destroy all
 tran 10p 12n 0 0.1n
+let last = length(time) - 1
+let icell_ua = -i(vbl)[last]*1e6
+let icellb_ua = -i(vblb)[last]*1e6
+print icell_ua icellb_ua
 let h = v(vdd)[0]
 meas tran t1 when v(xpair.xleft_dl)=h-0.05 fall=1
 meas tran t2 when v(xpair.xleft_dl)=h-0.25 fall=1
