@@ -487,7 +487,7 @@ Threshold lost after linearize
 Shorter mismatch run of the bitline differential
    The mismatch deck reads the far words 30 and 31 in normal mode, and every figure it prints is taken by the second read's sense enable, which follows that read's clock edge at 30 ns by well under 2 ns at ss_cold (ACT to SAE 1.34 to 1.42 ns). It ran to the end of the second cycle at 50 ns, and now ends at 33 ns, 3 ns after that edge. It keeps its saved nodes, the supply, ACT, SAE and the 16 data lines that the figures need, and ends with ``rusage all``. Samples 1 and 2 give the same figures as with the 50 ns run (dv_mv 260.555 and 260.669 mV).
 
-   CPU_TEXT
+   Samples 1 and 2 at ss_cold, by ``signoff sim signoff/igurin.toml bl_diff_mismatch --corner ss_cold --samples 2 -j 2``, before (commit 043b4fa: 50 ns, Sparse, start from zero) and after (commit ee8bdac: 33 ns, KLU, recorded start, with the mirror gates' pull-up): CPU 193.4 and 150.9 s against 48.3 and 43.2 s, of which the start 96.7 and 72.7 s against 3.1 and 2.4 s, time points 410 and 409 (75 and 74 rejected) against 289 and 289 (56 and 55), iterations 2,210 and 2,275 against 1,334 and 1,332. The after runs print start_wrong 0 and dv_mv of 257.48 and 264.22 mV; they differ from the 260.55 and 260.67 mV before, since the pull-up devices load SAE and, as the kit draws mismatch per device in netlist order, are expected to move each seed's draws to other devices.
 
 MM_TABLE
    STOP_TEXT

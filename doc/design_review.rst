@@ -211,13 +211,13 @@ The plan was reviewed before design by reviewers who read only the specification
      - ``make pattern`` and ``make model`` depended on the netlists but not on the layout, so they failed on a fresh clone for want of the pair's GDS.
      - Both targets depend on the layout.
      - ``make pattern`` and ``make model`` in a fresh clone with an empty HOME
-     - TODO_K5
+     - met: in a fresh clone of commit e28fbc7 with an empty HOME, ``make pattern`` drew the layout and printed 0 bits wrong in both modes at tt in 10 min 29 s of wall time (four segments, each at its 1 ns step, 541 to 545 s of CPU), and ``make model`` printed the model's figures at every corner in 3 min 51 s
    * - K6
      - tool
      - Sample 14 of bl_diff_mismatch at ss_cold stopped at 13.33 ns with "timestep too small", and no stand-in had run on the landed commit.
      - ``make standin`` runs the stopped deck with a 0.1 ns maximum step through ``signoff sim``, on the commit that lands (doc/standin.rst).
      - ``make standin``
-     - TODO_K6
+     - met on commit ee8bdac: sample 14 at a 0.1 ns step gave 274.1 mV against 60 mV, and all 14 samples that the rule runs completed (242.3 to 276.1 mV); TODO_K6CI
    * - K7
      - low
      - The README gave the pair as 88.75 um tall and 6.0 um wide; its GDS is 12.0 by 91.54 um (1098.5 um2), since the kick devices were lengthened after the height was recorded.

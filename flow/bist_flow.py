@@ -54,7 +54,10 @@ def run_flow(home, work):
         f"NUM_CORES={CORES}",
         "finish",
     ]
-    env = dict(os.environ, NUM_CORES=str(CORES))
+    # the flow is a build of its own: a calling make's flags (-j, --output-sync) break the order of its steps
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["NUM_CORES"] = str(CORES)
     start = time.monotonic()
     with open(work / "make.log", "w") as log:
         try:

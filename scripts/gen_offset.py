@@ -121,6 +121,13 @@ foreach {loop} {' '.join(values)}
 end"""
 
 
+SUPPLIES = ["", "* supplies", "vdd vdd 0 {vdd}", "vcell vcell 0 {vdd}", ""]
+
+# column 0 selected for read, write off
+READ_SELECT = ["vrselb1 rselb1 0 {vdd}", "vrselb0 rselb0 0 0", "vwsel1 wsel1 0 0", "vwsel0 wsel0 0 0",
+               "vwen wen 0 0", "vdin din 0 0"]
+
+
 def offset_deck():
     lines = [
         "sense amplifier offset of the extracted column pair by bisection on a floating read, "
@@ -132,12 +139,7 @@ def offset_deck():
         "",
     ]
     lines += bitline_load()
-    lines += [
-        "",
-        "* supplies",
-        "vdd vdd 0 {vdd}",
-        "vcell vcell 0 {vdd}",
-        "",
+    lines += SUPPLIES + [
         "* left slice reads column 0, the right slice precharges and senses with no read current",
         "xpair bl0 blb0 bl1 blb1 din sol sobl bl0r blb0r bl1r blb1r dinr sor sobr",
         "+ pchb rselb1 rselb0 wsel1 wsel0 sae wen vdd 0 igurin_column_pair",
@@ -145,13 +147,7 @@ def offset_deck():
         "* the other columns' cells only load bitlines that the measured slice does not see",
     ]
     lines += load_capacitors(["bl1", "blb1", "bl0r", "blb0r", "bl1r", "blb1r"])
-    lines += [
-        "vrselb1 rselb1 0 {vdd}",
-        "vrselb0 rselb0 0 0",
-        "vwsel1 wsel1 0 0",
-        "vwsel0 wsel0 0 0",
-        "vwen wen 0 0",
-        "vdin din 0 0",
+    lines += READ_SELECT + [
         "vdinr dinr 0 0",
         "* output latch inputs",
         "csol sol 0 3f",
@@ -197,22 +193,13 @@ def known_deck():
         "",
     ]
     lines += bitline_load()
-    lines += [
-        "",
-        "* supplies",
-        "vdd vdd 0 {vdd}",
-        "vcell vcell 0 {vdd}",
-        "",
+    lines += SUPPLIES + [
         "* slice with column 0 selected for read",
         "xslice bl0 blb0_pin bl1 blb1 pchb rselb1 rselb0 wsel1 wsel0 sae wen din so sob vdd 0 igurin_column_slice",
         "xload0 bl0 blb0 vcell 0 bitline_load",
         "xload1 bl1 blb1 vcell 0 bitline_load",
-        "vrselb1 rselb1 0 {vdd}",
-        "vrselb0 rselb0 0 0",
-        "vwsel1 wsel1 0 0",
-        "vwsel0 wsel0 0 0",
-        "vwen wen 0 0",
-        "vdin din 0 0",
+    ]
+    lines += READ_SELECT + [
         "* planted offset in series with the BLB input",
         "vplant blb0_pin blb0 0",
         "cso so 0 3f",

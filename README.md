@@ -75,7 +75,7 @@ The tests regenerate the netlists, draw the column pair into build/, run the pro
 
     make test
 
-The model of the read path is run at every corner by `make model`, which prints its parameters, its access time and the transistors' beside it. The march C- self-test logic is simulated by `make bist` (the self-checking testbench and the reset test in Icarus) and taken through the kit's OpenROAD flow by `make bist-flow`, which times the routed block at the slow and fast Liberty corners and works in build/bist/flow/. The datasheet's plots are redrawn from the tables in doc/plots/ by `make datasheet`.
+The model of the read path is run at every corner by `make model`, which prints its parameters, its access time and the transistors' beside it. The march C- self-test logic is simulated by `make bist` (the self-checking testbench and the reset test in Icarus) and taken through the kit's OpenROAD flow by `make bist-flow`, which times the routed block at the slow and fast Liberty corners and works in build/bist/flow/. The datasheet's plots are redrawn from the tables in doc/plots/ by `make datasheet`. The macro decks start from operating points recorded at tt in benches/start/; after a change to a circuit, `make start` records them again and regenerates the decks, and each deck prints start_wrong, the count of state nodes that its operating point left off their intended level (design notes, solver and start of the macro decks).
 
 The pair alone is drawn by `make layout`, and its picture (doc/igurin_column_pair.png) by `make doc/igurin_column_pair.png`. `make parasitics` extracts the pair and prints the couplings of each data line to the bitlines that it does not select and of each bitline to the other column's bitlines, and the capacitance of the true and complement net of every differential pair, against their targets (at most 1 fF, within 3%). The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst. Sample 14 of the mismatch run of the bitline differential, which ngspice stops in CI, is repeated outside CI at a 0.1 ns maximum step by `make standin`, which writes the sample's dv_mv to build/standin/dv_mv.txt. The attempts are listed in doc/standin.rst.
 
