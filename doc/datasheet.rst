@@ -48,7 +48,7 @@ CE, WE, A and D are held by input latches that are transparent while CLK is low 
 
 MARGIN is a static pin. It must be set before the rising edge of the access that uses it and held until that access has ended. Margin mode is meant for screening at test, since it leaves less differential on the data lines at sense enable.
 
-The figures in the last column are from the sign-off run of commit d7b050d over the five corners of the table in Results.
+The figures in the last column are from the sign-off run of commit 2320a4f over the five corners of the table in Results.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The figures in the last column are from the sign-off run of commit d7b050d over 
    * - Access time, CLK rising to Q valid
      -
      - 4.0 ns
-     - 1.20 to 2.96 ns, worst at ss_cold and 105 C (extracted pair)
+     - 1.20 to 2.98 ns, worst at ss_cold and 105 C (extracted pair)
    * - Cycle time
      - 6 ns
      -
@@ -88,7 +88,7 @@ The hold row of the specification limits the latches' own hold time to 0.3 ns, w
 Results
 -------
 
-The figures below come from the sign-off run of commit d7b050d, the CI run of a clean clone on 2026-12-25, with the redrawn column pair. In that run the column pairs were simulated from their extracted layout and every other block from its schematic. The Source column gives, for each row, whether the testbench used the extracted pair, the schematic or the model. The corners are tt (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 105 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 105 C). Access time is run at -40, 25 and 105 C at each corner, and the worst of the three is given. A blank cell marks a corner at which the specification does not set the row.
+The figures below come from the sign-off run of commit 2320a4f, the CI run of a clean clone on 2026-12-25, with the redrawn column pair and its mirror gates pulled up between reads. In that run the column pairs were simulated from their extracted layout and every other block from its schematic. The Source column gives, for each row, whether the testbench used the extracted pair, the schematic or the model. The corners are tt (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 105 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 105 C). Access time is run at -40, 25 and 105 C at each corner, and the worst of the three is given. A blank cell marks a corner at which the specification does not set the row.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +104,9 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
      - Source
    * - Read access time (ns)
      - at most 4.0
-     - 1.94
-     - 2.96
-     - 1.38
+     - 1.95
+     - 2.98
+     - 1.39
      - 2.33
      - 2.41
      - extracted pair
@@ -136,15 +136,15 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
      - extracted pair
    * - Offset sigma, 50 samples (mV)
      - at most 12
-     - 4.23
-     - 3.98
-     - 4.92
-     - 4.08
-     - 4.37
+     - 3.83
+     - 3.73
+     - 4.16
+     - 3.80
+     - 3.86
      - extracted pair
    * - Offset sigma of the drawn pair, 30 samples (mV)
      - at most 12
-     - 5.21
+     - 4.50
      -
      -
      -
@@ -153,7 +153,7 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
    * - Bitline differential at SAE, -40 and 105 C (mV)
      - at least 60
      -
-     - 144.8 and 129.4
+     - 146.3 and 130.7
      -
      -
      -
@@ -161,7 +161,7 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
    * - Bitline differential, worst of 20 mismatch samples (mV)
      - at least 60
      -
-     - 237.3 (19 samples)
+     - 235.0
      -
      -
      -
@@ -184,7 +184,7 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
      - extracted pair
    * - Active current at 50 MHz (uA)
      - at most 200
-     - 179.2
+     - 177.6
      -
      -
      -
@@ -192,15 +192,15 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
      - extracted pair
    * - Model access error (%)
      - at most 15
-     - 0.91
-     - 0.17
-     - 2.35
-     - 1.40
-     - 1.96
+     - 1.95
+     - 0.73
+     - 2.07
+     - 1.87
+     - 1.73
      - model against extracted pair, model bench run
    * - Access time at typical, 25 C, stretch (ns)
      - at most 2.5
-     - 1.83
+     - 1.84
      -
      -
      -
@@ -215,7 +215,7 @@ The figures below come from the sign-off run of commit d7b050d, the CI run of a 
      - 0
      - extracted pair
 
-Every pattern run completed in the run of d7b050d, at every corner. Sample 14 of the mismatch run of the bitline differential stopped with "timestep too small" at 13.3 ns, so that row's worst figure is taken over the 19 samples that ran. The cause lies in ngspice and the kit's compiled PSP103 model and is traced in the Design notes, section Cause of the time step collapse. The bitline differential row takes the smaller of the normal and margin mode differentials, which is the margin one (284.0 and 280.7 mV in normal mode at -40 and 105 C). The mismatch row is run in normal mode. The split of the standby current between the array and the periphery (0.97 and 1.70 uA in the run of 42a0fba) was not read again from this run. The model row and the rows of the march C- self-test logic are from the same run: the self-test's testbench gave 0 failures, its reset test in Icarus 0 unknown outputs, and the routed block 0 violations with setup slack of 5.16 and 5.65 ns and hold slack of 0.379 and 0.160 ns at the slow and fast corners with a 5% derate. The plots and the Model section below are from the runs named in their captions, before the pair was redrawn, and were not drawn again.
+Every pattern segment completed in the run of 2320a4f, at every corner, one of them (segment 4 at ss_cold) at the bench's second maximum step of 0.5 ns, and all 20 samples of the mismatch run of the bitline differential completed; in the run of d7b050d, sample 14 of that run stopped with "timestep too small" at 13.3 ns. The cause lies in ngspice and the kit's compiled PSP103 model and is traced in the Design notes, section Cause of the time step collapse. The bitline differential row takes the smaller of the normal and margin mode differentials, which is the margin one (283.3 and 280.6 mV in normal mode at -40 and 105 C). The mismatch row is run in normal mode. The standby current splits into 0.97 uA for the array and 2.25 uA for the periphery blocks in the same run (standby_split at ff_hot). The model row and the rows of the march C- self-test logic are from the same run: the self-test's testbench gave 0 failures, its reset test in Icarus 0 unknown outputs, and the routed block 0 violations with setup slack of 5.16 and 5.65 ns and hold slack of 0.379 and 0.160 ns at the slow and fast corners with a 5% derate. The plots and the Model section below are from the runs named in their captions, before the pair was redrawn, and were not drawn again.
 
 Plots
 -----

@@ -243,6 +243,8 @@ History shift of the redrawn pair
 
    Attempt 1, kept: two PMOS devices of 0.6 um (xrda, xrdb in circuit/igurin_sense_amp.sp) pull da and db to VDD while SAE is low, and the equalizers take S1 and S1B up with them. They are drawn in the first stage's reset strip of the pair, whose run of signoff/igurin_column_pair.toml gave SIGNOFF PASS (DRC, LVS, the own rules, 1098.5 um2), and ``make parasitics`` gives the same couplings as before (at most 0.127 fF from a data line to an unselected bitline, 0.216 fF between the columns' bitlines, true and complement within 2.2%). The same copy of the bench then gives da at 1.071 V and da - db within 0.5 mV at the decision's enable after either first read. ``signoff sim signoff/igurin.toml sa_history`` on commit ee8bdac gives a shift of 0.471 mV at ss_cold, 0.148 mV at tt, 0.043 mV at ff_hot, 0.149 mV at sf_cold and 0.354 mV at fs_hot, with no first read short of the rails, and the row leaves the pending list. The four gates load SAE: the access run at ss_cold and 105 C on the same commit gives 2.975 ns against 2.957 ns (ACT to SAE 1.382 against 1.377 ns, SAE to SO 0.935 against 0.925 ns).
 
+   The kit draws mismatch per device in netlist order, so the added devices move each seed's draws, and the offset benches are compared by their sigma, not sample by sample. In the whole run of commit 2320a4f against that of d7b050d, the sa_offset sigma of 50 samples is 3.83 against 4.23 mV at tt, 3.73 against 3.98 at ss_cold, 4.16 against 4.92 at ff_hot, 3.80 against 4.08 at sf_cold and 3.86 against 4.37 at fs_hot, and the pair_offset sigma of 30 samples at tt 4.50 against 5.21 mV. Every corner is lower, by 6 to 15%, where one standard error of a 50-sample sigma is about 10%; whether the pull-up, which starts each decision from equal mirror gates, removes part of the offset or the draws fell lower by chance was not separated. The mean offset is -0.93 to -1.17 mV over the corners.
+
 Control and sense timer
 -----------------------
 
@@ -489,8 +491,8 @@ Shorter mismatch run of the bitline differential
 
    Samples 1 and 2 at ss_cold, by ``signoff sim signoff/igurin.toml bl_diff_mismatch --corner ss_cold --samples 2 -j 2``, before (commit 043b4fa: 50 ns, Sparse, start from zero) and after (commit ee8bdac: 33 ns, KLU, recorded start, with the mirror gates' pull-up): CPU 193.4 and 150.9 s against 48.3 and 43.2 s, of which the start 96.7 and 72.7 s against 3.1 and 2.4 s, time points 410 and 409 (75 and 74 rejected) against 289 and 289 (56 and 55), iterations 2,210 and 2,275 against 1,334 and 1,332. The after runs print start_wrong 0 and dv_mv of 257.48 and 264.22 mV; they differ from the 260.55 and 260.67 mV before, since the pull-up devices load SAE and, as the kit draws mismatch per device in netlist order, are expected to move each seed's draws to other devices.
 
-MM_TABLE
-   STOP_TEXT
+Mismatch sample 14 completes
+   Sample 14 at ss_cold stopped at 13.3 ns with "timestep too small" in the whole run of d7b050d. In the whole run of commit 2320a4f, with the shorter deck, KLU, the recorded start and the mirror gates' pull-up, all 20 samples completed at the deck's own 0.2 ns maximum step, sample 14 with 277.8 mV (288 time points, 54 rejected), and the worst of the 20 is 235.0 mV (sample 16) against 60 mV, so the row left the pending list. ``make standin`` on commit ee8bdac, whose decks are the same, gave 274.1 mV for sample 14 at a 0.1 ns step. The stop depends on the step sequence, so a later change to the circuit or the deck can bring a stop back; the row then fails, and the stand-in rule repeats the stopped sample at a smaller step.
 
 Pattern split into segments
    The pattern bench runs four segment decks side by side, each of 50 cycles (1.01 us) at 50 MHz. Each segment writes eight words with the checkerboard and reads them in normal mode, switches to margin mode in an idle cycle, reads each word and writes its inverse, reads the inverses in margin mode and, after an idle cycle back to normal mode, reads them once more. Every segment starts from the inverse checkerboard in every cell, which is also the state it leaves, and its output latches start at the last value read by the segment before it (0x00 for the first).
@@ -908,3 +910,77 @@ In the whole run of commit 42a0fba, with the extracted pairs, a 0.2 ns maximum s
 In the whole run of commit bf1116b, which added the model bench, the three logic benches and two planted faults, the longest runs were pattern 3,434 s (sf_cold), the model bench's macro read 340 s, access 279 s, active 257 s, cycle_6ns 233 s and bl_diff 229 s. The model bench's block runs print no analysis time. The spec check of the macro took 64 minutes of wall time and all of .ci/run 73 minutes.
 
 In the whole run of commit d7b050d, with the redrawn pair and sa_op, sa_history and sa_offset on the extracted pair, the longest runs were pattern 3,770 s (ss_cold, which completed), bl_diff 396 s, the model bench's macro read 280 s, access 246 s, cycle_6ns 226 s and active 223 s. The 250 runs of sa_offset took 178 minutes in sum, about three times the 58 minutes of the schematic slice. The spec check of the macro took 81 minutes of wall time on 8 cores and all of .ci/run 90 minutes.
+
+Whole run of commit 2320a4f
+   The CI run of a clean clone of commit 2320a4f, on 8 cores, took 2,890 s (48.2 minutes) of wall time, against 6,314 s at d7b050d: the macro's ``signoff run`` 2,732 s and the pair's 172 s side by side, and the tests and set-up before them the rest. The pair alone took 128 s of wall time on a machine with one other job (``signoff run signoff/igurin_column_pair.toml`` on commit b7a4eda), and beside the macro it ended within the macro's run, so running them side by side saves about the pair's time against running them one after the other, which was not run as a whole here. The processes of the two ``signoff run``\ s, ngspice and every other tool they started, used 20,920 s of CPU (20,286 s the macro's, 634 s the pair's), the user and system time of each run and its reaped children read from /proc just before it ended. ngspice's own "Total analysis time" is elapsed time, not CPU: the pattern bench reaps each segment's ngspice and reads its CPU, and segment 1 at tt printed 1,515 s of analysis time for 573 s of CPU in this run, because the five pattern corners start together and run 20 segment processes beside three other jobs on 8 cores. Analysis times of the other benches that ran beside them overstate their CPU in the same way, so the table gives the pattern's CPU and, for the rest, analysis time as an upper bound.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Longest (s)
+        - Sum (s)
+        - Measure
+      * - pattern
+        - 20 segments and 1 stopped attempt
+        - 619
+        - 11,726 and the stopped attempt
+        - CPU of each segment's ngspice
+      * - sa_offset
+        - 250
+        - 44
+        - 5,656
+        - analysis time
+      * - access
+        - 15
+        - 188
+        - 2,490
+        - analysis time
+      * - bl_diff_mismatch
+        - 20
+        - 26
+        - 479
+        - analysis time
+      * - bl_diff
+        - 7
+        - 68
+        - 455
+        - analysis time
+      * - model (block and macro runs)
+        - 5
+        - 103
+        - 489
+        - analysis time
+      * - cycle_6ns
+        - 5
+        - 77
+        - 360
+        - analysis time
+      * - decoder
+        - 5
+        - 75
+        - 360
+        - analysis time
+      * - control_start
+        - 5
+        - 60
+        - 288
+        - analysis time
+      * - sa_history
+        - 5
+        - 52
+        - 239
+        - analysis time
+      * - every other bench and the faults' runs
+        - 538
+        - 122
+        - 898
+        - analysis time
+
+   The pattern's cost per corner, before (whole run of d7b050d, one deck of 194 cycles, analysis time with no more processes than cores) and after (this run, four segments of 50 cycles, their CPU): tt 2,428 against 2,307 s, ss_cold 3,770 against 2,461 s and a stopped attempt of segment 4 at the 1 ns step (486 s of analysis time here, 174 s when the four segments ran with few other jobs on the machine), ff_hot 2,304 against 2,178 s, sf_cold 2,582 against 2,435 s, fs_hot 2,446 against 2,345 s. The counts at tt, which do not depend on the load, are 22,153 time points (5,932 rejected) and 126,628 iterations in the deck of commit 043b4fa, run by ``signoff sim`` at tt, against 23,033 (6,442) and 133,008 in the four segments, whose starts took 1.6 to 3.0 s of elapsed time against 48 s. The segments hold six more cycles than the deck, and KLU makes each iteration cheaper, so the pattern costs 4 to 30% less CPU a corner than before and gains most of its time from running side by side. The longest single ngspice process is now segment 4 at ss_cold, 619 s of CPU at its 0.5 ns step, against 3,770 s for the pattern run at ss_cold.
+
+   The aim of 18,000 s of CPU for the whole run is missed by the amount above. The pattern, 20 segments of about 2,700 PSP transistors over 1.01 us each, is more than half of it, with about 5.8 time points and 6 Newton iterations a nanosecond of each segment, a quarter of the attempted time points rejected. The start states, KLU, the shorter mismatch deck and the shorter bisection cut the other benches (cost tables in the notes above); cutting the pattern's own time points is left open.
+
+   The figures of the changed benches in this run against the README's figures of d7b050d: worst access time per corner 1.947, 2.975, 1.385, 2.334 and 2.412 ns against 1.94, 2.96, 1.38, 2.33 and 2.41 ns (tt, ss_cold, ff_hot, sf_cold, fs_hot); margin-mode differential at ss_cold 146.3 and 130.7 mV against 144.8 and 129.4 mV, normal-mode 283.3 and 280.6 mV against 284.0 and 280.7 mV (-40 and 105 C); margin ratio 0.692 to 0.712 against 0.690 to 0.711; active current 177.6 against 179.2 uA; standby current 3.18 uA as before; the worst mismatch differential 235.0 mV of 20 samples against 237.3 mV of 19; 0 bits wrong in the pattern, retention and shortest-cycle benches at every corner, as before. On the same circuit the solver and the start left the printed figures equal (notes above), so these moves come with the mirror gates' pull-up, whose access run at ss_cold and 105 C is 18 ps slower from the gates it adds on SAE.
+

@@ -187,7 +187,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - CI took 6,314 s of the 120 minutes that a landing allows. An access run at ss_cold and 105 C spent 28% of its analysis time before the first time point and 25% in matrix factorisation with Sparse; sa_offset cost 178 CPU-minutes, and the pattern run at ss_cold alone 3,770 s.
      - KLU in both configurations; macro decks start from recorded operating points as nodesets, with initial conditions on the output latches' keepers, and print start_wrong, the state nodes off their intended level at the first time point; sa_offset and sa_known take a 7-step bisection with the last interval interpolated and capacitors for the idle columns' cells; bl_diff_mismatch ends 3 ns after its last clock edge; the pattern runs in four segments side by side; the two configurations run side by side (design notes, shorter offset bisection, shorter mismatch run of the bitline differential, pattern split into segments, CPU time of the benches).
      - the CPU table of the whole run before and after; each changed bench at one corner before and after; CI wall time
-     - TODO_K1
+     - partly met: the whole run of commit 2320a4f (.ci/run on a clean clone, 8 cores) took 2,890 s of wall time against 6,314 s, and its longest ngspice process, pattern segment 4 at ss_cold, 619 s of CPU against 3,770 s for the whole pattern run; the processes of both configurations used 20,920 s of CPU in all, against about 32,000 s of ngspice analysis time at d7b050d, so the aim of 18,000 s is missed, with the pattern's 20 segments at 11,726 s (design notes, CPU time of the benches)
    * - K2
      - medium
      - In the access run at ss_cold and 105 C the wordline is at 1.01 V while the precharge gate is still at 0.52 V, so the row's cells fight the precharge.
@@ -205,7 +205,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - sa_history_shift, met on the schematic slice (4.31 mV), missed on the extracted pair at ss_cold (8.58 mV against 6 mV) and was listed as pending. The mirror gates da and db were reset only through the equalizers, which are barely on at about 0.7 V, and at the next decision's enable they were still 39 to 44 mV apart at ss_cold.
      - Two PMOS devices of 0.6 um pull da and db to VDD while SAE is low (design notes, history shift of the redrawn pair); the row leaves the pending list.
      - sa_history at every corner; sa_offset and pair_offset compared by their sigma at every corner; access
-     - TODO_K4
+     - met: sa_history_shift 0.471 mV at ss_cold and 0.043 to 0.354 mV at the other corners, no first read short (run of 2320a4f); offset sigma compared in L3; access at ss_cold and 105 C 2.975 ns against 2.957 ns, from the four added gates on SAE
    * - K5
      - medium
      - ``make pattern`` and ``make model`` depended on the netlists but not on the layout, so they failed on a fresh clone for want of the pair's GDS.
@@ -217,7 +217,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - Sample 14 of bl_diff_mismatch at ss_cold stopped at 13.33 ns with "timestep too small", and no stand-in had run on the landed commit.
      - ``make standin`` runs the stopped deck with a 0.1 ns maximum step through ``signoff sim``, on the commit that lands (doc/standin.rst).
      - ``make standin``
-     - met on commit ee8bdac: sample 14 at a 0.1 ns step gave 274.1 mV against 60 mV, and all 14 samples that the rule runs completed (242.3 to 276.1 mV); TODO_K6CI
+     - met on commit ee8bdac: sample 14 at a 0.1 ns step gave 274.1 mV against 60 mV, and all 14 samples that the rule runs completed (242.3 to 276.1 mV); in the whole run of 2320a4f sample 14 completed at the deck's own 0.2 ns step with 277.8 mV, and the row left the pending list
    * - K7
      - low
      - The README gave the pair as 88.75 um tall and 6.0 um wide; its GDS is 12.0 by 91.54 um (1098.5 um2), since the kick devices were lengthened after the height was recorded.
@@ -229,12 +229,12 @@ The plan was reviewed before design by reviewers who read only the specification
      - A pattern segment that ngspice stops would fail a met row that no pending row may hold, and a stop depends on the step sequence, which KLU, the new start and the split all change.
      - The pattern bench runs a stopped segment again at a 0.5 ns and then a 0.25 ns maximum step, at ngspice's default tolerances, prints the step that gave each segment's figures, and fails only when every step stops (design notes, pattern split into segments).
      - the segment bench at every corner, with each segment's step printed
-     - TODO_L1
+     - met: in the run of 2320a4f segment 4 at ss_cold stopped at 253.4 ns at the 1 ns step and gave its figures at 0.5 ns, every other segment at every corner completed at 1 ns, and every corner read 0 bits wrong in both modes
    * - L3
      - medium
      - The history repair edits the pair that every offset sample simulates, and the kit draws mismatch per device in netlist order, so sample-by-sample agreement of the shortened sa_offset cannot be shown after the repair; sa_known ran its own copy of the bisection.
      - The first ten samples at tt and ss_cold were compared before the repair, on the same netlists; the repair is compared by the sigma at every corner; sa_known is generated from the same bisection as sa_offset (design notes, shorter offset bisection).
      - the ten-sample table; sa_known; sa_offset and pair_offset sigma at every corner before and after
-     - TODO_L3
+     - met: the first ten samples at tt and ss_cold agree within 0.05 mV before the repair, and sa_known's errors are 0.074 and 0.073 mV on the shared bisection; after the repair (run of 2320a4f against d7b050d) the sa_offset sigma of 50 samples is 3.83 (4.23) mV at tt, 3.73 (3.98) at ss_cold, 4.16 (4.92) at ff_hot, 3.80 (4.08) at sf_cold and 3.86 (4.37) at fs_hot, and the pair_offset sigma of 30 samples 4.50 (5.21) mV at tt: lower at every corner, by 6 to 15%, about one to two standard errors of a 50-sample sigma
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).
