@@ -253,6 +253,9 @@ def start_check(pattern, output, path=MACRO):
 
 
 def deck(title, body, control, tstop, save, tmax=TMAX, start=None):
+    """start is (pattern, output): the deck's initial conditions and the state its start check expects."""
+    if start:
+        body = body + state_conditions(*start)
     lines = [title, GENERATED] + INCLUDES + [""] + body + [""]
     if start:
         check, nodes = start_check(*start)
@@ -347,10 +350,9 @@ def segment_outputs():
 def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=PERIOD, tmax=TMAX,
                  output=0x00):
     body = supplies() + harness() + sources(cycles, period)
-    start = (lambda word: inverse(checkerboard(word)), output)
-    body += state_conditions(*start)
     control = error_count(cycles, invert, period)
     save = ["v(vdd)"] + [f"v({q})" for q in OUTPUTS]
+    start = (lambda word: inverse(checkerboard(word)), output)
     return deck(title, body, control, stop_time(cycles, period), save, tmax, start)
 
 
@@ -395,7 +397,6 @@ def maximum(target, names):
 def access_deck():
     cycles = access_cycles()
     body = supplies() + harness() + sources(cycles)
-    body += state_conditions(checkerboard, 0x00)
     control = supply_level() + ["let vhalf = vdd_level / 2"]
     figures = []
     for index, cycle in enumerate(cycles[2:], start=2):
@@ -487,8 +488,7 @@ def split_saves():
 
 
 def far_body(cycles):
-    body = supplies() + harness() + sources(cycles)
-    return body + state_conditions(far_pattern, 0x00)
+    return supplies() + harness() + sources(cycles)
 
 
 def bl_diff_deck():
@@ -556,7 +556,6 @@ ACTIVE_WARM_UP = 2
 def active_deck():
     cycles = active_cycles()
     body = supplies() + harness() + sources(cycles)
-    body += state_conditions(checkerboard, 0x00)
     start = edge_time(ACTIVE_WARM_UP) - PERIOD / 2
     stop = edge_time(len(cycles)) - PERIOD / 2
     control = [
@@ -575,7 +574,6 @@ STANDBY_STOP = 60e-9
 
 def standby_deck():
     body = supplies() + harness() + sources([])
-    body += state_conditions(checkerboard, 0x55)
     control = [
         f"meas tran idd avg i(vdd) from={STANDBY_SETTLE * 1e9:g}n to={STANDBY_STOP * 1e9:g}n{QUIET}",
         "let idd_ua = -idd * 1e6",
@@ -595,7 +593,6 @@ def retention_supply(name):
 
 def retention_deck():
     body = [retention_supply("vdd"), retention_supply("vbench")] + harness() + sources([])
-    body += state_conditions(checkerboard, 0x55)
     control = ["let last = length(time) - 1", "let errors = 0"]
     control.append(f"meas tran vdd_low find v(vdd) at={(RETENTION_RAMP[1] + RETENTION_RAMP[2]) / 2 * 1e9:g}n")
     save = ["v(vdd)"]
