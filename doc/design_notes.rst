@@ -37,7 +37,7 @@ Input pair out of saturation at the precharge level
    The rule is out of reach for this topology at the precharge level, and fs_hot also misses it at VDD - 0.25 V. The macro still reads at every corner that was run, because the tail kick lowers the common mode at the decision. Two topologies would meet the rule: inputs coupled through kit MIM capacitors with the gates precharged about 0.35 V below VDD, or an NMOS-input first stage whose PMOS loads are gated on instead of diode-connected.
 
 Topology kept for the drawn slice
-   The cascade was kept as it is, with its current-mirror first stage, and the slice was drawn with it. The rule was written to protect the offset and the decision, and the rows that measure those hold with margin at every corner: offset sigma of 50 samples at most 5.74 mV against 12 mV, the history shift at most 2.83 mV against 6 mV, the known-answer error of the bisection under 0.5 mV, and the bitline differential at ss_cold at least 240 mV against 60 mV. The pair is in triode only at the precharge level before the tail kick. The tail turn-on pulls the data lines down by about 0.25 V (see below), and at VDD - 0.25 V the pair has +131 mV of saturation margin at ss_cold. Coupling capacitors would add two MIM plates and a second precharge phase to each input in a slice no wider than two bitcells, and gated loads would give up the mirror's tolerance to a late equalize, which is why the first stage is a mirror. The operating-point rows stay in the pending list with their figures and the three attempts above. The crossings give the same picture (-116 mV at ff, 1.08 V and 105 C, gain 2.59 at ss with best-case passives).
+   The cascade was kept as it is, with its current-mirror first stage, and the slice was drawn with it. The rule was written to protect the offset and the decision, and the rows that measure those hold with margin at every corner: offset sigma of 50 samples at most 5.74 mV against 12 mV, the history shift at most 2.83 mV against 6 mV, the known-answer error of the bisection under 0.5 mV, and the bitline differential at ss_cold at least 240 mV against 60 mV. The pair is in triode only at the precharge level before the tail kick. The tail turn-on pulls the data lines down by about 0.25 V (see below), and at VDD - 0.25 V the pair has +131 mV of saturation margin at ss_cold. Coupling capacitors would add two MIM plates and a second precharge phase to each input in a slice no wider than two bitcells, and gated loads would give up the mirror's tolerance to a late equalize, which is why the first stage is a mirror. The operating-point rows stay in the pending list with their figures and the three attempts above. The crossings give the same picture (-116 mV at ff, 1.08 V and 105 C, gain 2.59 at ss with best-case passives). The three attempts are also kept as records in doc/attempts/, which the row's out_of_reach names; in the whole run of 1f9a8ce the row held their text instead of file names, and signoff rejected it as a missing file, so the records were written as files.
 
 Second stage enabled after a fixed inverter pair
    Two inverters from SAE gave about 60 ps. The enable now comes from a replica of one tail discharging a gate load about the size of S1, followed by one inverter, so it tracks the first stage: about 280 ps after SAE at tt and 370 ps at ss_cold. Even with that delay the first stage showed almost no gain at first, because its small tail had to pull the input sources, about 50 fF, down from the precharge level before any differential current flowed. A 1 um kick device in series with the enable replica now pulls each tail down until the second stage starts. A kick of 0.5 um gave a gain of 2.0 to 2.7, one of 2 um pushed the pair into triode (gain 0.4 to 1.4), and 1 um was kept.
@@ -819,6 +819,9 @@ The march C- engine in rtl/igurin_bist.sv runs up(w0), up(r0,w1), up(r1,w0), dow
 The testbench runs three copies against the behavioural model in rtl/tb/: a clean macro, word 13 bit 5 stuck at 0, and an idempotent coupling fault in which a rising write on word 21 bit 2 sets word 6 bit 2. The aggressor lies above the victim, so only the descending element down(r0,w1) detects it. The model returns an unknown Q from 0.1 ns after a read edge until the 4.0 ns access time and counts every input change within 1.0 ns before or 0.3 ns after a rising edge. A case fails on a wrong FAIL, on DONE missing after 400 cycles or on a timing violation at the model. The reset test drives clk, rst_n and test_mode and leaves the system side and mem_q unknown. The pass-through of the system side is not exercised by any testbench.
 
 The constraints give the macro inputs an output delay of 1.0 ns for setup and -0.3 ns for hold, and mem_q an input delay of 4.0 ns at most and 0 at least. The tester and system ports have 4 ns (20% of the period). The flow repairs the slow and fast corners, and the routed block is timed with the extracted parasitics at each Liberty corner with a derate of 0.95 early and 1.05 late. In `signoff sim` of the three logic benches on 2026-12-24 the testbench gave 0 failures, the reset test 0 unknown outputs, and the flow 0 route violations, setup slack 5.16 ns slow and 5.65 ns fast, and hold slack 0.379 ns slow and 0.160 ns fast, in 75 s. The worst setup path is the recovery of rst_n at the falling-edge flops, which have half a cycle. The gate-level netlist has not been simulated against the macro's transistors in ngspice.
+
+Self-test flow under the side-by-side sign-off
+   In the first whole run with the two configurations side by side (commit 1f9a8ce), the self-test flow failed at once with "No rule to make target .../2_1_floorplan.sdc", so its five rows gave no value. ``make signoff`` now starts the configurations with ``$(MAKE) -j 2 --output-sync=target``, and make passes those flags in MAKEFLAGS to every process below it, including the OpenROAD flow's own make, whose step order does not hold under them; the failure repeated at once with only MAKEFLAGS set. flow/bist_flow.py now starts the flow without the calling make's variables (MAKEFLAGS, MFLAGS, MAKELEVEL, MAKEOVERRIDES). With MAKEFLAGS set as in the sign-off it then completed in 74 s, with 0 violations and the same slacks as before (setup 5.16 and 5.65 ns, hold 0.379 and 0.160 ns), and the whole run of 2320a4f gave the same.
 
 Planted faults
 --------------

@@ -59,7 +59,7 @@ The stopped mismatch sample is repeated outside CI by `make standin`, the same d
 
 The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV), which stays open in signoff/pending and is recorded as out of reach with its three attempts (doc/attempts/). The history shift is 0.471 mV at ss_cold against 6 mV, since the sense amplifier's mirror gates are pulled to VDD between reads (design notes, history shift of the redrawn pair). The margin ratio in the macro is 0.692 to 0.712 against 0.65 to 0.75 (bl_diff at every corner).
 
-The redrawn column pair is 12.0 um wide and 91.54 um tall, the bounding box of the GDS that `make layout` draws, for four array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It misses the aim of a pair under 90 um tall by 1.54 um, since the kick devices were lengthened after its height was first recorded. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml). `make parasitics` on its extraction gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.3% (target 3%). The aims set for the redraw stand as follows, with the mirror gates' pull-up: access at ss_cold and 105 C 2.975 ns against 3.0 ns; SAE to SO 0.766 ns in the sense_timing bench at ss_cold against 0.8 ns (signoff sim on commit 2320a4f), and 0.935 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.692 to 0.712 against 0.68 to 0.72; active current at tt 177.6 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
+The redrawn column pair is 12.0 um wide and 91.54 um tall, the bounding box of the GDS that `make layout` drew on commit b7a4eda, whose layout script is this commit's, for four array columns at the 3.0 um cell pitch, with 1098.5 um2 of drawn area. It misses the aim of a pair under 90 um tall by 1.54 um, since the kick devices were lengthened after its height was first recorded. It passes DRC, LVS and the project's own LU.b and wide-metal checks (SIGNOFF PASS of signoff/igurin_column_pair.toml in the run of 2320a4f). `make parasitics` on its extraction (commit b7a4eda, extracted layout) gives at most 0.127 fF from a data line to a bitline that it does not select and at most 0.216 fF between the two columns' bitlines (targets at most 1 fF), and every true and complement pair within 2.2% (target 3%). The aims set for the redraw stand as follows, with the mirror gates' pull-up: access at ss_cold and 105 C 2.975 ns against 3.0 ns; SAE to SO 0.766 ns in the sense_timing bench at ss_cold against 0.8 ns (signoff sim on commit 2320a4f), and 0.935 ns in the macro's access run at ss_cold and 105 C, where the control drives SAE with all four pairs on it; margin ratio 0.692 to 0.712 against 0.68 to 0.72; active current at tt 177.6 uA against 160 uA, missed, with the attempts in the design notes (sense timing of the drawn pair, active current aim).
 
 ![Column pair](doc/igurin_column_pair.png)
 
