@@ -40,6 +40,7 @@ crossings: netlists
 layout:
 	mkdir -p build
 	klayout -zz -r layout/igurin_column_pair.py -rd output=build/igurin_column_pair.gds
+	klayout -zz -r layout/igurin_bitcell.py -rd output=build/igurin_bitcell.gds
 
 # coupling and true-to-complement match of the extracted pair, from the netlist that the extraction writes
 parasitics: layout
@@ -48,6 +49,9 @@ parasitics: layout
 
 doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
 	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@
+
+doc/igurin_bitcell.png: layout layout/igurin_column_pair_png.py
+	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_bitcell.gds -rd png=$@
 
 model: netlists layout
 	signoff sim $(CONFIG) model
