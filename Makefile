@@ -41,11 +41,15 @@ layout:
 	mkdir -p build
 	klayout -zz -r layout/igurin_column_pair.py -rd output=build/igurin_column_pair.gds
 	klayout -zz -r layout/igurin_bitcell.py -rd output=build/igurin_bitcell.gds
+	klayout -zz -r layout/igurin_array.py -rd output=build/igurin_array.gds
 
-# coupling and true-to-complement match of the extracted pair, from the netlist that the extraction writes
+# coupling and true-to-complement match of the extracted pair, and the array's bitline and wordline
+# loads, from the netlists that the extractions write
 parasitics: layout
 	signoff run signoff/igurin_column_pair.toml --only pex
 	$(PYTHON) scripts/pair_parasitics.py build/signoff/igurin_column_pair/netlists/igurin_column_pair.spice
+	signoff run signoff/igurin_array.toml --only pex
+	$(PYTHON) scripts/array_parasitics.py build/signoff/igurin_array/netlists/igurin_array.spice
 
 doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
 	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@

@@ -7,17 +7,6 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire load estimate: a cell is 3.0 um wide and about 2.0 um high, and a
-# minimum-width line on the lower metals has about 0.2 fF/um to its
-# surroundings.  A wordline spans the row's width and a bitline the
-# column's height.
-CELL_WIDTH_UM = 3.0
-CELL_HEIGHT_UM = 2.0
-WIRE_FF_PER_UM = 0.2
-
-WORDLINE_FF = COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM
-BITLINE_FF = ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
-
 DEFAULT_OUTPUT = "circuit/igurin_array.sp"
 
 
@@ -49,13 +38,6 @@ def netlist():
             lines.append(
                 f"xrow{row}_col{column} BL{column} BLB{column} WL{row} VDD VSS igurin_bitcell"
             )
-    lines.append("")
-    lines.append(f"* wire loads, {WORDLINE_FF:g} fF a wordline and {BITLINE_FF:g} fF a bitline")
-    for row in range(ROWS):
-        lines.append(f"cwl{row} WL{row} VSS {WORDLINE_FF:g}f")
-    for column in range(COLUMNS):
-        lines.append(f"cbl{column} BL{column} VSS {BITLINE_FF:g}f")
-        lines.append(f"cblb{column} BLB{column} VSS {BITLINE_FF:g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

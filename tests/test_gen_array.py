@@ -34,6 +34,13 @@ def test_every_cell_once():
     assert seen == {(row, column) for row in range(16) for column in range(16)}
 
 
+def test_no_wire_loads():
+    # the extracted array carries the wire capacitance now
+    lines = load_generator().netlist().splitlines()
+    assert not [line for line in lines if line[:1].lower() == "c"]
+    assert lines[-1] == ".ends"
+
+
 def test_port_order():
     text = load_generator().netlist()
     header = re.search(r"^\.subckt .*?(?=^[^+])", text, re.M | re.S).group(0)
