@@ -84,9 +84,9 @@ def main(path):
             top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     # metal4 port stubs over a via stack at the foot of each bitline, where the pairs' trunks abut
-    # metal3 of 0.38 um square for M3.d, clear of the first wordline
+    # metal3 of 0.38 um square for M3.d, an M3.b space below the first wordline
+    y = bitcell.snap(ROW_BASE + min(0.25, levels["wl_via"] - 0.1 - 0.21 - 0.19))
     for net, x in sorted(places.items()):
-        y = ROW_BASE + 0.25
         box(top, layout, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         box(top, layout, "m3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
         box(top, layout, "via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -100,11 +100,11 @@ def main(path):
     box(top, layout, "m2", strap[0], ROW_BASE, strap[1], ROW_BASE + ROWS * height)
     for row in range(1, ROWS, 2):
         y = ROW_BASE + row * height
-        box(top, layout, "m1", width, y - bitcell.RAIL, strap[1] + 0.1, y + bitcell.RAIL)
+        box(top, layout, "m1", width, y - bitcell.RAIL / 2, strap[1] + 0.1, y + bitcell.RAIL / 2)
         middle = (strap[0] + strap[1]) / 2
         box(top, layout, "via1", middle - 0.095, y - 0.095, middle + 0.095, y + 0.095)
     label(top, layout, "m2", "VDD", (strap[0] + strap[1]) / 2, ROW_BASE + ROWS * height / 2)
-    label(top, layout, "m1", "VSS", 0.3, ROW_BASE + bitcell.RAIL / 2)
+    label(top, layout, "m1", "VSS", 0.3, ROW_BASE)
 
     for row in range(ROWS):
         y = ROW_BASE + ((row + 1) * height - levels["wl_via"] if row % 2 else row * height + levels["wl_via"])

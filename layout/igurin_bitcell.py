@@ -41,8 +41,8 @@ VIA_SPACE = 0.22         # V1.b
 M2_SPACE = 0.21          # M2.b
 WELL_ACTIV = 0.31        # NW.c, NW.d
 TIE_WELL = 0.24          # NW.e
-# rails and edge tracks merge with the next cell's into lines wider than 0.3 um (M1.e, Mn.e)
-WIDE_SPACE = 0.22
+# the rails are centred on the row edges and shared with the mirrored row, which keeps them
+# under the 0.3 um of M1.e; the edge tracks merge with the next column's into 0.5 um (Mn.e)
 RAIL = 0.25
 EDGE_TRACK = 0.25
 
@@ -69,8 +69,8 @@ class Shapes:
 def levels():
     """Heights of the cell's rows of shapes, from the vss edge up; the access length sets the tile height."""
     y = {}
-    # bitline contact above the vss rail, its metal1 pad clear of the merged rail
-    y["bl_pad"] = RAIL + WIDE_SPACE
+    # bitline contact above the vss rail, its metal1 pad clear of the rail
+    y["bl_pad"] = RAIL / 2 + M1_SPACE
     y["bl_via"] = y["bl_pad"] + M1_END + VIA / 2
     y["bl_activ"] = y["bl_via"] - CONT / 2 - CONT_ACTIV
     y["bl_activ_top"] = y["bl_via"] + CONT / 2 + CONT_ACTIV
@@ -90,11 +90,10 @@ def levels():
                        y["q_link"] + CONT / 2 + M1_SPACE + M1_END - CONT_ACTIV)
     y["pull_up_top"] = y["pull_up"] + PULL_UP_WIDTH
     y["pull_up_pad_top"] = y["pull_up"] + CONT + 2 * CONT_ACTIV
-    # pSD.c above the widened diffusion, pSD.i above the gate, then pSD.d1 to the tie
+    # pSD.c above the widened diffusion, pSD.i above the gate, then pSD.d1 to the n-well tie,
+    # which is centred on the top edge and shared with the mirrored row
     y["psd_top"] = max(y["pull_up_pad_top"] + 0.18, y["pull_up_top"] + 0.30)
-    y["ntap"] = y["psd_top"] + 0.03
-    y["ntap_top"] = y["ntap"] + CONT + 2 * CONT_ACTIV
-    y["height"] = y["ntap_top"] + TIE_WELL
+    y["height"] = y["psd_top"] + 0.03 + CONT / 2 + CONT_ACTIV
     return {name: snap(value) for name, value in y.items()}
 
 
@@ -104,9 +103,9 @@ def draw():
     height = y["height"]
     s = Shapes()
 
-    # supplies: vss rail at the bottom edge, vdd rail at the top, vss tracks on both side edges
-    s.box("m1", 0, 0, CENTER, RAIL)
-    s.box("m1", 0, height - RAIL, CENTER, height)
+    # supplies: vss rail on the bottom edge, vdd rail on the top edge, vss tracks on both side edges
+    s.box("m1", 0, -RAIL / 2, CENTER, RAIL / 2)
+    s.box("m1", 0, height - RAIL / 2, CENTER, height + RAIL / 2)
     s.box("m2", 0, 0, EDGE_TRACK, height)
     # the rail meets the edge track at the corner, half a via space in from both edges (V1.b
     # to the neighbours' vias), so both metals widen there to enclose it
@@ -121,9 +120,10 @@ def draw():
     s.box("activ", CENTER - 0.3, tie_y, CENTER, tie_y + CONT + 2 * CONT_ACTIV)
     s.box("psd", CENTER - 0.4, 0, CENTER, tie_y + CONT + 2 * CONT_ACTIV + 0.1)
     s.square("cont", CENTER, tie_y + CONT_ACTIV + CONT / 2, CONT, mirror=False)
-    s.box("activ", CENTER - 0.3, y["ntap"], CENTER, y["ntap_top"])
-    s.square("cont", CENTER, (y["ntap"] + y["ntap_top"]) / 2, CONT, mirror=False)
-    s.box("nwell", 0, y["pull_up"] - WELL_ACTIV, CENTER, height)
+    tie = CONT / 2 + CONT_ACTIV
+    s.box("activ", CENTER - 0.3, height - tie, CENTER, height + tie)
+    s.square("cont", CENTER, height, CONT, mirror=False)
+    s.box("nwell", 0, y["pull_up"] - WELL_ACTIV, CENTER, height + tie + TIE_WELL)
 
     # access device: bitline contact, wordline gate, drain joining the pull-down diffusion
     half = ACCESS_WIDTH / 2
@@ -208,8 +208,8 @@ def build(layout, name="igurin_bitcell"):
     label(cell, layout, "m2", "BL", BITLINE_X, height / 2)
     label(cell, layout, "m2", "BLB", WIDTH - BITLINE_X, height / 2)
     label(cell, layout, "m3", "WL", 0.3, y["wl_via"])
-    label(cell, layout, "m1", "VSS", 0.3, RAIL / 2)
-    label(cell, layout, "m1", "VDD", 0.3, height - RAIL / 2)
+    label(cell, layout, "m1", "VSS", 0.3, 0)
+    label(cell, layout, "m1", "VDD", 0.3, height)
     # storage nodes named for the read margin bench, which forces xc.q and xc.qb
     label(cell, layout, "m1", "q", BITLINE_X, y["q_link"])
     label(cell, layout, "m1", "qb", WIDTH - BITLINE_X, y["qb_link"])
