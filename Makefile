@@ -49,7 +49,8 @@ parasitics: layout
 	signoff run signoff/igurin_column_pair.toml --only pex
 	$(PYTHON) scripts/pair_parasitics.py build/signoff/igurin_column_pair/netlists/igurin_column_pair.spice
 	signoff run signoff/igurin_array.toml --only pex
-	$(PYTHON) scripts/array_parasitics.py build/signoff/igurin_array/netlists/igurin_array.spice
+	$(PYTHON) scripts/array_parasitics.py build/signoff/igurin_array/netlists/igurin_array.spice \
+		--pair build/signoff/igurin_column_pair/netlists/igurin_column_pair.spice
 
 doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
 	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@

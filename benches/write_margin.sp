@@ -32,25 +32,25 @@ xbuf_din din din_in vdd 0 sg13g2_buf_1
 xbuf_wl wl15 wl_in vdd 0 sg13g2_buf_4
 
 * cell states, written cell holding 0 and the rest of its column holding 0
-.ic v(xarray.xrow15_col0.q)=0 v(xarray.xrow15_col0.qb)={vdd}
-.ic v(xarray.xrow0_col0.q)=0 v(xarray.xrow0_col0.qb)={vdd} v(xarray.xrow1_col0.q)=0 v(xarray.xrow1_col0.qb)={vdd}
-.ic v(xarray.xrow2_col0.q)=0 v(xarray.xrow2_col0.qb)={vdd} v(xarray.xrow3_col0.q)=0 v(xarray.xrow3_col0.qb)={vdd}
-.ic v(xarray.xrow4_col0.q)=0 v(xarray.xrow4_col0.qb)={vdd} v(xarray.xrow5_col0.q)=0 v(xarray.xrow5_col0.qb)={vdd}
-.ic v(xarray.xrow6_col0.q)=0 v(xarray.xrow6_col0.qb)={vdd} v(xarray.xrow7_col0.q)=0 v(xarray.xrow7_col0.qb)={vdd}
-.ic v(xarray.xrow8_col0.q)=0 v(xarray.xrow8_col0.qb)={vdd} v(xarray.xrow9_col0.q)=0 v(xarray.xrow9_col0.qb)={vdd}
-.ic v(xarray.xrow10_col0.q)=0 v(xarray.xrow10_col0.qb)={vdd} v(xarray.xrow11_col0.q)=0 v(xarray.xrow11_col0.qb)={vdd}
-.ic v(xarray.xrow12_col0.q)=0 v(xarray.xrow12_col0.qb)={vdd} v(xarray.xrow13_col0.q)=0 v(xarray.xrow13_col0.qb)={vdd}
-.ic v(xarray.xrow14_col0.q)=0 v(xarray.xrow14_col0.qb)={vdd}
+.ic v(xarray.xrow15_col0_q)=0 v(xarray.xrow15_col0_qb)={vdd}
+.ic v(xarray.xrow0_col0_q)=0 v(xarray.xrow0_col0_qb)={vdd} v(xarray.xrow1_col0_q)=0 v(xarray.xrow1_col0_qb)={vdd}
+.ic v(xarray.xrow2_col0_q)=0 v(xarray.xrow2_col0_qb)={vdd} v(xarray.xrow3_col0_q)=0 v(xarray.xrow3_col0_qb)={vdd}
+.ic v(xarray.xrow4_col0_q)=0 v(xarray.xrow4_col0_qb)={vdd} v(xarray.xrow5_col0_q)=0 v(xarray.xrow5_col0_qb)={vdd}
+.ic v(xarray.xrow6_col0_q)=0 v(xarray.xrow6_col0_qb)={vdd} v(xarray.xrow7_col0_q)=0 v(xarray.xrow7_col0_qb)={vdd}
+.ic v(xarray.xrow8_col0_q)=0 v(xarray.xrow8_col0_qb)={vdd} v(xarray.xrow9_col0_q)=0 v(xarray.xrow9_col0_qb)={vdd}
+.ic v(xarray.xrow10_col0_q)=0 v(xarray.xrow10_col0_qb)={vdd} v(xarray.xrow11_col0_q)=0 v(xarray.xrow11_col0_qb)={vdd}
+.ic v(xarray.xrow12_col0_q)=0 v(xarray.xrow12_col0_qb)={vdd} v(xarray.xrow13_col0_q)=0 v(xarray.xrow13_col0_qb)={vdd}
+.ic v(xarray.xrow14_col0_q)=0 v(xarray.xrow14_col0_qb)={vdd}
 
-.save v(wl15) v(half) v(xarray.xrow15_col0.q) v(xarray.xrow15_col0.qb)
+.save v(wl15) v(half) v(xarray.xrow15_col0_q) v(xarray.xrow15_col0_qb)
 .tran 5p 8n 0 20p
 
 .control
 run
 meas tran wl_rise_1 when v(wl15)=v(half) rise=1
-meas tran flip_1 when v(xarray.xrow15_col0.q)=v(xarray.xrow15_col0.qb) cross=1
+meas tran flip_1 when v(xarray.xrow15_col0_q)=v(xarray.xrow15_col0_qb) cross=1
 meas tran wl_rise_0 when v(wl15)=v(half) rise=2
-meas tran flip_0 when v(xarray.xrow15_col0.q)=v(xarray.xrow15_col0.qb) cross=2
+meas tran flip_0 when v(xarray.xrow15_col0_q)=v(xarray.xrow15_col0_qb) cross=2
 let write_1_ns = (flip_1 - wl_rise_1) * 1e9
 let write_0_ns = (flip_0 - wl_rise_0) * 1e9
 let write_flip_ns = write_1_ns

@@ -169,13 +169,18 @@ def sources(cycles, period=PERIOD):
     return lines
 
 
+def cell_node(path, row, column, net):
+    """A storage node of the drawn array, whose extraction is flat and joins the names with '_'."""
+    return f"{path}.xrow{row}_col{column}_{net}"
+
+
 def cell_conditions(pattern, path=MACRO + ".xarray"):
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             bit = cell_value(pattern, row, column)
-            cell = f"{path}.xrow{row}_col{column}"
-            lines.append(f".ic v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
+            true, complement = (cell_node(path, row, column, net) for net in ("q", "qb"))
+            lines.append(f".ic v({true})={{{bit}*vdd}} v({complement})={{{1 - bit}*vdd}}")
     return lines
 
 
@@ -241,9 +246,8 @@ def start_check(pattern, output, path=MACRO):
     for row in START_ROWS:
         for column in range(COLUMNS):
             bit = cell_value(pattern, row, column)
-            cell = f"{path}.xarray.xrow{row}_col{column}"
-            intended[f"{cell}.q"] = bit
-            intended[f"{cell}.qb"] = 1 - bit
+            intended[cell_node(path + ".xarray", row, column, "q")] = bit
+            intended[cell_node(path + ".xarray", row, column, "qb")] = 1 - bit
     lines = ["let start_high = 0.8 * v(vdd)[0]", "let start_low = 0.2 * v(vdd)[0]", "let start_wrong = 0"]
     for node, level in intended.items():
         wrong = f"v({node})[0] lt start_high" if level else f"v({node})[0] gt start_low"
@@ -598,10 +602,10 @@ def retention_deck():
     save = ["v(vdd)"]
     for row in range(ROWS):
         for column in range(COLUMNS):
-            cell = f"{MACRO}.xarray.xrow{row}_col{column}"
+            true, complement = (cell_node(MACRO + ".xarray", row, column, net) for net in ("q", "qb"))
             wrong = "lt" if cell_value(checkerboard, row, column) else "gt"
-            control.append(f"let errors = errors + (v({cell}.q)[last] {wrong} v({cell}.qb)[last])")
-            save += [f"v({cell}.q)", f"v({cell}.qb)"]
+            control.append(f"let errors = errors + (v({true})[last] {wrong} v({complement})[last])")
+            save += [f"v({true})", f"v({complement})"]
     control.append("print errors")
     return deck("igurin retention testbench", body, control, RETENTION_STOP, save, start=(checkerboard, 0x55))
 

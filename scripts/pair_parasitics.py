@@ -45,8 +45,8 @@ def value_of(text):
     return number * UNITS[match.group(2).lower()] if match.group(2) else number
 
 
-def read_netlist(path):
-    """Capacitances of the pair's subcircuit, as {(net, net): farad} with nets in lower case."""
+def read_netlist(path, cell=CELL):
+    """Capacitances of a subcircuit, as {(net, net): farad} with nets in lower case."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -65,7 +65,7 @@ def read_netlist(path):
         if not words:
             continue
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == CELL:
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             inside = found = True
         elif head == ".ends":
             inside = False
@@ -74,9 +74,9 @@ def read_netlist(path):
             if first != second:
                 caps[tuple(sorted((first, second)))] += value_of(words[3])
     if not found:
-        raise Missing(f"no subcircuit {CELL} in {path}")
+        raise Missing(f"no subcircuit {cell} in {path}")
     if not caps:
-        raise Missing(f"no capacitance in subcircuit {CELL} of {path}")
+        raise Missing(f"no capacitance in subcircuit {cell} of {path}")
     return caps
 
 

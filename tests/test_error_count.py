@@ -45,6 +45,8 @@ def typical_deck(case_text):
     body = [f".include {STDCELLS}" if line == stdcell_line else line for line in body]
     body = [line.replace(".include circuit/", f".include {ROOT}/circuit/")
                 .replace(".include benches/", f".include {ROOT}/benches/") for line in body]
+    # the deck names the extracted array's flat nodes, and the schematic array keeps its cells as instances
+    body = [re.sub(r"(xrow\d+_col\d+)_(qb?)\b", r"\1.\2", line) for line in body]
     return "\n".join(header + body) + "\n"
 
 
