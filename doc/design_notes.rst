@@ -302,6 +302,33 @@ Supply trunk ends
 Unlike neighbours of the first redraw
    The first redraw had true and complement nets 10% to 24% apart (bitlines, WD and WDB, DL and DLB, SO and SOB), because their trunks had unlike neighbours. Mirrored trunk places, supply trunks in the free places, one shared reset track for SO and SOB, and gate contacts at the centre of their group brought every pair within 2.3%.
 
+Cell and array layout
+---------------------
+
+Cell height
+   The first drawn cell stacked the access device, the pull-down, the pull-up and the n-well tie in one column 3.66 um tall, with both rails and the tie inside the tile. Centring the rails and the n-well tie on the row edges, where the mirrored row shares them, brought the tile to 3.0 by 3.105 um (commit 87bb1bd). The NMOS and PMOS rows still sit one well spacing apart and the contact pads set the rest of the height, so the cell is about four times the area of a dense 6T cell. The schematic's sizes are kept.
+
+Ties in every cell
+   Each cell holds a substrate tie under its VSS rail and an n-well tie under its VDD rail, so that the cell is LVS-clean on its own and no tie row can be left out of the tiling. The LU.b and wide-metal scripts give 0 on the cell and on the array.
+
+Array against the pair's n-well
+   The pair's n-well reaches its top edge, so the array's first row starts 0.14 um above the array's bottom edge (NW.f against that row's substrate ties). In a scratch layout of four pairs with the array on top, the 32 metal4 bitline ports lined up and the kit's DRC deck found no error. That layout was built once in a work folder and is not part of CI.
+
+Inner nets of the extracted cell
+   benches/snm.sp forces the cell's storage nodes as xc.q and xc.qb. They are labelled q and qb in the layout, so the extracted cell keeps those names and the deck runs unchanged. In the flat extraction of the array a cell's nodes are named xrowR_colC_q and xrowR_colC_qb, and the deck generator writes them so. The known-answer test of the error count still simulates the schematic array, so it turns those names back into instance paths.
+
+Read noise margin at every corner
+   The locked cell row names no corner, so signoff runs it at tt only, and signoff/igurin_bitcell.toml holds the same figure at all five corners as its own row (cell_read_snm_corners). In the sign-off run of the cell on commit 01fcc0d the worst of 50 samples was 174.5 mV at tt and 148.6 mV over all corners (fs_hot, 105 C), against 146.4 mV for the schematic cell in the macro's run of 2320a4f.
+
+Bitline load of the array
+   The array's wiring gives 15.2 fF a bitline (array_parasitics), against the 6.4 fF that the schematic array assumed. Measured by a 20 uA sink over the first 0.3 V of a read's swing (benches/array_bitline.sp), the load of a bitline with its 16 access devices is 17.3 fF at tt, 18.5 fF at ss_cold and 17.1 fF at ff_hot in the sign-off run of the array on commit 01fcc0d, against 9.3 fF for the schematic array with its estimate (signoff sim of the same deck). The read budget puts about 65 fF on a bitline and its data line together. The same sink on the extracted pair's BL0L with column 0 selected gave 48.1 fF at tt, 41.7 fF at ss_cold and 50.8 fF at ff_hot (a deck run once through signoff sim, not kept). At ss_cold, which binds the read, that leaves 23 fF for the array, and the array's own row bitline_capacitance holds its load at most 23 fF at its three corners.
+
+Coupling between columns
+   A VSS track runs on every column edge of the array, so a bitline couples 0.254 fF to the neighbouring columns' bitlines in the array. With the pair's share inside a slice (0.214 to 0.216 fF) the worst bitline has 0.471 fF against the 1 fF target (make parasitics on commit 01fcc0d). The bitline of the neighbouring column is still read with the opposite value by bl_diff. BL and BLB of one column couple 1.19 fF to each other in the array.
+
+Wordline
+   The wordline's poly gates are contacted to a metal3 line in every cell. The extraction of the array with resistance gives 17.3 to 17.8 fF of wiring a wordline and 19.6 fF for WL0, which passes over the bitline port pads, and 36.7 ohm from the port to the far gate, so the wire's RC is under 1 ps and the row delay is the driver's.
+
 Sense timing of the drawn pair
 ------------------------------
 
@@ -837,6 +864,9 @@ Planted faults
      - margin ratio about 0.95
    * - labels of the mirrored slice left unmirrored (pair layout)
      - LVS of the pair
+     - mismatch
+   * - wordline labels of the mirrored rows placed as if unmirrored (array layout)
+     - LVS of the array
      - mismatch
    * - bitcell access devices at 1.3 um (bitcell)
      - bitline_differential
