@@ -868,9 +868,9 @@ Planted faults
    * - wordline labels of the mirrored rows placed as if unmirrored (array layout)
      - LVS of the array
      - mismatch
-   * - bitcell access devices at 1.3 um (bitcell)
+   * - bitcell access devices at 1.3 um (bitcell schematic and layout script)
      - bitline_differential
-     - 21.8 mV at ss_cold and 105 C, 37.6 mV at -40 C, margin mode (signoff sim of the bl_diff bench on a patched copy, 2026-12-24). In the model bench on the same copy at ss_cold the read current fell from 32.8 to 14.6 uA, the differential at SAE from 221 to 121 mV (margin tap 163 to 58.7 mV) and the model's access time rose from 3.342 to 3.431 ns
+     - With the drawn cell and array (patched copy of commit 01fcc0d, built by make layout, signoff sim at ss_cold): margin-mode differential 14.7 mV at 105 C and 26.5 mV at -40 C, against 102.8 and 114.6 mV unpatched. In the model bench on the same copy the extracted cell's read current fell from 32.8 to 14.6 uA and the margin-mode differential at SAE from 139 to 44.5 mV. On the schematic cell (2026-12-24) the figures were 21.8 and 37.6 mV, and 32.8 to 14.6 uA.
    * - down(r0,w1) stepped upward (self-test)
      - bist_bench_failures
      - 1 failure, the coupling case
