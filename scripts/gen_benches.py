@@ -384,6 +384,11 @@ def access_cycles():
 
 ACT = MACRO + ".xctl.act"
 SAE = MACRO + ".sae"
+PCHB = MACRO + ".pchb"
+
+
+def wordline(word):
+    return f"{MACRO}.wl{word >> 1}"
 
 
 def maximum(target, names):
@@ -408,7 +413,11 @@ def access_deck():
         control += [
             f"meas tran clk_{tag} when v(xh.clk)=vhalf rise=1 {start}{QUIET}",
             f"meas tran act_{tag} when v({ACT})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran pchb_{tag} when v({PCHB})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran wl_{tag} when v({wordline(cycle.address)})=vhalf rise=1 {start}{QUIET}",
             f"meas tran sae_{tag} when v({SAE})=vhalf rise=1 {start}{QUIET}",
+            f"meas tran pchb_at_wl_{tag} find v({PCHB}) when v({wordline(cycle.address)})=vhalf rise=1"
+            f" {start}{QUIET}",
         ]
         for bit in range(BITS):
             control += [
@@ -423,12 +432,18 @@ def access_deck():
             f"let act_sae_{tag}_ns = (sae_{tag} - act_{tag}) * 1e9",
             f"let sae_so_{tag}_ns = (so_{tag} - sae_{tag}) * 1e9",
             f"let so_q_{tag}_ns = (q_{tag} - so_{tag}) * 1e9",
+            f"let clk_pchb_{tag}_ns = (pchb_{tag} - clk_{tag}) * 1e9",
+            f"let pchb_wl_{tag}_ns = (wl_{tag} - pchb_{tag}) * 1e9",
+            f"let wl_sae_{tag}_ns = (sae_{tag} - wl_{tag}) * 1e9",
+            f"let pchb_at_wl_{tag}_v = pchb_at_wl_{tag}",
         ]
         figures += [f"access_{tag}_ns", f"clk_act_{tag}_ns", f"act_sae_{tag}_ns",
-                    f"sae_so_{tag}_ns", f"so_q_{tag}_ns"]
+                    f"sae_so_{tag}_ns", f"so_q_{tag}_ns",
+                    f"clk_pchb_{tag}_ns", f"pchb_wl_{tag}_ns", f"wl_sae_{tag}_ns", f"pchb_at_wl_{tag}_v"]
     control += maximum("access_ns", ["access_fall_ns", "access_rise_ns"])
     control += [f"print {name}" for name in figures + ["access_ns"]]
-    save = ["v(vdd)", "v(xh.clk)", f"v({ACT})", f"v({SAE})"] + [f"v(q{bit})" for bit in range(BITS)]
+    save = ["v(vdd)", "v(xh.clk)", f"v({ACT})", f"v({PCHB})", f"v({wordline(FAR_WORD)})", f"v({SAE})"]
+    save += [f"v(q{bit})" for bit in range(BITS)]
     save += [f"v({MACRO}.so{bit})" for bit in range(BITS)] + [f"v({MACRO}.sob{bit})" for bit in range(BITS)]
     return deck("igurin access testbench", body, control, stop_time(cycles), save, start=(checkerboard, 0x00))
 
@@ -553,6 +568,22 @@ def active_cycles():
 ACTIVE_WARM_UP = 2
 
 
+def cycle_energy(cycles):
+    """Control lines that print the supply energy of a read and a write cycle, each the mean over
+    the cycles after the warm-up, a cycle running from the input change before its clock edge."""
+    lines = [f"meas tran vdd_energy find v(vdd) at={PERIOD * 1e9 / 2:g}n{QUIET}"]
+    names = {"read": [], "write": []}
+    for index, cycle in enumerate(cycles[ACTIVE_WARM_UP:], start=ACTIVE_WARM_UP):
+        name = f"charge_{index}"
+        begin = edge_time(index) - PERIOD / 2
+        lines.append(f"meas tran {name} integ i(vdd) from={begin * 1e9:.3f}n to={(begin + PERIOD) * 1e9:.3f}n{QUIET}")
+        names[cycle.op].append(name)
+    for op, charges in names.items():
+        lines.append(f"let energy_{op}_pj = -vdd_energy * ({' + '.join(charges)}) / {len(charges)} * 1e12")
+        lines.append(f"print energy_{op}_pj")
+    return lines
+
+
 def active_deck():
     cycles = active_cycles()
     body = supplies() + harness() + sources(cycles)
@@ -563,6 +594,7 @@ def active_deck():
         "let idd_avg_ua = -idd_avg * 1e6",
         "print idd_avg_ua",
     ]
+    control += cycle_energy(cycles)
     control += error_count(cycles)
     save = ["i(vdd)", "v(vdd)"] + [f"v({q})" for q in OUTPUTS]
     return deck("igurin active current testbench", body, control, stop_time(cycles), save, start=(checkerboard, 0x00))
