@@ -33,7 +33,7 @@ xbn2 bs1 endb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 xep endb end VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xen endb end VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
-xtimer act MARGIN sae_timer le_timer end VDD VSS igurin_sense_timer
+xtimer act MARGIN sae_timer le_timer stopb end VDD VSS igurin_sense_timer
 
 * complements
 xactp actb act VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -43,25 +43,33 @@ xrdn read WE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 xa0p a0b A0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xa0n a0b A0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
-* precharge release, 80 fF of pmos gates and wire
-xpc1p pchbn act VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xpc1n pchbn act VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpc2p PCHB pchbn VDD VDD sg13_lv_pmos w=4.0u l=0.13u
-xpc2n PCHB pchbn VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+* precharge release, 60 um of pmos gates and about 230 fF of extracted wire in the pairs
+* skewed towards the release, so that PCHB is high before the wordline rises without a crowbar
+* through a wide symmetric driver, which cost about 6 uA at tt
+xpc1p pchbn act VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xpc1n pchbn act VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+xpc2p PCHB pchbn VDD VDD sg13_lv_pmos w=16.0u l=0.13u
+xpc2n PCHB pchbn VSS VSS sg13_lv_nmos w=3.0u l=0.13u
 
-* sense enable on reads, about 220 fF of extracted column pairs and wire
+* sense enable on reads, about 300 fF of extracted column pairs and wire
 * act is in the gate too, so SAE drops with act even while the WE latch reopens
-* endb ends SAE two gates before act falls, which cuts the first stages' tail current
-* while the output latch already holds
-xsap1 saen sae_timer VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsap2 saen read VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsap3 saen act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsap4 saen endb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* a four-high stack, widened to keep the rising edge of SAE
-xsan1 saen sae_timer sa1 VSS sg13_lv_nmos w=1.6u l=0.13u
-xsan2 sa1 read sa2 VSS sg13_lv_nmos w=1.6u l=0.13u
-xsan3 sa2 act sa3 VSS sg13_lv_nmos w=1.6u l=0.13u
-xsan4 sa3 endb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+* stopb from the end-of-pulse chain ends SAE about 1.2 ns after it rises at tt, past the output latch's flip,
+* which cuts the first stages' tail current while ACT still runs out its minimum width
+* read, act and stopb settle long before the tap, so they are gated ahead and the tap meets a nand2
+xsop1 saeokb read VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsop2 saeokb act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsop3 saeokb stopb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xson1 saeokb stopb ok1 VSS sg13_lv_nmos w=0.9u l=0.13u
+xson2 ok1 act ok2 VSS sg13_lv_nmos w=0.9u l=0.13u
+xson3 ok2 read VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xsoip saeok saeokb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xsoin saeok saeokb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+xsap1 saen sae_timer VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xsap2 saen saeok VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xsan1 saen sae_timer sa1 VSS sg13_lv_nmos w=1.2u l=0.13u
+xsan2 sa1 saeok VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
 xsd1p sae1 saen VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 xsd1n sae1 saen VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xsd2p sae2 sae1 VDD VDD sg13_lv_pmos w=4.0u l=0.13u
@@ -70,13 +78,20 @@ xsd2n sae2 sae1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 xsd3p SAE sae2 VDD VDD sg13_lv_pmos w=12.0u l=0.13u
 xsd3n SAE sae2 VSS VSS sg13_lv_nmos w=6.0u l=0.13u
 
-* wordline enable, cut at SAE on reads
-xwlp1 wlenb act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xwlp2 wlenb saen VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xwln1 wlenb saen wl1 VSS sg13_lv_nmos w=0.80u l=0.13u
-xwln2 wl1 act VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-xwldp WLEN wlenb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-xwldn WLEN wlenb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* wordline enable, cut at the sense tap on reads
+* cut by the tap and not by saen, since SAE now ends before act and would open the row again
+* not gated by PCHB, which would add its own release to the wordline's four stages
+xwcp1 wlcut sae_timer VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xwcp2 wlcut read VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xwcn1 wlcut sae_timer wc1 VSS sg13_lv_nmos w=0.80u l=0.13u
+xwcn2 wc1 read VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+xwlp1 wlenb act VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xwlp2 wlenb wlcut VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xwln1 wlenb wlcut wl1 VSS sg13_lv_nmos w=1.2u l=0.13u
+xwln2 wl1 act VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* sixteen row gates and the decoder's wire
+xwldp WLEN wlenb VDD VDD sg13_lv_pmos w=5.0u l=0.13u
+xwldn WLEN wlenb VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
 * output latch enable on reads
 xlep1 leb le_timer VDD VDD sg13_lv_pmos w=0.60u l=0.13u

@@ -1,5 +1,5 @@
-.subckt igurin_sense_timer ACT MARGIN SAE LE END VDD VSS
-* reset rail for the rising stages, eight nmos gates
+.subckt igurin_sense_timer ACT MARGIN SAE LE STOPB END VDD VSS
+* reset rail for the rising stages
 xabp actb ACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xabn actb ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
@@ -11,41 +11,32 @@ xmbn marginb MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * Stages propagate through narrow devices into a capacitor and reset through a wide one.
 
 * delay to the margin tap
-* no capacitors here, because the select and the SAE driver with eight sense amplifiers
-* and their wire on it take 0.70 of the nominal delay by themselves
-* these stages drive twice as hard as the two after the tap for the same reason
-
-xd1p d1 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xd1n d1 ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-
-xd2pr d2s actb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xd2pi d2 d1 d2s VDD sg13_lv_pmos w=1.2u l=0.13u
-xd2ni d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd2nr d2 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+* a single stage, because the select and the SAE driver with eight sense amplifiers
+* and their wire on it take most of the margin-mode delay by themselves
 
 xd3pr d3 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xd3pi d3 d2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xd3ni d3 d2 d3s VSS sg13_lv_nmos w=0.6u l=0.13u
-xd3nr d3s ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xd3n d3 ACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcd3 VSS d3 VSS VSS sg13_lv_nmos w=1.4u l=0.43u
 
-* on to the nominal tap, 1.37 ns at ss_cold and 105 C from ACT to the SAE pin
+* on to the nominal tap, 1.17 ns at ss_cold and 105 C from ACT to the SAE pin
 
 xd4pr d4s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xd4pi d4 d3 d4s VDD sg13_lv_pmos w=0.6u l=0.13u
 xd4ni d4 d3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd4nr d4 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xcd4 VSS d4 VSS VSS sg13_lv_nmos w=1.2u l=0.43u
+xcd4 VSS d4 VSS VSS sg13_lv_nmos w=0.8u l=0.43u
 
 xd5pr d5 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xd5pi d5 d4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xd5ni d5 d4 d5s VSS sg13_lv_nmos w=0.3u l=0.13u
 xd5nr d5s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xcd5 VSS d5 VSS VSS sg13_lv_nmos w=1.2u l=0.43u
+xcd5 VSS d5 VSS VSS sg13_lv_nmos w=0.8u l=0.43u
 
 * tap select, an oai21 on the falling taps
-xsp1 SAE d5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsp2 SAE marginb sm VDD sg13_lv_pmos w=0.60u l=0.13u
-xsp3 sm d3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* the rising output is common to both taps, so its pull-ups are wide
+xsp1 SAE d5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xsp2 SAE marginb sm VDD sg13_lv_pmos w=1.2u l=0.13u
+xsp3 sm d3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xsn1 SAE d5 sn VSS sg13_lv_nmos w=0.60u l=0.13u
 xsn2 sn marginb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 xsn3 sn d3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
@@ -72,31 +63,32 @@ xe1pr e1s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xe1pi e1 d5 e1s VDD sg13_lv_pmos w=0.6u l=0.13u
 xe1ni e1 d5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe1nr e1 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xce1 VSS e1 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+xce1 VSS e1 VSS VSS sg13_lv_nmos w=2.6u l=0.43u
 
 xe2pr e2 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xe2pi e2 e1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xe2ni e2 e1 e2s VSS sg13_lv_nmos w=0.3u l=0.13u
 xe2nr e2s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xce2 VSS e2 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+xce2 VSS e2 VSS VSS sg13_lv_nmos w=2.6u l=0.43u
 
 xe3pr e3s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xe3pi e3 e2 e3s VDD sg13_lv_pmos w=0.6u l=0.13u
 xe3ni e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe3nr e3 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xce3 VSS e3 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+xce3 VSS e3 VSS VSS sg13_lv_nmos w=2.6u l=0.43u
 
-xe4pr e4 ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xe4pi e4 e3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xe4ni e4 e3 e4s VSS sg13_lv_nmos w=0.3u l=0.13u
+* the fourth stage also ends SAE on reads
+xe4pr STOPB ACT VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xe4pi STOPB e3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xe4ni STOPB e3 e4s VSS sg13_lv_nmos w=0.3u l=0.13u
 xe4nr e4s ACT VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-xce4 VSS e4 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+xce4 VSS STOPB VSS VSS sg13_lv_nmos w=2.6u l=0.43u
 
 xe5pr e5s actb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xe5pi e5 e4 e5s VDD sg13_lv_pmos w=0.6u l=0.13u
-xe5ni e5 e4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe5pi e5 STOPB e5s VDD sg13_lv_pmos w=0.6u l=0.13u
+xe5ni e5 STOPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe5nr e5 actb VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-xce5 VSS e5 VSS VSS sg13_lv_nmos w=2.4u l=0.43u
+xce5 VSS e5 VSS VSS sg13_lv_nmos w=2.6u l=0.43u
 
 * squared up before the pulse latch
 xf1p f1 e5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
