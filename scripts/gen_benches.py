@@ -17,6 +17,9 @@ TSTEP = 20e-12
 TMAX = 0.2e-9
 # The pattern segments keep 1 ns, because 0.2 ns costs about 60% more time points (estimated).
 PATTERN_TMAX = 1e-9
+# The access deck steps at most 0.1 ns, because at 0.2 ns a far-row cell flipped with its wordline off
+# at tt and 105 C, a solver artifact that neither 0.1 ns nor 100 C shows.
+ACCESS_TMAX = 0.1e-9
 
 WORDS = 32
 BITS = 8
@@ -445,7 +448,8 @@ def access_deck():
     save = ["v(vdd)", "v(xh.clk)", f"v({ACT})", f"v({PCHB})", f"v({wordline(FAR_WORD)})", f"v({SAE})"]
     save += [f"v(q{bit})" for bit in range(BITS)]
     save += [f"v({MACRO}.so{bit})" for bit in range(BITS)] + [f"v({MACRO}.sob{bit})" for bit in range(BITS)]
-    return deck("igurin access testbench", body, control, stop_time(cycles), save, start=(checkerboard, 0x00))
+    return deck("igurin access testbench", body, control, stop_time(cycles), save, ACCESS_TMAX,
+                start=(checkerboard, 0x00))
 
 
 def minimum(target, names):
