@@ -474,6 +474,113 @@ Input width in the benches and the model
 Active current aim
    The aim of 160 uA at tt was missed after the sixteen recorded attempts of the second pass above. The lowest figure of an attempt that could be drawn was 176.1 uA (the second-stage tail at 1 um, with 0.871 ns from SAE to SO), and the kept set gives 180.6 uA, because its longer kick devices and tails buy first-stage gain and a faster enable at ss_cold. The attempts with tails narrower than 0.3 um (171.6 uA at 0.2 um) cannot be drawn, since a contacted active needs 0.3 um, and halving the end-of-pulse capacitors breaks the 1.5 ns ACT width row at ff_hot. The rest of the current is the precharge of the bitlines that the read lets fall, most of it on the unselected column, whose bitline falls fully on every read, and the control's drivers. Taking it further needs a shorter wordline pulse or a bitline swing limit, which belong with the drawn array.
 
+Read retimed on the extracted pair
+----------------------------------
+
+Each attempt below changes the control and the sense timer of the attempt before it, and was run by ``signoff sim`` with the extracted column pairs on 2026-12-25, from the working tree of the branch after commit 2616685, which added the access segments and the energy per cycle. The last attempt is commit 41b0336. Access figures are the fall read of word 31 at ss_cold and 105 C, bl_diff figures ss_cold at 105 C, active figures tt. Some steps were first tried on a copy of the control bench with the extracted loads, 320 fF on PCHB and 300 fF on SAE, and the supply current of the control alone.
+
+Precharge released before the wordline
+   PCHB runs through all four pairs, with 60 um of precharge gates and about 230 fF of extracted wire, and its old 4 by 2 um driver took 0.87 ns from CLK to mid-swing at ss_cold and 105 C. The wordline crossed mid-swing 0.13 ns before PCHB did, with PCHB at 0.37 V. Gating the wordline enable with PCHB itself ordered the two (PCHB at 1.08 V when the wordline crossed), but it added the release to the wordline's four stages, the wordline rose 0.32 ns later and the margin-mode differential was gone. PCHB is now only driven harder. A symmetric 24 by 8 um driver after a 4 by 2 um one cost about 6 uA in the control copy, mostly as crowbar current, so both stages are skewed towards the release (pchbn 1.5 and 2.0 um, PCHB 16 and 3 um). CLK to PCHB is 0.51 ns, and PCHB is at 1.01 V of 1.08 V when the wordline crosses mid-swing at ss_cold and 105 C.
+
+Common path of the two taps
+   The extracted pairs put about 300 fF on SAE, against the 220 fF for which the SAE driver was sized. A driver with a fanout of three a stage (8 by 4 and 24 by 12 um) gave SAE 7 ps later in the control copy, because its first stage then drives twice the gate, and cost about 2.4 uA, so the driver keeps its sizes. The four-high nand that gated the tap with read, act and endb is a nand2 now, since those three settle long before the tap and are gated ahead of it, and the tap select's pull-ups are 1.2 um. Only one stage is left before the margin tap, and its capacitor places the margin tap so that the margin-mode differential stays near 100 mV. The capacitors after it (0.8 um) set the ratio. The end-of-pulse capacitors grew from 2.4 to 2.6 um to keep ACT above 1.5 ns at ff_hot. The wordline enable's 2 by 1 um driver, which drives sixteen row gates and their wire, is 5 by 2.5 um, which brings the wordline about 30 ps earlier at ss_cold.
+
+Sense enable ended by the end-of-pulse chain
+   With the earlier tap the first stages' tails stayed on longer, since SAE fell with endb at the end of a pulse whose width the 1.5 ns row at ff_hot holds. SAE now falls at the fourth stage of the end-of-pulse chain (stopb), 1.18 ns after it rises at tt, 1.86 ns at ss_cold and 0.88 ns at ff_hot in the control bench. At ff_hot and 105 C SAE to Q is 0.65 ns in the access run, so SAE falls about 0.2 ns after Q has crossed. The wordline had been cut by saen, so SAE falling first opened the row again for the rest of the pulse, and the active current rose from 181.3 to 183.9 uA. The wordline enable is now cut by the tap and read, which stay high until act falls.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Access (ns), and CLK to PCHB, PCHB to wordline, wordline to SAE, SAE to SO, SO to Q
+        - bl_diff margin / normal (mV), ratio
+        - Active (uA), read / write energy (pJ)
+      * - None (circuits of 3c0466d)
+        - 2.975; 0.867, -0.132, 0.876, 0.935, 0.429
+        - 130.7 / 280.6, 0.712 (whole run of 2320a4f)
+        - 177.6; 5.77 / 2.75
+      * - PCHB driver 4/2 and 24/8 um, wordline enable gated by PCHB, nand2 tap gate, SAE driver 8/4 and 24/12 um, tap select pull-ups 1.2 um, capacitors after the margin tap 0.9 um
+        - 2.894; 0.623, 0.432, 0.485, 0.914, 0.439
+        - -1.6 / 155.4, 0.701
+        - 190.2; 6.08 / 3.04
+      * - The same without PCHB in the wordline gate
+        - 2.868; 0.618, 0.139, 0.763, 0.909, 0.439
+        - 115.6 / 259.8, 0.700
+        - 186.9; 6.03 / 2.93
+      * - PCHB driver skewed, 1.5/2.0 and 16/3 um, SAE driver back to 3/1.5, 4/2 and 12/6 um
+        - 2.867; 0.519, 0.222, 0.743, 0.942, 0.441
+        - 111.7 / 254.8, 0.703
+        - 179.5; 5.86 / 2.76
+      * - One stage before the margin tap, timer capacitors 1.4, 0.8 and 0.8 um, end-of-pulse capacitors 2.6 um, wordline enable driver 5/2.5 um
+        - 2.767; 0.510, 0.168, 0.726, 0.939, 0.425
+        - 109.4 / 248.4, 0.696
+        - 181.3; 5.92 / 2.78
+      * - SAE ended by stopb
+        - 2.767
+        - not run
+        - 183.9; 6.05 / 2.77
+      * - Wordline cut by the tap (41b0336)
+        - 2.773; 0.510, 0.173, 0.721, 0.938, 0.432
+        - 111.9 / 246.6, 0.705
+        - 176.7; 5.70 / 2.78
+
+   On 41b0336 ``signoff sim`` of the access, bl_diff, active, control, sense_timing, short_cycle, cycle_6ns, hold and decoder benches at ss_cold and tt gave the figures below. The figures before are those of the README's whole run of 2320a4f for access, bl_diff and active, and of ``signoff sim`` on a worktree of 3c0466d for the others. Access was run again at every corner on 7a1a14f (access deck at a 0.1 ns step, next entry).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, figure
+        - ss_cold, before / after
+        - tt, before / after
+      * - access, worst of -40, 25 and 105 C (ns), on 7a1a14f
+        - 2.975 / 2.776 (2.600, 2.674, 2.776)
+        - 1.947 / 1.818 (1.624, 1.709, 1.818)
+      * - bl_diff, margin / normal mode (mV)
+        - 146.3 / 283.3 and 130.7 / 280.6 at -40 and 105 C; 111.0 / 244.1 and 111.9 / 246.6
+        - not run before; 132.8 / 289.7
+      * - bl_diff, margin ratio
+        - 0.692 to 0.712 over the corners; 0.700 and 0.705
+        - 0.708 after
+      * - active (uA), read / write energy (pJ)
+        - not run before; 153.4, 4.42 / 2.20
+        - 177.6 / 176.7, 5.70 / 2.78
+      * - control, margin ratio
+        - 0.677 / 0.666
+        - 0.675 / 0.671
+      * - control, ACT (ns)
+        - 3.315 / 3.316
+        - 2.089 / 2.092
+      * - control, SAE high (ns)
+        - 2.173 / 1.859
+        - 1.384 / 1.182
+      * - sense_timing, SAE to SO (ns)
+        - 0.766 / 0.766
+        - 0.540 / 0.540
+      * - short_cycle, missed pulses, shortest ACT (ns)
+        - 0, 3.299 / 0, 3.288
+        - 0, 2.084 / 0, 2.077
+      * - cycle_6ns, bits wrong
+        - 0 / 0
+        - 0 / 0
+      * - hold (ns)
+        - 0.195 / 0.195
+        - 0.116 / 0.116
+      * - decoder, bad addresses, wordline rise (ns)
+        - 0, 0.204 / 0, 0.204
+        - 0, 0.127 / 0, 0.127
+
+   The control bench carries 30 fF on SAE and 80 fF on PCHB, far below the extracted loads, and its margin ratio over the five corners is now 0.655 (ff_hot) to 0.671 (tt), against 0.662 to 0.680 before, close to the 0.65 row. In the macro the ratio is 0.70 to 0.71. ACT is 1.570 ns at ff_hot against 1.555 ns.
+
+   The aims were an access time of at most 2.6 ns at ss_cold and 105 C, about 100 mV and never below 80 mV in margin mode at ss_cold, and at most 170 uA at tt. The margin-mode differential is 111 to 112 mV, which leaves room for a drawn bitline some 10% heavier than today's estimate. The access time is not met. At a 0.70 ratio each 0.1 ns of nominal sense delay moves the margin tap by 0.07 ns, which costs about 27 mV of margin-mode differential at the 0.39 V/ns that bl_diff shows between the two taps, so 2.6 ns would leave about 65 mV. The rest of the access time is SAE to SO (0.94 ns) and SO to Q (0.43 ns). The active current is not met either. The first stages' tails and the bitlines that a read lets fall are its largest parts, and both are set in the drawn pair and the array.
+
+Access deck step
+   On 41b0336 the access run at tt and 105 C gave no figure, because cell 15/3 (word 31, bit 1) flipped at 72.2 ns during the write of word 29 into row 14, with its own wordline below 8 mV and its bitline at 0 V, and the read of word 31 then returned wrong bits. The same deck at a 0.1 ns maximum step, and at 100 C, kept the cell and gave 1.818 and 1.810 ns. A cell cannot flip through an access device that is off, so this is a solver artifact of the kind traced under the time step collapse, which ends in a wrong state here instead of a stop. The access deck now steps at most 0.1 ns, which took 2,269 time points and 115 s of analysis against 1,630 and 98 s at tt and 105 C. The pattern and cycle_6ns decks keep their steps, and a flip there would show as wrong bits.
+
+   ``signoff sim`` of access at every corner and temperature on 7a1a14f (15 runs, 3 cores, 646 s of wall time, 1,929 s of CPU) gave a worst access time of 1.818, 2.776, 1.291, 2.192 and 2.250 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 1.947, 2.975, 1.385, 2.334 and 2.412 ns in the whole run of 2320a4f. The run at ff_hot and 25 C stopped at 131.4 ns with "timestep too small", first node xh.xbclk.net1, which it had not done at the 0.2 ns step on 41b0336 (1.194 ns). The same deck at a 0.05 ns maximum step, through ``signoff sim`` on 7a1a14f, completed with 1.194 ns in 173 s. So the smaller step traded one failure for another, and the access row fails in either setting until the access bench repeats at another step a run that ngspice stops or whose measurements find nothing, as the pattern bench does for a stop.
+
+Access segments and energy per cycle
+   The access bench prints CLK to PCHB, PCHB to the far wordline and the wordline to SAE between mid-swing crossings, beside the old segments, and PCHB's level when the wordline crosses mid-swing. CLK to PCHB, PCHB to the wordline, the wordline to SAE, SAE to SO and SO to Q add up to the access time. The active bench prints the supply energy of a read and of a write cycle, each the supply voltage times the charge drawn over the 20 ns from the input change before the cycle's clock edge, averaged over the four reads and the four writes after the warm-up. Their mean over the period is the average current that the bench prints. With the circuits of 3c0466d, on 2616685, the access run at ss_cold and 105 C took 1,500 time points and 91 s of analysis and the active run at tt 2,099 points and 128 s.
+
 Macro benches
 -------------
 
