@@ -569,6 +569,8 @@ Sense enable ended by the end-of-pulse chain
         - 0, 0.204 / 0, 0.204
         - 0, 0.127 / 0, 0.127
 
+   Segment 1 of the pattern, run as a plain deck through ``signoff sim`` on 7a1a14f, whose segment decks are those of 41b0336, reached its 1,010 ns at its own 1 ns step and read no bit wrong in either mode at tt and at ss_cold (601 s of wall time for the two side by side, 1,111 s of CPU).
+
    The control bench carries 30 fF on SAE and 80 fF on PCHB, far below the extracted loads, and its margin ratio over the five corners is now 0.655 (ff_hot) to 0.671 (tt), against 0.662 to 0.680 before, close to the 0.65 row. In the macro the ratio is 0.70 to 0.71. ACT is 1.570 ns at ff_hot against 1.555 ns.
 
    The aims were an access time of at most 2.6 ns at ss_cold and 105 C, about 100 mV and never below 80 mV in margin mode at ss_cold, and at most 170 uA at tt. The margin-mode differential is 111 to 112 mV, which leaves room for a drawn bitline some 10% heavier than today's estimate. The access time is not met. At a 0.70 ratio each 0.1 ns of nominal sense delay moves the margin tap by 0.07 ns, which costs about 27 mV of margin-mode differential at the 0.39 V/ns that bl_diff shows between the two taps, so 2.6 ns would leave about 65 mV. The rest of the access time is SAE to SO (0.94 ns) and SO to Q (0.43 ns). The active current is not met either. The first stages' tails and the bitlines that a read lets fall are its largest parts, and both are set in the drawn pair and the array.
