@@ -8,7 +8,7 @@ GENERATED := circuit/igurin_array.sp benches/pattern_1.sp benches/pattern_2.sp b
 	benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp benches/bl_diff_mismatch.sp \
 	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
 
-.PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
+.PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin standin-pattern clean
 
 all: netlists
 
@@ -52,11 +52,14 @@ parasitics: layout
 	$(PYTHON) scripts/array_parasitics.py build/signoff/igurin_array/netlists/igurin_array.spice \
 		--pair build/signoff/igurin_column_pair/netlists/igurin_column_pair.spice
 
-doc/igurin_column_pair.png: layout layout/igurin_column_pair_png.py
-	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_column_pair.gds -rd png=$@
+doc/igurin_column_pair.png: layout layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/igurin_column_pair.gds -rd png=$@
 
-doc/igurin_bitcell.png: layout layout/igurin_column_pair_png.py
-	klayout -zz -r layout/igurin_column_pair_png.py -rd gds=build/igurin_bitcell.gds -rd png=$@
+doc/igurin_bitcell.png: layout layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/igurin_bitcell.gds -rd png=$@
+
+doc/igurin_array.png: layout layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/igurin_array.gds -rd png=$@ -rd width=320
 
 model: netlists layout
 	signoff sim $(CONFIG) model
@@ -96,6 +99,20 @@ standin: netlists layout
 		-D mismatch_deck=build/standin/bl_diff_mismatch.sp --out build/standin/sim
 	grep -h '^dv_mv = ' build/standin/sim/spec/bl_diff_mismatch/ss_cold_sample_14/run.log > build/standin/dv_mv.txt
 	cat build/standin/dv_mv.txt
+
+# pattern segments at ss_cold that ngspice stops at every step of the bench in CI, repeated outside CI
+# at a 0.1 ns maximum step by the same bench through signoff sim
+STANDIN_SEGMENTS ?= 1 3 4
+
+standin-pattern: netlists layout
+	mkdir -p build/standin
+	printf '%s\n' 'include = "signoff/igurin.toml"' '' '[[bench]]' 'name = "standin_pattern"' \
+		'command = "python3 benches/pattern.py --tmax 0.1 --segments $(STANDIN_SEGMENTS)"' \
+		'cell = ["igurin_bitcell", "igurin_array", "igurin_column_pair", "igurin_row_decoder", "igurin_input_latch", "igurin_output_latch", "igurin_control"]' \
+		'minutes = 180' > build/standin/pattern.toml
+	signoff sim build/standin/pattern.toml standin_pattern --corner ss_cold --out build/standin/pattern
+	grep -h '^segment_[0-9]*_\(tmax_ns\|errors\|errors_margin\) = \|^errors' build/standin/pattern/spec/standin_pattern/ss_cold/*.log \
+		build/standin/pattern/spec/standin_pattern/ss_cold/command.log 2>/dev/null | tee build/standin/pattern.txt
 
 pending:
 	@echo "signoff/pending:"

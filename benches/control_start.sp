@@ -72,71 +72,71 @@ xu31 clk ce_pin we_pin a0_pin margin vdd vss unit
 * Start states are set with uic. The timer starts idle, as at power-up, so a copy
 * that starts with act high runs a whole pulse before it clears.
 .ic v(xref.xctl.act)=0 v(xref.xctl.actbi)={vdd} v(xref.xlce.x)={vdd} v(xref.xlwe.x)={vdd} v(xref.xla0.x)={vdd}
-.ic v(xref.xctl.xtimer.d1)={vdd} v(xref.xctl.xtimer.d2)=0 v(xref.xctl.xtimer.d3)={vdd} v(xref.xctl.xtimer.d4)=0 v(xref.xctl.xtimer.d5)={vdd} v(xref.xctl.xtimer.l1)={vdd} v(xref.xctl.le_timer)=0 v(xref.xctl.xtimer.e1)=0 v(xref.xctl.xtimer.e2)={vdd} v(xref.xctl.end)=0 v(xref.xctl.sae_timer)=0 v(xref.xctl.endb)={vdd} v(xref.xctl.actb)={vdd} v(xref.xctl.xtimer.actb)={vdd}
+.ic v(xref.xctl.xtimer.d3)={vdd} v(xref.xctl.xtimer.d4)=0 v(xref.xctl.xtimer.d5)={vdd} v(xref.xctl.xtimer.l1)={vdd} v(xref.xctl.le_timer)=0 v(xref.xctl.xtimer.e1)=0 v(xref.xctl.xtimer.e2)={vdd} v(xref.xctl.end)=0 v(xref.xctl.sae_timer)=0 v(xref.xctl.endb)={vdd} v(xref.xctl.actb)={vdd} v(xref.xctl.xtimer.actb)={vdd}
 .ic v(xu0.xctl.act)=0 v(xu0.xctl.actbi)={vdd} v(xu0.xlwe.x)={vdd} v(xu0.xla0.x)={vdd} v(xu0.xlce.x)={vdd}
-.ic v(xu0.xctl.xtimer.d1)={vdd} v(xu0.xctl.xtimer.d2)=0 v(xu0.xctl.xtimer.d3)={vdd} v(xu0.xctl.xtimer.d4)=0 v(xu0.xctl.xtimer.d5)={vdd} v(xu0.xctl.xtimer.l1)={vdd} v(xu0.xctl.le_timer)=0 v(xu0.xctl.xtimer.e1)=0 v(xu0.xctl.xtimer.e2)={vdd} v(xu0.xctl.end)=0 v(xu0.xctl.sae_timer)=0 v(xu0.xctl.endb)={vdd} v(xu0.xctl.actb)={vdd} v(xu0.xctl.xtimer.actb)={vdd}
+.ic v(xu0.xctl.xtimer.d3)={vdd} v(xu0.xctl.xtimer.d4)=0 v(xu0.xctl.xtimer.d5)={vdd} v(xu0.xctl.xtimer.l1)={vdd} v(xu0.xctl.le_timer)=0 v(xu0.xctl.xtimer.e1)=0 v(xu0.xctl.xtimer.e2)={vdd} v(xu0.xctl.end)=0 v(xu0.xctl.sae_timer)=0 v(xu0.xctl.endb)={vdd} v(xu0.xctl.actb)={vdd} v(xu0.xctl.xtimer.actb)={vdd}
 .ic v(xu1.xctl.act)=0 v(xu1.xctl.actbi)={vdd} v(xu1.xlwe.x)={vdd} v(xu1.xla0.x)={vdd} v(xu1.xlce.x)=0
-.ic v(xu1.xctl.xtimer.d1)={vdd} v(xu1.xctl.xtimer.d2)=0 v(xu1.xctl.xtimer.d3)={vdd} v(xu1.xctl.xtimer.d4)=0 v(xu1.xctl.xtimer.d5)={vdd} v(xu1.xctl.xtimer.l1)={vdd} v(xu1.xctl.le_timer)=0 v(xu1.xctl.xtimer.e1)=0 v(xu1.xctl.xtimer.e2)={vdd} v(xu1.xctl.end)=0 v(xu1.xctl.sae_timer)=0 v(xu1.xctl.endb)={vdd} v(xu1.xctl.actb)={vdd} v(xu1.xctl.xtimer.actb)={vdd}
+.ic v(xu1.xctl.xtimer.d3)={vdd} v(xu1.xctl.xtimer.d4)=0 v(xu1.xctl.xtimer.d5)={vdd} v(xu1.xctl.xtimer.l1)={vdd} v(xu1.xctl.le_timer)=0 v(xu1.xctl.xtimer.e1)=0 v(xu1.xctl.xtimer.e2)={vdd} v(xu1.xctl.end)=0 v(xu1.xctl.sae_timer)=0 v(xu1.xctl.endb)={vdd} v(xu1.xctl.actb)={vdd} v(xu1.xctl.xtimer.actb)={vdd}
 .ic v(xu2.xctl.act)=0 v(xu2.xctl.actbi)={vdd} v(xu2.xlwe.x)={vdd} v(xu2.xla0.x)=0 v(xu2.xlce.x)={vdd}
-.ic v(xu2.xctl.xtimer.d1)={vdd} v(xu2.xctl.xtimer.d2)=0 v(xu2.xctl.xtimer.d3)={vdd} v(xu2.xctl.xtimer.d4)=0 v(xu2.xctl.xtimer.d5)={vdd} v(xu2.xctl.xtimer.l1)={vdd} v(xu2.xctl.le_timer)=0 v(xu2.xctl.xtimer.e1)=0 v(xu2.xctl.xtimer.e2)={vdd} v(xu2.xctl.end)=0 v(xu2.xctl.sae_timer)=0 v(xu2.xctl.endb)={vdd} v(xu2.xctl.actb)={vdd} v(xu2.xctl.xtimer.actb)={vdd}
+.ic v(xu2.xctl.xtimer.d3)={vdd} v(xu2.xctl.xtimer.d4)=0 v(xu2.xctl.xtimer.d5)={vdd} v(xu2.xctl.xtimer.l1)={vdd} v(xu2.xctl.le_timer)=0 v(xu2.xctl.xtimer.e1)=0 v(xu2.xctl.xtimer.e2)={vdd} v(xu2.xctl.end)=0 v(xu2.xctl.sae_timer)=0 v(xu2.xctl.endb)={vdd} v(xu2.xctl.actb)={vdd} v(xu2.xctl.xtimer.actb)={vdd}
 .ic v(xu3.xctl.act)=0 v(xu3.xctl.actbi)={vdd} v(xu3.xlwe.x)={vdd} v(xu3.xla0.x)=0 v(xu3.xlce.x)=0
-.ic v(xu3.xctl.xtimer.d1)={vdd} v(xu3.xctl.xtimer.d2)=0 v(xu3.xctl.xtimer.d3)={vdd} v(xu3.xctl.xtimer.d4)=0 v(xu3.xctl.xtimer.d5)={vdd} v(xu3.xctl.xtimer.l1)={vdd} v(xu3.xctl.le_timer)=0 v(xu3.xctl.xtimer.e1)=0 v(xu3.xctl.xtimer.e2)={vdd} v(xu3.xctl.end)=0 v(xu3.xctl.sae_timer)=0 v(xu3.xctl.endb)={vdd} v(xu3.xctl.actb)={vdd} v(xu3.xctl.xtimer.actb)={vdd}
+.ic v(xu3.xctl.xtimer.d3)={vdd} v(xu3.xctl.xtimer.d4)=0 v(xu3.xctl.xtimer.d5)={vdd} v(xu3.xctl.xtimer.l1)={vdd} v(xu3.xctl.le_timer)=0 v(xu3.xctl.xtimer.e1)=0 v(xu3.xctl.xtimer.e2)={vdd} v(xu3.xctl.end)=0 v(xu3.xctl.sae_timer)=0 v(xu3.xctl.endb)={vdd} v(xu3.xctl.actb)={vdd} v(xu3.xctl.xtimer.actb)={vdd}
 .ic v(xu4.xctl.act)=0 v(xu4.xctl.actbi)={vdd} v(xu4.xlwe.x)=0 v(xu4.xla0.x)={vdd} v(xu4.xlce.x)={vdd}
-.ic v(xu4.xctl.xtimer.d1)={vdd} v(xu4.xctl.xtimer.d2)=0 v(xu4.xctl.xtimer.d3)={vdd} v(xu4.xctl.xtimer.d4)=0 v(xu4.xctl.xtimer.d5)={vdd} v(xu4.xctl.xtimer.l1)={vdd} v(xu4.xctl.le_timer)=0 v(xu4.xctl.xtimer.e1)=0 v(xu4.xctl.xtimer.e2)={vdd} v(xu4.xctl.end)=0 v(xu4.xctl.sae_timer)=0 v(xu4.xctl.endb)={vdd} v(xu4.xctl.actb)={vdd} v(xu4.xctl.xtimer.actb)={vdd}
+.ic v(xu4.xctl.xtimer.d3)={vdd} v(xu4.xctl.xtimer.d4)=0 v(xu4.xctl.xtimer.d5)={vdd} v(xu4.xctl.xtimer.l1)={vdd} v(xu4.xctl.le_timer)=0 v(xu4.xctl.xtimer.e1)=0 v(xu4.xctl.xtimer.e2)={vdd} v(xu4.xctl.end)=0 v(xu4.xctl.sae_timer)=0 v(xu4.xctl.endb)={vdd} v(xu4.xctl.actb)={vdd} v(xu4.xctl.xtimer.actb)={vdd}
 .ic v(xu5.xctl.act)=0 v(xu5.xctl.actbi)={vdd} v(xu5.xlwe.x)=0 v(xu5.xla0.x)={vdd} v(xu5.xlce.x)=0
-.ic v(xu5.xctl.xtimer.d1)={vdd} v(xu5.xctl.xtimer.d2)=0 v(xu5.xctl.xtimer.d3)={vdd} v(xu5.xctl.xtimer.d4)=0 v(xu5.xctl.xtimer.d5)={vdd} v(xu5.xctl.xtimer.l1)={vdd} v(xu5.xctl.le_timer)=0 v(xu5.xctl.xtimer.e1)=0 v(xu5.xctl.xtimer.e2)={vdd} v(xu5.xctl.end)=0 v(xu5.xctl.sae_timer)=0 v(xu5.xctl.endb)={vdd} v(xu5.xctl.actb)={vdd} v(xu5.xctl.xtimer.actb)={vdd}
+.ic v(xu5.xctl.xtimer.d3)={vdd} v(xu5.xctl.xtimer.d4)=0 v(xu5.xctl.xtimer.d5)={vdd} v(xu5.xctl.xtimer.l1)={vdd} v(xu5.xctl.le_timer)=0 v(xu5.xctl.xtimer.e1)=0 v(xu5.xctl.xtimer.e2)={vdd} v(xu5.xctl.end)=0 v(xu5.xctl.sae_timer)=0 v(xu5.xctl.endb)={vdd} v(xu5.xctl.actb)={vdd} v(xu5.xctl.xtimer.actb)={vdd}
 .ic v(xu6.xctl.act)=0 v(xu6.xctl.actbi)={vdd} v(xu6.xlwe.x)=0 v(xu6.xla0.x)=0 v(xu6.xlce.x)={vdd}
-.ic v(xu6.xctl.xtimer.d1)={vdd} v(xu6.xctl.xtimer.d2)=0 v(xu6.xctl.xtimer.d3)={vdd} v(xu6.xctl.xtimer.d4)=0 v(xu6.xctl.xtimer.d5)={vdd} v(xu6.xctl.xtimer.l1)={vdd} v(xu6.xctl.le_timer)=0 v(xu6.xctl.xtimer.e1)=0 v(xu6.xctl.xtimer.e2)={vdd} v(xu6.xctl.end)=0 v(xu6.xctl.sae_timer)=0 v(xu6.xctl.endb)={vdd} v(xu6.xctl.actb)={vdd} v(xu6.xctl.xtimer.actb)={vdd}
+.ic v(xu6.xctl.xtimer.d3)={vdd} v(xu6.xctl.xtimer.d4)=0 v(xu6.xctl.xtimer.d5)={vdd} v(xu6.xctl.xtimer.l1)={vdd} v(xu6.xctl.le_timer)=0 v(xu6.xctl.xtimer.e1)=0 v(xu6.xctl.xtimer.e2)={vdd} v(xu6.xctl.end)=0 v(xu6.xctl.sae_timer)=0 v(xu6.xctl.endb)={vdd} v(xu6.xctl.actb)={vdd} v(xu6.xctl.xtimer.actb)={vdd}
 .ic v(xu7.xctl.act)=0 v(xu7.xctl.actbi)={vdd} v(xu7.xlwe.x)=0 v(xu7.xla0.x)=0 v(xu7.xlce.x)=0
-.ic v(xu7.xctl.xtimer.d1)={vdd} v(xu7.xctl.xtimer.d2)=0 v(xu7.xctl.xtimer.d3)={vdd} v(xu7.xctl.xtimer.d4)=0 v(xu7.xctl.xtimer.d5)={vdd} v(xu7.xctl.xtimer.l1)={vdd} v(xu7.xctl.le_timer)=0 v(xu7.xctl.xtimer.e1)=0 v(xu7.xctl.xtimer.e2)={vdd} v(xu7.xctl.end)=0 v(xu7.xctl.sae_timer)=0 v(xu7.xctl.endb)={vdd} v(xu7.xctl.actb)={vdd} v(xu7.xctl.xtimer.actb)={vdd}
+.ic v(xu7.xctl.xtimer.d3)={vdd} v(xu7.xctl.xtimer.d4)=0 v(xu7.xctl.xtimer.d5)={vdd} v(xu7.xctl.xtimer.l1)={vdd} v(xu7.xctl.le_timer)=0 v(xu7.xctl.xtimer.e1)=0 v(xu7.xctl.xtimer.e2)={vdd} v(xu7.xctl.end)=0 v(xu7.xctl.sae_timer)=0 v(xu7.xctl.endb)={vdd} v(xu7.xctl.actb)={vdd} v(xu7.xctl.xtimer.actb)={vdd}
 .ic v(xu8.xctl.act)={vdd} v(xu8.xctl.actbi)=0 v(xu8.xlwe.x)={vdd} v(xu8.xla0.x)={vdd} v(xu8.xlce.x)={vdd}
-.ic v(xu8.xctl.xtimer.d1)={vdd} v(xu8.xctl.xtimer.d2)=0 v(xu8.xctl.xtimer.d3)={vdd} v(xu8.xctl.xtimer.d4)=0 v(xu8.xctl.xtimer.d5)={vdd} v(xu8.xctl.xtimer.l1)={vdd} v(xu8.xctl.le_timer)=0 v(xu8.xctl.xtimer.e1)=0 v(xu8.xctl.xtimer.e2)={vdd} v(xu8.xctl.end)=0 v(xu8.xctl.sae_timer)=0 v(xu8.xctl.endb)={vdd} v(xu8.xctl.actb)=0 v(xu8.xctl.xtimer.actb)=0
+.ic v(xu8.xctl.xtimer.d3)={vdd} v(xu8.xctl.xtimer.d4)=0 v(xu8.xctl.xtimer.d5)={vdd} v(xu8.xctl.xtimer.l1)={vdd} v(xu8.xctl.le_timer)=0 v(xu8.xctl.xtimer.e1)=0 v(xu8.xctl.xtimer.e2)={vdd} v(xu8.xctl.end)=0 v(xu8.xctl.sae_timer)=0 v(xu8.xctl.endb)={vdd} v(xu8.xctl.actb)=0 v(xu8.xctl.xtimer.actb)=0
 .ic v(xu9.xctl.act)={vdd} v(xu9.xctl.actbi)=0 v(xu9.xlwe.x)={vdd} v(xu9.xla0.x)={vdd} v(xu9.xlce.x)=0
-.ic v(xu9.xctl.xtimer.d1)={vdd} v(xu9.xctl.xtimer.d2)=0 v(xu9.xctl.xtimer.d3)={vdd} v(xu9.xctl.xtimer.d4)=0 v(xu9.xctl.xtimer.d5)={vdd} v(xu9.xctl.xtimer.l1)={vdd} v(xu9.xctl.le_timer)=0 v(xu9.xctl.xtimer.e1)=0 v(xu9.xctl.xtimer.e2)={vdd} v(xu9.xctl.end)=0 v(xu9.xctl.sae_timer)=0 v(xu9.xctl.endb)={vdd} v(xu9.xctl.actb)=0 v(xu9.xctl.xtimer.actb)=0
+.ic v(xu9.xctl.xtimer.d3)={vdd} v(xu9.xctl.xtimer.d4)=0 v(xu9.xctl.xtimer.d5)={vdd} v(xu9.xctl.xtimer.l1)={vdd} v(xu9.xctl.le_timer)=0 v(xu9.xctl.xtimer.e1)=0 v(xu9.xctl.xtimer.e2)={vdd} v(xu9.xctl.end)=0 v(xu9.xctl.sae_timer)=0 v(xu9.xctl.endb)={vdd} v(xu9.xctl.actb)=0 v(xu9.xctl.xtimer.actb)=0
 .ic v(xu10.xctl.act)={vdd} v(xu10.xctl.actbi)=0 v(xu10.xlwe.x)={vdd} v(xu10.xla0.x)=0 v(xu10.xlce.x)={vdd}
-.ic v(xu10.xctl.xtimer.d1)={vdd} v(xu10.xctl.xtimer.d2)=0 v(xu10.xctl.xtimer.d3)={vdd} v(xu10.xctl.xtimer.d4)=0 v(xu10.xctl.xtimer.d5)={vdd} v(xu10.xctl.xtimer.l1)={vdd} v(xu10.xctl.le_timer)=0 v(xu10.xctl.xtimer.e1)=0 v(xu10.xctl.xtimer.e2)={vdd} v(xu10.xctl.end)=0 v(xu10.xctl.sae_timer)=0 v(xu10.xctl.endb)={vdd} v(xu10.xctl.actb)=0 v(xu10.xctl.xtimer.actb)=0
+.ic v(xu10.xctl.xtimer.d3)={vdd} v(xu10.xctl.xtimer.d4)=0 v(xu10.xctl.xtimer.d5)={vdd} v(xu10.xctl.xtimer.l1)={vdd} v(xu10.xctl.le_timer)=0 v(xu10.xctl.xtimer.e1)=0 v(xu10.xctl.xtimer.e2)={vdd} v(xu10.xctl.end)=0 v(xu10.xctl.sae_timer)=0 v(xu10.xctl.endb)={vdd} v(xu10.xctl.actb)=0 v(xu10.xctl.xtimer.actb)=0
 .ic v(xu11.xctl.act)={vdd} v(xu11.xctl.actbi)=0 v(xu11.xlwe.x)={vdd} v(xu11.xla0.x)=0 v(xu11.xlce.x)=0
-.ic v(xu11.xctl.xtimer.d1)={vdd} v(xu11.xctl.xtimer.d2)=0 v(xu11.xctl.xtimer.d3)={vdd} v(xu11.xctl.xtimer.d4)=0 v(xu11.xctl.xtimer.d5)={vdd} v(xu11.xctl.xtimer.l1)={vdd} v(xu11.xctl.le_timer)=0 v(xu11.xctl.xtimer.e1)=0 v(xu11.xctl.xtimer.e2)={vdd} v(xu11.xctl.end)=0 v(xu11.xctl.sae_timer)=0 v(xu11.xctl.endb)={vdd} v(xu11.xctl.actb)=0 v(xu11.xctl.xtimer.actb)=0
+.ic v(xu11.xctl.xtimer.d3)={vdd} v(xu11.xctl.xtimer.d4)=0 v(xu11.xctl.xtimer.d5)={vdd} v(xu11.xctl.xtimer.l1)={vdd} v(xu11.xctl.le_timer)=0 v(xu11.xctl.xtimer.e1)=0 v(xu11.xctl.xtimer.e2)={vdd} v(xu11.xctl.end)=0 v(xu11.xctl.sae_timer)=0 v(xu11.xctl.endb)={vdd} v(xu11.xctl.actb)=0 v(xu11.xctl.xtimer.actb)=0
 .ic v(xu12.xctl.act)={vdd} v(xu12.xctl.actbi)=0 v(xu12.xlwe.x)=0 v(xu12.xla0.x)={vdd} v(xu12.xlce.x)={vdd}
-.ic v(xu12.xctl.xtimer.d1)={vdd} v(xu12.xctl.xtimer.d2)=0 v(xu12.xctl.xtimer.d3)={vdd} v(xu12.xctl.xtimer.d4)=0 v(xu12.xctl.xtimer.d5)={vdd} v(xu12.xctl.xtimer.l1)={vdd} v(xu12.xctl.le_timer)=0 v(xu12.xctl.xtimer.e1)=0 v(xu12.xctl.xtimer.e2)={vdd} v(xu12.xctl.end)=0 v(xu12.xctl.sae_timer)=0 v(xu12.xctl.endb)={vdd} v(xu12.xctl.actb)=0 v(xu12.xctl.xtimer.actb)=0
+.ic v(xu12.xctl.xtimer.d3)={vdd} v(xu12.xctl.xtimer.d4)=0 v(xu12.xctl.xtimer.d5)={vdd} v(xu12.xctl.xtimer.l1)={vdd} v(xu12.xctl.le_timer)=0 v(xu12.xctl.xtimer.e1)=0 v(xu12.xctl.xtimer.e2)={vdd} v(xu12.xctl.end)=0 v(xu12.xctl.sae_timer)=0 v(xu12.xctl.endb)={vdd} v(xu12.xctl.actb)=0 v(xu12.xctl.xtimer.actb)=0
 .ic v(xu13.xctl.act)={vdd} v(xu13.xctl.actbi)=0 v(xu13.xlwe.x)=0 v(xu13.xla0.x)={vdd} v(xu13.xlce.x)=0
-.ic v(xu13.xctl.xtimer.d1)={vdd} v(xu13.xctl.xtimer.d2)=0 v(xu13.xctl.xtimer.d3)={vdd} v(xu13.xctl.xtimer.d4)=0 v(xu13.xctl.xtimer.d5)={vdd} v(xu13.xctl.xtimer.l1)={vdd} v(xu13.xctl.le_timer)=0 v(xu13.xctl.xtimer.e1)=0 v(xu13.xctl.xtimer.e2)={vdd} v(xu13.xctl.end)=0 v(xu13.xctl.sae_timer)=0 v(xu13.xctl.endb)={vdd} v(xu13.xctl.actb)=0 v(xu13.xctl.xtimer.actb)=0
+.ic v(xu13.xctl.xtimer.d3)={vdd} v(xu13.xctl.xtimer.d4)=0 v(xu13.xctl.xtimer.d5)={vdd} v(xu13.xctl.xtimer.l1)={vdd} v(xu13.xctl.le_timer)=0 v(xu13.xctl.xtimer.e1)=0 v(xu13.xctl.xtimer.e2)={vdd} v(xu13.xctl.end)=0 v(xu13.xctl.sae_timer)=0 v(xu13.xctl.endb)={vdd} v(xu13.xctl.actb)=0 v(xu13.xctl.xtimer.actb)=0
 .ic v(xu14.xctl.act)={vdd} v(xu14.xctl.actbi)=0 v(xu14.xlwe.x)=0 v(xu14.xla0.x)=0 v(xu14.xlce.x)={vdd}
-.ic v(xu14.xctl.xtimer.d1)={vdd} v(xu14.xctl.xtimer.d2)=0 v(xu14.xctl.xtimer.d3)={vdd} v(xu14.xctl.xtimer.d4)=0 v(xu14.xctl.xtimer.d5)={vdd} v(xu14.xctl.xtimer.l1)={vdd} v(xu14.xctl.le_timer)=0 v(xu14.xctl.xtimer.e1)=0 v(xu14.xctl.xtimer.e2)={vdd} v(xu14.xctl.end)=0 v(xu14.xctl.sae_timer)=0 v(xu14.xctl.endb)={vdd} v(xu14.xctl.actb)=0 v(xu14.xctl.xtimer.actb)=0
+.ic v(xu14.xctl.xtimer.d3)={vdd} v(xu14.xctl.xtimer.d4)=0 v(xu14.xctl.xtimer.d5)={vdd} v(xu14.xctl.xtimer.l1)={vdd} v(xu14.xctl.le_timer)=0 v(xu14.xctl.xtimer.e1)=0 v(xu14.xctl.xtimer.e2)={vdd} v(xu14.xctl.end)=0 v(xu14.xctl.sae_timer)=0 v(xu14.xctl.endb)={vdd} v(xu14.xctl.actb)=0 v(xu14.xctl.xtimer.actb)=0
 .ic v(xu15.xctl.act)={vdd} v(xu15.xctl.actbi)=0 v(xu15.xlwe.x)=0 v(xu15.xla0.x)=0 v(xu15.xlce.x)=0
-.ic v(xu15.xctl.xtimer.d1)={vdd} v(xu15.xctl.xtimer.d2)=0 v(xu15.xctl.xtimer.d3)={vdd} v(xu15.xctl.xtimer.d4)=0 v(xu15.xctl.xtimer.d5)={vdd} v(xu15.xctl.xtimer.l1)={vdd} v(xu15.xctl.le_timer)=0 v(xu15.xctl.xtimer.e1)=0 v(xu15.xctl.xtimer.e2)={vdd} v(xu15.xctl.end)=0 v(xu15.xctl.sae_timer)=0 v(xu15.xctl.endb)={vdd} v(xu15.xctl.actb)=0 v(xu15.xctl.xtimer.actb)=0
+.ic v(xu15.xctl.xtimer.d3)={vdd} v(xu15.xctl.xtimer.d4)=0 v(xu15.xctl.xtimer.d5)={vdd} v(xu15.xctl.xtimer.l1)={vdd} v(xu15.xctl.le_timer)=0 v(xu15.xctl.xtimer.e1)=0 v(xu15.xctl.xtimer.e2)={vdd} v(xu15.xctl.end)=0 v(xu15.xctl.sae_timer)=0 v(xu15.xctl.endb)={vdd} v(xu15.xctl.actb)=0 v(xu15.xctl.xtimer.actb)=0
 .ic v(xu16.xctl.act)=0 v(xu16.xctl.actbi)=0 v(xu16.xlwe.x)={vdd} v(xu16.xla0.x)={vdd} v(xu16.xlce.x)={vdd}
-.ic v(xu16.xctl.xtimer.d1)={vdd} v(xu16.xctl.xtimer.d2)=0 v(xu16.xctl.xtimer.d3)={vdd} v(xu16.xctl.xtimer.d4)=0 v(xu16.xctl.xtimer.d5)={vdd} v(xu16.xctl.xtimer.l1)={vdd} v(xu16.xctl.le_timer)=0 v(xu16.xctl.xtimer.e1)=0 v(xu16.xctl.xtimer.e2)={vdd} v(xu16.xctl.end)=0 v(xu16.xctl.sae_timer)=0 v(xu16.xctl.endb)={vdd} v(xu16.xctl.actb)={vdd} v(xu16.xctl.xtimer.actb)={vdd}
+.ic v(xu16.xctl.xtimer.d3)={vdd} v(xu16.xctl.xtimer.d4)=0 v(xu16.xctl.xtimer.d5)={vdd} v(xu16.xctl.xtimer.l1)={vdd} v(xu16.xctl.le_timer)=0 v(xu16.xctl.xtimer.e1)=0 v(xu16.xctl.xtimer.e2)={vdd} v(xu16.xctl.end)=0 v(xu16.xctl.sae_timer)=0 v(xu16.xctl.endb)={vdd} v(xu16.xctl.actb)={vdd} v(xu16.xctl.xtimer.actb)={vdd}
 .ic v(xu17.xctl.act)=0 v(xu17.xctl.actbi)=0 v(xu17.xlwe.x)={vdd} v(xu17.xla0.x)={vdd} v(xu17.xlce.x)=0
-.ic v(xu17.xctl.xtimer.d1)={vdd} v(xu17.xctl.xtimer.d2)=0 v(xu17.xctl.xtimer.d3)={vdd} v(xu17.xctl.xtimer.d4)=0 v(xu17.xctl.xtimer.d5)={vdd} v(xu17.xctl.xtimer.l1)={vdd} v(xu17.xctl.le_timer)=0 v(xu17.xctl.xtimer.e1)=0 v(xu17.xctl.xtimer.e2)={vdd} v(xu17.xctl.end)=0 v(xu17.xctl.sae_timer)=0 v(xu17.xctl.endb)={vdd} v(xu17.xctl.actb)={vdd} v(xu17.xctl.xtimer.actb)={vdd}
+.ic v(xu17.xctl.xtimer.d3)={vdd} v(xu17.xctl.xtimer.d4)=0 v(xu17.xctl.xtimer.d5)={vdd} v(xu17.xctl.xtimer.l1)={vdd} v(xu17.xctl.le_timer)=0 v(xu17.xctl.xtimer.e1)=0 v(xu17.xctl.xtimer.e2)={vdd} v(xu17.xctl.end)=0 v(xu17.xctl.sae_timer)=0 v(xu17.xctl.endb)={vdd} v(xu17.xctl.actb)={vdd} v(xu17.xctl.xtimer.actb)={vdd}
 .ic v(xu18.xctl.act)=0 v(xu18.xctl.actbi)=0 v(xu18.xlwe.x)={vdd} v(xu18.xla0.x)=0 v(xu18.xlce.x)={vdd}
-.ic v(xu18.xctl.xtimer.d1)={vdd} v(xu18.xctl.xtimer.d2)=0 v(xu18.xctl.xtimer.d3)={vdd} v(xu18.xctl.xtimer.d4)=0 v(xu18.xctl.xtimer.d5)={vdd} v(xu18.xctl.xtimer.l1)={vdd} v(xu18.xctl.le_timer)=0 v(xu18.xctl.xtimer.e1)=0 v(xu18.xctl.xtimer.e2)={vdd} v(xu18.xctl.end)=0 v(xu18.xctl.sae_timer)=0 v(xu18.xctl.endb)={vdd} v(xu18.xctl.actb)={vdd} v(xu18.xctl.xtimer.actb)={vdd}
+.ic v(xu18.xctl.xtimer.d3)={vdd} v(xu18.xctl.xtimer.d4)=0 v(xu18.xctl.xtimer.d5)={vdd} v(xu18.xctl.xtimer.l1)={vdd} v(xu18.xctl.le_timer)=0 v(xu18.xctl.xtimer.e1)=0 v(xu18.xctl.xtimer.e2)={vdd} v(xu18.xctl.end)=0 v(xu18.xctl.sae_timer)=0 v(xu18.xctl.endb)={vdd} v(xu18.xctl.actb)={vdd} v(xu18.xctl.xtimer.actb)={vdd}
 .ic v(xu19.xctl.act)=0 v(xu19.xctl.actbi)=0 v(xu19.xlwe.x)={vdd} v(xu19.xla0.x)=0 v(xu19.xlce.x)=0
-.ic v(xu19.xctl.xtimer.d1)={vdd} v(xu19.xctl.xtimer.d2)=0 v(xu19.xctl.xtimer.d3)={vdd} v(xu19.xctl.xtimer.d4)=0 v(xu19.xctl.xtimer.d5)={vdd} v(xu19.xctl.xtimer.l1)={vdd} v(xu19.xctl.le_timer)=0 v(xu19.xctl.xtimer.e1)=0 v(xu19.xctl.xtimer.e2)={vdd} v(xu19.xctl.end)=0 v(xu19.xctl.sae_timer)=0 v(xu19.xctl.endb)={vdd} v(xu19.xctl.actb)={vdd} v(xu19.xctl.xtimer.actb)={vdd}
+.ic v(xu19.xctl.xtimer.d3)={vdd} v(xu19.xctl.xtimer.d4)=0 v(xu19.xctl.xtimer.d5)={vdd} v(xu19.xctl.xtimer.l1)={vdd} v(xu19.xctl.le_timer)=0 v(xu19.xctl.xtimer.e1)=0 v(xu19.xctl.xtimer.e2)={vdd} v(xu19.xctl.end)=0 v(xu19.xctl.sae_timer)=0 v(xu19.xctl.endb)={vdd} v(xu19.xctl.actb)={vdd} v(xu19.xctl.xtimer.actb)={vdd}
 .ic v(xu20.xctl.act)=0 v(xu20.xctl.actbi)=0 v(xu20.xlwe.x)=0 v(xu20.xla0.x)={vdd} v(xu20.xlce.x)={vdd}
-.ic v(xu20.xctl.xtimer.d1)={vdd} v(xu20.xctl.xtimer.d2)=0 v(xu20.xctl.xtimer.d3)={vdd} v(xu20.xctl.xtimer.d4)=0 v(xu20.xctl.xtimer.d5)={vdd} v(xu20.xctl.xtimer.l1)={vdd} v(xu20.xctl.le_timer)=0 v(xu20.xctl.xtimer.e1)=0 v(xu20.xctl.xtimer.e2)={vdd} v(xu20.xctl.end)=0 v(xu20.xctl.sae_timer)=0 v(xu20.xctl.endb)={vdd} v(xu20.xctl.actb)={vdd} v(xu20.xctl.xtimer.actb)={vdd}
+.ic v(xu20.xctl.xtimer.d3)={vdd} v(xu20.xctl.xtimer.d4)=0 v(xu20.xctl.xtimer.d5)={vdd} v(xu20.xctl.xtimer.l1)={vdd} v(xu20.xctl.le_timer)=0 v(xu20.xctl.xtimer.e1)=0 v(xu20.xctl.xtimer.e2)={vdd} v(xu20.xctl.end)=0 v(xu20.xctl.sae_timer)=0 v(xu20.xctl.endb)={vdd} v(xu20.xctl.actb)={vdd} v(xu20.xctl.xtimer.actb)={vdd}
 .ic v(xu21.xctl.act)=0 v(xu21.xctl.actbi)=0 v(xu21.xlwe.x)=0 v(xu21.xla0.x)={vdd} v(xu21.xlce.x)=0
-.ic v(xu21.xctl.xtimer.d1)={vdd} v(xu21.xctl.xtimer.d2)=0 v(xu21.xctl.xtimer.d3)={vdd} v(xu21.xctl.xtimer.d4)=0 v(xu21.xctl.xtimer.d5)={vdd} v(xu21.xctl.xtimer.l1)={vdd} v(xu21.xctl.le_timer)=0 v(xu21.xctl.xtimer.e1)=0 v(xu21.xctl.xtimer.e2)={vdd} v(xu21.xctl.end)=0 v(xu21.xctl.sae_timer)=0 v(xu21.xctl.endb)={vdd} v(xu21.xctl.actb)={vdd} v(xu21.xctl.xtimer.actb)={vdd}
+.ic v(xu21.xctl.xtimer.d3)={vdd} v(xu21.xctl.xtimer.d4)=0 v(xu21.xctl.xtimer.d5)={vdd} v(xu21.xctl.xtimer.l1)={vdd} v(xu21.xctl.le_timer)=0 v(xu21.xctl.xtimer.e1)=0 v(xu21.xctl.xtimer.e2)={vdd} v(xu21.xctl.end)=0 v(xu21.xctl.sae_timer)=0 v(xu21.xctl.endb)={vdd} v(xu21.xctl.actb)={vdd} v(xu21.xctl.xtimer.actb)={vdd}
 .ic v(xu22.xctl.act)=0 v(xu22.xctl.actbi)=0 v(xu22.xlwe.x)=0 v(xu22.xla0.x)=0 v(xu22.xlce.x)={vdd}
-.ic v(xu22.xctl.xtimer.d1)={vdd} v(xu22.xctl.xtimer.d2)=0 v(xu22.xctl.xtimer.d3)={vdd} v(xu22.xctl.xtimer.d4)=0 v(xu22.xctl.xtimer.d5)={vdd} v(xu22.xctl.xtimer.l1)={vdd} v(xu22.xctl.le_timer)=0 v(xu22.xctl.xtimer.e1)=0 v(xu22.xctl.xtimer.e2)={vdd} v(xu22.xctl.end)=0 v(xu22.xctl.sae_timer)=0 v(xu22.xctl.endb)={vdd} v(xu22.xctl.actb)={vdd} v(xu22.xctl.xtimer.actb)={vdd}
+.ic v(xu22.xctl.xtimer.d3)={vdd} v(xu22.xctl.xtimer.d4)=0 v(xu22.xctl.xtimer.d5)={vdd} v(xu22.xctl.xtimer.l1)={vdd} v(xu22.xctl.le_timer)=0 v(xu22.xctl.xtimer.e1)=0 v(xu22.xctl.xtimer.e2)={vdd} v(xu22.xctl.end)=0 v(xu22.xctl.sae_timer)=0 v(xu22.xctl.endb)={vdd} v(xu22.xctl.actb)={vdd} v(xu22.xctl.xtimer.actb)={vdd}
 .ic v(xu23.xctl.act)=0 v(xu23.xctl.actbi)=0 v(xu23.xlwe.x)=0 v(xu23.xla0.x)=0 v(xu23.xlce.x)=0
-.ic v(xu23.xctl.xtimer.d1)={vdd} v(xu23.xctl.xtimer.d2)=0 v(xu23.xctl.xtimer.d3)={vdd} v(xu23.xctl.xtimer.d4)=0 v(xu23.xctl.xtimer.d5)={vdd} v(xu23.xctl.xtimer.l1)={vdd} v(xu23.xctl.le_timer)=0 v(xu23.xctl.xtimer.e1)=0 v(xu23.xctl.xtimer.e2)={vdd} v(xu23.xctl.end)=0 v(xu23.xctl.sae_timer)=0 v(xu23.xctl.endb)={vdd} v(xu23.xctl.actb)={vdd} v(xu23.xctl.xtimer.actb)={vdd}
+.ic v(xu23.xctl.xtimer.d3)={vdd} v(xu23.xctl.xtimer.d4)=0 v(xu23.xctl.xtimer.d5)={vdd} v(xu23.xctl.xtimer.l1)={vdd} v(xu23.xctl.le_timer)=0 v(xu23.xctl.xtimer.e1)=0 v(xu23.xctl.xtimer.e2)={vdd} v(xu23.xctl.end)=0 v(xu23.xctl.sae_timer)=0 v(xu23.xctl.endb)={vdd} v(xu23.xctl.actb)={vdd} v(xu23.xctl.xtimer.actb)={vdd}
 .ic v(xu24.xctl.act)={vdd} v(xu24.xctl.actbi)={vdd} v(xu24.xlwe.x)={vdd} v(xu24.xla0.x)={vdd} v(xu24.xlce.x)={vdd}
-.ic v(xu24.xctl.xtimer.d1)={vdd} v(xu24.xctl.xtimer.d2)=0 v(xu24.xctl.xtimer.d3)={vdd} v(xu24.xctl.xtimer.d4)=0 v(xu24.xctl.xtimer.d5)={vdd} v(xu24.xctl.xtimer.l1)={vdd} v(xu24.xctl.le_timer)=0 v(xu24.xctl.xtimer.e1)=0 v(xu24.xctl.xtimer.e2)={vdd} v(xu24.xctl.end)=0 v(xu24.xctl.sae_timer)=0 v(xu24.xctl.endb)={vdd} v(xu24.xctl.actb)=0 v(xu24.xctl.xtimer.actb)=0
+.ic v(xu24.xctl.xtimer.d3)={vdd} v(xu24.xctl.xtimer.d4)=0 v(xu24.xctl.xtimer.d5)={vdd} v(xu24.xctl.xtimer.l1)={vdd} v(xu24.xctl.le_timer)=0 v(xu24.xctl.xtimer.e1)=0 v(xu24.xctl.xtimer.e2)={vdd} v(xu24.xctl.end)=0 v(xu24.xctl.sae_timer)=0 v(xu24.xctl.endb)={vdd} v(xu24.xctl.actb)=0 v(xu24.xctl.xtimer.actb)=0
 .ic v(xu25.xctl.act)={vdd} v(xu25.xctl.actbi)={vdd} v(xu25.xlwe.x)={vdd} v(xu25.xla0.x)={vdd} v(xu25.xlce.x)=0
-.ic v(xu25.xctl.xtimer.d1)={vdd} v(xu25.xctl.xtimer.d2)=0 v(xu25.xctl.xtimer.d3)={vdd} v(xu25.xctl.xtimer.d4)=0 v(xu25.xctl.xtimer.d5)={vdd} v(xu25.xctl.xtimer.l1)={vdd} v(xu25.xctl.le_timer)=0 v(xu25.xctl.xtimer.e1)=0 v(xu25.xctl.xtimer.e2)={vdd} v(xu25.xctl.end)=0 v(xu25.xctl.sae_timer)=0 v(xu25.xctl.endb)={vdd} v(xu25.xctl.actb)=0 v(xu25.xctl.xtimer.actb)=0
+.ic v(xu25.xctl.xtimer.d3)={vdd} v(xu25.xctl.xtimer.d4)=0 v(xu25.xctl.xtimer.d5)={vdd} v(xu25.xctl.xtimer.l1)={vdd} v(xu25.xctl.le_timer)=0 v(xu25.xctl.xtimer.e1)=0 v(xu25.xctl.xtimer.e2)={vdd} v(xu25.xctl.end)=0 v(xu25.xctl.sae_timer)=0 v(xu25.xctl.endb)={vdd} v(xu25.xctl.actb)=0 v(xu25.xctl.xtimer.actb)=0
 .ic v(xu26.xctl.act)={vdd} v(xu26.xctl.actbi)={vdd} v(xu26.xlwe.x)={vdd} v(xu26.xla0.x)=0 v(xu26.xlce.x)={vdd}
-.ic v(xu26.xctl.xtimer.d1)={vdd} v(xu26.xctl.xtimer.d2)=0 v(xu26.xctl.xtimer.d3)={vdd} v(xu26.xctl.xtimer.d4)=0 v(xu26.xctl.xtimer.d5)={vdd} v(xu26.xctl.xtimer.l1)={vdd} v(xu26.xctl.le_timer)=0 v(xu26.xctl.xtimer.e1)=0 v(xu26.xctl.xtimer.e2)={vdd} v(xu26.xctl.end)=0 v(xu26.xctl.sae_timer)=0 v(xu26.xctl.endb)={vdd} v(xu26.xctl.actb)=0 v(xu26.xctl.xtimer.actb)=0
+.ic v(xu26.xctl.xtimer.d3)={vdd} v(xu26.xctl.xtimer.d4)=0 v(xu26.xctl.xtimer.d5)={vdd} v(xu26.xctl.xtimer.l1)={vdd} v(xu26.xctl.le_timer)=0 v(xu26.xctl.xtimer.e1)=0 v(xu26.xctl.xtimer.e2)={vdd} v(xu26.xctl.end)=0 v(xu26.xctl.sae_timer)=0 v(xu26.xctl.endb)={vdd} v(xu26.xctl.actb)=0 v(xu26.xctl.xtimer.actb)=0
 .ic v(xu27.xctl.act)={vdd} v(xu27.xctl.actbi)={vdd} v(xu27.xlwe.x)={vdd} v(xu27.xla0.x)=0 v(xu27.xlce.x)=0
-.ic v(xu27.xctl.xtimer.d1)={vdd} v(xu27.xctl.xtimer.d2)=0 v(xu27.xctl.xtimer.d3)={vdd} v(xu27.xctl.xtimer.d4)=0 v(xu27.xctl.xtimer.d5)={vdd} v(xu27.xctl.xtimer.l1)={vdd} v(xu27.xctl.le_timer)=0 v(xu27.xctl.xtimer.e1)=0 v(xu27.xctl.xtimer.e2)={vdd} v(xu27.xctl.end)=0 v(xu27.xctl.sae_timer)=0 v(xu27.xctl.endb)={vdd} v(xu27.xctl.actb)=0 v(xu27.xctl.xtimer.actb)=0
+.ic v(xu27.xctl.xtimer.d3)={vdd} v(xu27.xctl.xtimer.d4)=0 v(xu27.xctl.xtimer.d5)={vdd} v(xu27.xctl.xtimer.l1)={vdd} v(xu27.xctl.le_timer)=0 v(xu27.xctl.xtimer.e1)=0 v(xu27.xctl.xtimer.e2)={vdd} v(xu27.xctl.end)=0 v(xu27.xctl.sae_timer)=0 v(xu27.xctl.endb)={vdd} v(xu27.xctl.actb)=0 v(xu27.xctl.xtimer.actb)=0
 .ic v(xu28.xctl.act)={vdd} v(xu28.xctl.actbi)={vdd} v(xu28.xlwe.x)=0 v(xu28.xla0.x)={vdd} v(xu28.xlce.x)={vdd}
-.ic v(xu28.xctl.xtimer.d1)={vdd} v(xu28.xctl.xtimer.d2)=0 v(xu28.xctl.xtimer.d3)={vdd} v(xu28.xctl.xtimer.d4)=0 v(xu28.xctl.xtimer.d5)={vdd} v(xu28.xctl.xtimer.l1)={vdd} v(xu28.xctl.le_timer)=0 v(xu28.xctl.xtimer.e1)=0 v(xu28.xctl.xtimer.e2)={vdd} v(xu28.xctl.end)=0 v(xu28.xctl.sae_timer)=0 v(xu28.xctl.endb)={vdd} v(xu28.xctl.actb)=0 v(xu28.xctl.xtimer.actb)=0
+.ic v(xu28.xctl.xtimer.d3)={vdd} v(xu28.xctl.xtimer.d4)=0 v(xu28.xctl.xtimer.d5)={vdd} v(xu28.xctl.xtimer.l1)={vdd} v(xu28.xctl.le_timer)=0 v(xu28.xctl.xtimer.e1)=0 v(xu28.xctl.xtimer.e2)={vdd} v(xu28.xctl.end)=0 v(xu28.xctl.sae_timer)=0 v(xu28.xctl.endb)={vdd} v(xu28.xctl.actb)=0 v(xu28.xctl.xtimer.actb)=0
 .ic v(xu29.xctl.act)={vdd} v(xu29.xctl.actbi)={vdd} v(xu29.xlwe.x)=0 v(xu29.xla0.x)={vdd} v(xu29.xlce.x)=0
-.ic v(xu29.xctl.xtimer.d1)={vdd} v(xu29.xctl.xtimer.d2)=0 v(xu29.xctl.xtimer.d3)={vdd} v(xu29.xctl.xtimer.d4)=0 v(xu29.xctl.xtimer.d5)={vdd} v(xu29.xctl.xtimer.l1)={vdd} v(xu29.xctl.le_timer)=0 v(xu29.xctl.xtimer.e1)=0 v(xu29.xctl.xtimer.e2)={vdd} v(xu29.xctl.end)=0 v(xu29.xctl.sae_timer)=0 v(xu29.xctl.endb)={vdd} v(xu29.xctl.actb)=0 v(xu29.xctl.xtimer.actb)=0
+.ic v(xu29.xctl.xtimer.d3)={vdd} v(xu29.xctl.xtimer.d4)=0 v(xu29.xctl.xtimer.d5)={vdd} v(xu29.xctl.xtimer.l1)={vdd} v(xu29.xctl.le_timer)=0 v(xu29.xctl.xtimer.e1)=0 v(xu29.xctl.xtimer.e2)={vdd} v(xu29.xctl.end)=0 v(xu29.xctl.sae_timer)=0 v(xu29.xctl.endb)={vdd} v(xu29.xctl.actb)=0 v(xu29.xctl.xtimer.actb)=0
 .ic v(xu30.xctl.act)={vdd} v(xu30.xctl.actbi)={vdd} v(xu30.xlwe.x)=0 v(xu30.xla0.x)=0 v(xu30.xlce.x)={vdd}
-.ic v(xu30.xctl.xtimer.d1)={vdd} v(xu30.xctl.xtimer.d2)=0 v(xu30.xctl.xtimer.d3)={vdd} v(xu30.xctl.xtimer.d4)=0 v(xu30.xctl.xtimer.d5)={vdd} v(xu30.xctl.xtimer.l1)={vdd} v(xu30.xctl.le_timer)=0 v(xu30.xctl.xtimer.e1)=0 v(xu30.xctl.xtimer.e2)={vdd} v(xu30.xctl.end)=0 v(xu30.xctl.sae_timer)=0 v(xu30.xctl.endb)={vdd} v(xu30.xctl.actb)=0 v(xu30.xctl.xtimer.actb)=0
+.ic v(xu30.xctl.xtimer.d3)={vdd} v(xu30.xctl.xtimer.d4)=0 v(xu30.xctl.xtimer.d5)={vdd} v(xu30.xctl.xtimer.l1)={vdd} v(xu30.xctl.le_timer)=0 v(xu30.xctl.xtimer.e1)=0 v(xu30.xctl.xtimer.e2)={vdd} v(xu30.xctl.end)=0 v(xu30.xctl.sae_timer)=0 v(xu30.xctl.endb)={vdd} v(xu30.xctl.actb)=0 v(xu30.xctl.xtimer.actb)=0
 .ic v(xu31.xctl.act)={vdd} v(xu31.xctl.actbi)={vdd} v(xu31.xlwe.x)=0 v(xu31.xla0.x)=0 v(xu31.xlce.x)=0
-.ic v(xu31.xctl.xtimer.d1)={vdd} v(xu31.xctl.xtimer.d2)=0 v(xu31.xctl.xtimer.d3)={vdd} v(xu31.xctl.xtimer.d4)=0 v(xu31.xctl.xtimer.d5)={vdd} v(xu31.xctl.xtimer.l1)={vdd} v(xu31.xctl.le_timer)=0 v(xu31.xctl.xtimer.e1)=0 v(xu31.xctl.xtimer.e2)={vdd} v(xu31.xctl.end)=0 v(xu31.xctl.sae_timer)=0 v(xu31.xctl.endb)={vdd} v(xu31.xctl.actb)=0 v(xu31.xctl.xtimer.actb)=0
+.ic v(xu31.xctl.xtimer.d3)={vdd} v(xu31.xctl.xtimer.d4)=0 v(xu31.xctl.xtimer.d5)={vdd} v(xu31.xctl.xtimer.l1)={vdd} v(xu31.xctl.le_timer)=0 v(xu31.xctl.xtimer.e1)=0 v(xu31.xctl.xtimer.e2)={vdd} v(xu31.xctl.end)=0 v(xu31.xctl.sae_timer)=0 v(xu31.xctl.endb)={vdd} v(xu31.xctl.actb)=0 v(xu31.xctl.xtimer.actb)=0
 
 .save v(vdd) v(xref.xctl.act)
 .save v(xu0.xctl.act) v(xu0.pchb) v(xu0.wlen) v(xu0.sae) v(xu0.wen) v(xu0.le) v(xu0.wsel1) v(xu0.wsel0) v(xu0.rselb1) v(xu0.rselb0)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pattern bench: the segment decks at one corner, side by side, with their bit errors summed."""
 
+import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from command_bench import (RunError, parse_figures, rooted, run_main, signoff_paths, simulate,  # noqa: E402
-                           with_includes, without_pair)
+                           with_includes, without_drawn)
 
 SEGMENTS = sorted((ROOT / "benches").glob("pattern_[0-9]*.sp"), key=lambda path: int(path.stem.split("_")[1]))
 
@@ -92,8 +93,8 @@ def read_run(run, stop_ns):
 def run_segment(name, deck_text, folder, run=simulate, tmax_settings=TMAX_NS):
     """The segment at each maximum step in turn, until one gives its figures."""
     stop_ns, own_tmax_ns = tran_times(deck_text)
-    if abs(own_tmax_ns - tmax_settings[0]) > 1e-9:
-        raise RunError(f"{name} has a maximum step of {own_tmax_ns:g} ns, not {tmax_settings[0]:g} ns")
+    if abs(own_tmax_ns - TMAX_NS[0]) > 1e-9:
+        raise RunError(f"{name} has a maximum step of {own_tmax_ns:g} ns, not {TMAX_NS[0]:g} ns")
     reasons = []
     for tmax_ns in tmax_settings:
         attempt = run(f"{name}_tmax_{tmax_ns:g}ns", with_tmax(deck_text, tmax_ns), folder, folder)
@@ -109,15 +110,16 @@ def run_segment(name, deck_text, folder, run=simulate, tmax_settings=TMAX_NS):
 
 
 def segment_texts(header, netlist):
-    return {path.stem.replace("pattern", "segment"): rooted(with_includes(without_pair(path.read_text()),
+    return {path.stem.replace("pattern", "segment"): rooted(with_includes(without_drawn(path.read_text()),
                                                                           header, netlist))
             for path in SEGMENTS}
 
 
-def run_segments(texts, folder, run=simulate):
+def run_segments(texts, folder, run=simulate, tmax_settings=TMAX_NS):
     """Every segment on its own thread; a segment without figures is reported after the others finish."""
     with ThreadPoolExecutor(max_workers=len(texts)) as pool:
-        futures = {name: pool.submit(run_segment, name, text, folder, run) for name, text in texts.items()}
+        futures = {name: pool.submit(run_segment, name, text, folder, run, tmax_settings)
+                   for name, text in texts.items()}
     results, failures = {}, []
     for name, future in futures.items():
         try:
@@ -150,11 +152,22 @@ def summary(results):
     return lines
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    # the stand-in outside CI repeats stopped segments at its own steps
+    parser.add_argument("--tmax", type=float, nargs="+", default=list(TMAX_NS), help="maximum steps in ns, in turn")
+    parser.add_argument("--segments", type=int, nargs="+", help="segment numbers, all by default")
+    args = parser.parse_args(argv)
     header, netlist, folder = signoff_paths()
     if not SEGMENTS:
         raise RunError("no segment decks in benches/")
-    for line in summary(run_segments(segment_texts(header, netlist), folder)):
+    texts = segment_texts(header, netlist)
+    if args.segments:
+        missing = [number for number in args.segments if f"segment_{number}" not in texts]
+        if missing:
+            raise RunError(f"no segment {missing}")
+        texts = {f"segment_{number}": texts[f"segment_{number}"] for number in args.segments}
+    for line in summary(run_segments(texts, folder, tmax_settings=tuple(args.tmax))):
         print(line)
 
 

@@ -1,7 +1,7 @@
 igurin datasheet
 ================
 
-igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery-backed microcontroller on IHP SG13G2. It stores 32 words of 8 bits in a 16 by 16 array of full-CMOS 6T cells on the kit's thin-oxide sg13_lv devices, with 2:1 column muxing, and runs from one supply of 1.08 to 1.32 V between -40 and 105 C. Each bit is read by a cascaded sense amplifier, a current-mirror first stage that takes the data lines and drives a PMOS cross-coupled second stage. Sense enable is timed by an inverter chain in the control, and the MARGIN pin moves it forward to 70% of its nominal delay so that a production tester can reject columns whose offset has little slack. The eight column slices are drawn as four mirrored column pairs.
+igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery-backed microcontroller on IHP SG13G2. It stores 32 words of 8 bits in a 16 by 16 array of full-CMOS 6T cells on the kit's thin-oxide sg13_lv devices, with 2:1 column muxing, and runs from one supply of 1.08 to 1.32 V between -40 and 105 C. Each bit is read by a cascaded sense amplifier, a current-mirror first stage that takes the data lines and drives a PMOS cross-coupled second stage. Sense enable is timed by an inverter chain in the control, and the MARGIN pin moves it forward to 70% of its nominal delay so that a production tester can reject columns whose offset has little slack. The cell and the 16 by 16 array are drawn, and the eight column slices are drawn as four mirrored column pairs.
 
 Pins
 ----
@@ -48,7 +48,7 @@ CE, WE, A and D are held by input latches that are transparent while CLK is low 
 
 MARGIN is a static pin. It must be set before the rising edge of the access that uses it and held until that access has ended. Margin mode is meant for screening at test, since it leaves less differential on the data lines at sense enable.
 
-The figures in the last column are from the sign-off run of commit 2320a4f over the five corners of the table in Results.
+The figures in the last column are from the sign-off run of commit 33096fb over the five corners of the table in Results.
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +61,11 @@ The figures in the last column are from the sign-off run of commit 2320a4f over 
    * - Access time, CLK rising to Q valid
      -
      - 4.0 ns
-     - 1.20 to 2.98 ns, worst at ss_cold and 105 C (extracted pair)
+     - 1.12 to 2.78 ns, worst at ss_cold and 105 C (extracted array and pair)
    * - Cycle time
      - 6 ns
      -
-     - 0 bits wrong with writes and reads back to back at 6 ns, at every corner (extracted pair)
+     - 0 bits wrong with writes and reads back to back at 6 ns, at every corner (extracted array and pair)
    * - CLK high time
      - 1 ns
      -
@@ -88,7 +88,7 @@ The hold row of the specification limits the latches' own hold time to 0.3 ns, w
 Results
 -------
 
-The figures below come from the sign-off run of commit 2320a4f, the CI run of a clean clone on 2026-12-25, with the redrawn column pair and its mirror gates pulled up between reads. In that run the column pairs were simulated from their extracted layout and every other block from its schematic. The Source column gives, for each row, whether the testbench used the extracted pair, the schematic or the model. The corners are tt (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 105 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 105 C). Access time is run at -40, 25 and 105 C at each corner, and the worst of the three is given. A blank cell marks a corner at which the specification does not set the row.
+The figures below come from the sign-off run of commit 33096fb, the CI run of a clean clone on 2026-12-25, with the drawn cell, array and column pairs and the read retimed on them. In that run the array and the column pairs were simulated from their extracted layouts, the read noise margin from the extracted cell, and every other block from its schematic. The Source column gives, for each row, whether the testbench used the extracted blocks, the schematic or the model. The corners are tt (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 105 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 105 C). Access time is run at -40, 25 and 105 C at each corner, and the worst of the three is given. A blank cell marks a corner at which the specification does not set the row.
 
 .. list-table::
    :header-rows: 1
@@ -104,44 +104,44 @@ The figures below come from the sign-off run of commit 2320a4f, the CI run of a 
      - Source
    * - Read access time (ns)
      - at most 4.0
-     - 1.95
-     - 2.98
-     - 1.39
-     - 2.33
-     - 2.41
-     - extracted pair
+     - 1.82
+     - 2.78
+     - 1.30
+     - 2.19
+     - 2.25
+     - extracted array and pair
    * - Pattern errors, normal mode (bits)
      - 0
      - 0
+     - stopped (pending, tool)
      - 0
      - 0
      - 0
-     - 0
-     - extracted pair
+     - extracted array and pair
    * - Pattern errors, margin mode (bits)
      - 0
      - 0
+     - stopped (pending, tool)
      - 0
      - 0
      - 0
-     - 0
-     - extracted pair
+     - extracted array and pair
    * - Whole macro at typical, pattern errors (bits)
      - 0
      - 0
-     -
-     -
-     -
-     -
-     - extracted pair
+     - 
+     - 
+     - 
+     - 
+     - extracted array and pair
    * - Offset sigma, 50 samples (mV)
      - at most 12
-     - 3.83
-     - 3.73
-     - 4.16
+     - 3.72
+     - 3.59
+     - 4.13
+     - 3.67
      - 3.80
-     - 3.86
-     - extracted pair
+     - extracted pair and cells
    * - Offset sigma of the drawn pair, 30 samples (mV)
      - at most 12
      - 4.50
@@ -152,60 +152,60 @@ The figures below come from the sign-off run of commit 2320a4f, the CI run of a 
      - extracted pair
    * - Bitline differential at SAE, -40 and 105 C (mV)
      - at least 60
-     -
-     - 146.3 and 130.7
-     -
-     -
-     -
-     - extracted pair
+     - 
+     - 82.5 and 83.4
+     - 
+     - 
+     - 
+     - extracted array and pair
    * - Bitline differential, worst of 20 mismatch samples (mV)
      - at least 60
-     -
-     - 235.0
-     -
-     -
-     -
-     - extracted pair
+     - 
+     - 156.4
+     - 
+     - 
+     - 
+     - extracted array and pair
    * - Read SNM, worst of 50 samples at 1.08 V and 105 C (mV)
      - at least 100
-     - 171.9
-     - 190.9
-     - 154.3
-     - 197.8
-     - 146.4
-     - schematic
+     - 174.5
+     - 193.7
+     - 156.3
+     - 200.4
+     - 148.6
+     - extracted cell
    * - Standby current (uA)
      - at most 10
-     -
-     -
-     - 3.18
-     -
-     -
-     - extracted pair
+     - 
+     - 
+     - 3.28
+     - 
+     - 
+     - extracted array and pair
    * - Active current at 50 MHz (uA)
      - at most 200
-     - 177.6
-     -
-     -
-     -
-     -
-     - extracted pair
+     - 183.3
+     - 
+     - 
+     - 
+     - 
+     - extracted array and pair
    * - Model access error (%)
      - at most 15
-     - 1.95
-     - 0.73
-     - 2.07
-     - 1.87
-     - 1.73
-     - model against extracted pair, model bench run
+     - 1.04
+     - 0.33
+     - 1.71
+     - 1.37
+     - 1.45
+     - model against extracted array and pair, model bench run
    * - Access time at typical, 25 C, stretch (ns)
      - at most 2.5
-     - 1.84
-     -
-     -
-     -
-     -
-     - extracted pair
+     - 1.70
+     - 
+     - 
+     - 
+     - 
+     - extracted array and pair
    * - Retention at 0.8 V, stretch (bits)
      - 0
      - 0
@@ -215,7 +215,36 @@ The figures below come from the sign-off run of commit 2320a4f, the CI run of a 
      - 0
      - extracted pair
 
-Every pattern segment completed in the run of 2320a4f, at every corner, one of them (segment 4 at ss_cold) at the bench's second maximum step of 0.5 ns, and all 20 samples of the mismatch run of the bitline differential completed; in the run of d7b050d, sample 14 of that run stopped with "timestep too small" at 13.3 ns. The cause lies in ngspice and the kit's compiled PSP103 model and is traced in the Design notes, section Cause of the time step collapse. The bitline differential row takes the smaller of the normal and margin mode differentials, which is the margin one (283.3 and 280.6 mV in normal mode at -40 and 105 C). The mismatch row is run in normal mode. The standby current splits into 0.97 uA for the array and 2.25 uA for the periphery blocks in the same run (standby_split at ff_hot). The model row and the rows of the march C- self-test logic are from the same run: the self-test's testbench gave 0 failures, its reset test in Icarus 0 unknown outputs, and the routed block 0 violations with setup slack of 5.16 and 5.65 ns and hold slack of 0.379 and 0.160 ns at the slow and fast corners with a 5% derate. The plots and the Model section below are from the runs named in their captions, before the pair was redrawn, and were not drawn again.
+At ss_cold, segments 1, 3 and 4 of the pattern stopped with "timestep too small" at each of the bench's three maximum steps (1, 0.5 and 0.25 ns), 3.1 to 3.5 ns after a clock edge, close to the fall of SAE, and segment 2 read 0 bits wrong. The cause lies in ngspice and the kit's compiled PSP103 model and is traced in the design notes (cause of the time step collapse). The two pattern rows are listed in signoff/pending with a 'tool:' reason for that corner, and the three segments are repeated outside CI at a 0.1 ns step (stand-in runs). Every other pattern segment and every mismatch sample completed, segment 4 at sf_cold at the bench's second step of 0.5 ns.
+
+Area and energy
+---------------
+
+The cell, the array and the column pairs are drawn. The periphery (input and output latches, control and sense timer, row decoder) is not drawn yet, and its area is estimated from its 679 devices at the drawn pair's 9.6 um2 a device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area (um2)
+   * - 6T cell, tile
+     - 3.0 by 3.105 um
+     - 9.3
+   * - Array, 16 by 16 cells
+     - 48.7 by 49.945 um
+     - 2,432
+   * - Column pairs, four
+     - 48.0 by 91.54 um
+     - 4,394
+   * - Periphery, estimate
+     -
+     - 6,500
+   * - Macro, estimate
+     -
+     - 13,300
+
+The supply energy of one cycle at tt, 1.2 V and 25 C, at 50 MHz, is 5.80 pJ for a read and 3.00 pJ for a write, each the supply voltage times the charge drawn over the 20 ns from the input change before the cycle's clock edge, averaged over four reads and four writes of the active testbench (sign-off run of commit 33096fb). Their mean is the 183.3 uA of the active current row.
 
 Plots
 -----
@@ -224,31 +253,35 @@ The PNG files below are drawn by the plot script of the datasheet from small tab
 
 .. figure:: plots/access_temperature.png
 
-   Read access time against temperature at each process and supply of the corners, with the 4.0 ns limit. Each corner keeps its process, supply and passives while the temperature is swept. Run of commit 42a0fba, extracted pair.
+   Read access time against temperature at each process and supply of the corners, with the 4.0 ns limit. Each corner keeps its process, supply and passives while the temperature is swept. Run of commit 33096fb, extracted array and pair.
 
-The slow corner at 1.08 V sets the access time at every temperature, and the access time rises with temperature at every corner, by 0.16 ns at ss_cold from -40 to 105 C.
+The slow corner at 1.08 V sets the access time at every temperature, and the access time rises with temperature at every corner, by 0.18 ns at ss_cold from -40 to 105 C.
 
 .. figure:: plots/line_differential.png
 
-   Data line differential against time after ACT at each corner, from the model's line with the cell current, line capacitance and saturation of each corner. Circles mark the nominal SAE tap and triangles the margin tap. The horizontal line is the 60 mV limit of the bitline differential row. Model bench run of 2026-12-24, model.
+   Data line differential against time after ACT at each corner, from the model's line with the cell current, line capacitance and saturation of each corner. Circles mark the nominal SAE tap and triangles the margin tap. The horizontal line is the 60 mV limit of the bitline differential row. Model bench of the sign-off run of commit 33096fb, model.
 
-In the model the margin tap leaves at least 159 mV at every corner. The limit row is judged on the transistors, which give less. At ss_cold and -40 C the bitline differential testbench gives 189.7 mV at the nominal tap and 118.4 mV at the margin tap, against 221 and 163 mV in the model.
+In the model the margin tap leaves at least 103 mV at every corner (sf_cold). The limit row is judged on the transistors, which give less. At ss_cold and -40 C the bitline differential testbench gives 206.6 mV at the nominal tap and 82.5 mV at the margin tap, against 210 and 107 mV in the model, whose column deck places 16 extracted cells on a bitline without the array's wiring.
 
 .. figure:: plots/error_rate.png
 
-   Read error rate against sense delay after ACT, the chance that an offset of the corner's sigma exceeds and opposes the data line differential at sense enable. The rate is plotted on a log scale and clipped at 1e-30. Solid vertical lines mark the nominal SAE tap and dotted lines the margin tap. Model bench run of 2026-12-24, model.
+   Read error rate against sense delay after ACT, the chance that an offset of the corner's sigma exceeds and opposes the data line differential at sense enable. The rate is plotted on a log scale and clipped at 1e-30. Solid vertical lines mark the nominal SAE tap and dotted lines the margin tap. Model bench of the sign-off run of commit 33096fb, model.
 
-In the model both taps lie well past the point where the rate falls below 1e-30 at every corner, the margin tap by at least 0.15 ns (ff_hot). The model's margin-tap differential and its offset sigma are optimistic (see Model), so this slack is an upper bound.
+In the model both taps lie past the point where the rate falls below 1e-30 at every corner (at the margin tap the rate is 1e-143 or less). The model's margin-tap differential and its offset sigma are optimistic (see Model), so this slack is an upper bound.
 
 .. figure:: plots/standby_temperature.png
 
-   Standby current against temperature at tt and ff_hot, with the 10 uA limit. Runs of ``signoff sim signoff/igurin.toml standby --corner tt --at temp=-40,25,105`` and the same with ``--corner ff_hot``, each with ``-j 2`` and its own output folder, on 2026-12-24, in the working tree of commit 1749403, whose circuits and testbenches are those of 42a0fba. Extracted pair.
+   Standby current against temperature at tt and ff_hot, with the 10 uA limit. Runs of ``signoff sim signoff/igurin.toml standby --corner tt --at temp=-40,25,105`` and the same with ``--corner ff_hot``, each with ``-j 2`` and its own output folder, on 2026-12-25, on commit 33096fb. Extracted array and pair.
 
-The standby current grows about 45 times from -40 to 105 C at ff_hot and stays below 10 uA. The ff_hot figure at 105 C (2.63 uA) repeats that of the sign-off run.
+The standby current grows about 45 times from -40 to 105 C at ff_hot and stays below 10 uA. The ff_hot figure at 105 C (3.28 uA) repeats that of the sign-off run.
 
 .. figure:: igurin_column_pair.png
 
    The drawn column pair, two mirrored column slices with their sense amplifiers, precharge, mux and write drivers.
+
+.. figure:: igurin_array.png
+
+   The drawn 16 by 16 array, rows mirrored about their shared rails, with the metal4 bitline ports at its bottom edge.
 
 Model
 -----

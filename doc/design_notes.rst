@@ -607,6 +607,15 @@ Access deck step
 
    ``signoff sim`` of access at every corner and temperature on 7a1a14f (15 runs, 3 cores, 646 s of wall time, 1,929 s of CPU) gave a worst access time of 1.818, 2.776, 1.291, 2.192 and 2.250 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 1.947, 2.975, 1.385, 2.334 and 2.412 ns in the whole run of 2320a4f. The run at ff_hot and 25 C stopped at 131.4 ns with "timestep too small", first node xh.xbclk.net1, which it had not done at the 0.2 ns step on 41b0336 (1.194 ns). The same deck at a 0.05 ns maximum step, through ``signoff sim`` on 7a1a14f, completed with 1.194 ns in 173 s. So the smaller step traded one failure for another, and the access row fails in either setting until the access bench repeats at another step a run that ngspice stops or whose measurements find nothing, as the pattern bench does for a stop.
 
+Read on the extracted array
+   The retiming above was set with the schematic array and its estimated wire loads. With the extracted array, whose bitline load is about twice that estimate (bitline load of the array, above), the sign-off run of commit 33096fb gave a worst access time of 2.778 ns at ss_cold and 105 C (1.818, 2.778, 1.299, 2.189 and 2.250 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot), a margin-mode differential of 82.5 and 83.4 mV at ss_cold at -40 and 105 C (206.6 and 201.1 mV in normal mode), 74.6 mV at sf_cold, a margin ratio of 0.688 to 0.711, and 183.3 uA at tt with 5.80 pJ a read and 3.00 pJ a write. Before the retiming, the extracted array gave 2.965 ns and 102.8 mV at ss_cold and 105 C (signoff sim on commit 01fcc0d). The margin-mode differential is therefore near the floor of 80 mV, and neither the access aim of 2.6 ns nor the current aim of 170 uA is met. Moving the nominal tap earlier again would take the margin-mode differential below the floor, and the heavier bitlines swing more charge on every read.
+
+Initial conditions of the control_start deck
+   The retimed sense timer has no stages d1 and d2, and the control_start deck still set initial conditions on them, which ngspice refuses as a syntax error, so the row gave no figure at any corner in the run of 33096fb. The two conditions were removed. ``signoff sim`` of control_start then gave 0 stuck states at every corner (clear time 2.51 ns at tt, 3.21 ns at fs_hot).
+
+Pattern stops at ss_cold with the extracted array
+   In the run of 33096fb, segments 1, 3 and 4 of the pattern at ss_cold stopped with "timestep too small" at all three of the bench's maximum steps, at 413.5, 453.1 and 13.3 ns at 1 ns, at 33.3, 113.1 and 13.3 ns at 0.5 ns and at 413.3, 493.1 and 613.1 ns at 0.25 ns, each 3.1 to 3.5 ns after a clock edge and always naming xh.xbclk.net1 first. In the access run at ss_cold SAE falls about 3.3 ns after the edge, so the stops lie close to the end of sense enable, where the retimed control now ends SAE ahead of the pulse and the sense amplifier's second stage and output reset switch. Segment 4 at sf_cold stopped at 412.5 ns at 1 ns and completed at 0.5 ns. No other bench stopped. The pattern rows stand in signoff/pending with a 'tool:' reason for ss_cold, and ``make standin-pattern`` repeats the three segments at a 0.1 ns step (stand-in runs). Whether the earlier SAE fall or the heavier array makes these stops more frequent was not separated.
+
 Access segments and energy per cycle
    The access bench prints CLK to PCHB, PCHB to the far wordline and the wordline to SAE between mid-swing crossings, beside the old segments, and PCHB's level when the wordline crosses mid-swing. CLK to PCHB, PCHB to the wordline, the wordline to SAE, SAE to SO and SO to Q add up to the access time. The active bench prints the supply energy of a read and of a write cycle, each the supply voltage times the charge drawn over the 20 ns from the input change before the cycle's clock edge, averaged over the four reads and the four writes after the warm-up. Their mean over the period is the average current that the bench prints. With the circuits of 3c0466d, on 2616685, the access run at ss_cold and 105 C took 1,500 time points and 91 s of analysis and the active run at tt 2,099 points and 128 s.
 

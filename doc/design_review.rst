@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut added L1 and L3 (its other findings concern the drawn array and the retention mode and are entered with them). Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
+The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut, the drawn array and the retention mode added H1 to H5 and L1 to L5, of which H5, L1 to L4 are entered here (H1 to H4 and L5 concern the retention mode and are entered with it). Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +156,8 @@ The plan was reviewed before design by reviewers who read only the specification
      - medium
      - The bitline ports were nested (BL0 BL1 ... BLB1 BLB0), which no 3.0 um array column meets without a crossover, and the pair was 117.3 um tall.
      - Each column presents BL and BLB at its own 3.0 um in the order of the cell, with a supply trunk between the columns. The pair is 12.0 by 91.54 um.
-     - port order and pitch of the drawn pair; LVS; pair height
-     - met for the pair: ports at the cell pitch, height 91.54 um (1.54 um over the 90 um aim, K7); the abutment is checked with the drawn array
+     - port order and pitch of the drawn pair; LVS; pair height; the drawn array's ports against the pair's
+     - met: ports at the cell pitch, height 91.54 um (1.54 um over the 90 um aim, K7); the array script asserts that its 32 metal4 bitline ports sit on the pair's port places, and a scratch layout of four pairs under the array, built once outside CI, lined up every port and passed the kit's DRC deck; no LVS of the abutted blocks was run, since the periphery that joins them is not drawn
    * - G6
      - medium
      - No substrate tie between the two mirrors' input rows (1.9 and 9.1 um from their taps), low metal density over the sense amplifier, and pin text only on the pin layers.
@@ -169,19 +169,25 @@ The plan was reviewed before design by reviewers who read only the specification
      - The model's read error rate ignores the spread of the cell's read current, repeats device sizes as constants, and is 1.38 times optimistic at the margin tap.
      - Planned with the drawn cell and array, whose extracted cell gives the spread.
      - model tests with known answers; model against bl_diff_mismatch at ss_cold
-     - open: taken up with the drawn cell and array; the input width in the model now follows the halved pair (design notes, input width in the benches and the model)
+     - open: left for the drawn periphery; the model's cell now is the extracted cell, but its error rate still leaves out the spread of the cell's read current; the input width in the model follows the halved pair (design notes, input width in the benches and the model)
    * - G8
      - medium
      - Thin margins: access 3.48 ns against 4.0 ns, active current 182 uA against 200 uA, margin ratio 0.736 to 0.749 against about 0.70.
      - G3 and G4 first, then the second-stage enable, the kick devices, the tails and the timer taps retuned on the extracted pair, and sense enable ended two gates before the end of the pulse (design notes, sense timing of the drawn pair).
      - access, active and bl_diff at every corner
-     - partly met: access 2.957 ns (aim 3.0 ns) at ss_cold and 105 C, margin ratio 0.690 to 0.711 (aim 0.68 to 0.72); active current 179.2 uA at tt against the aim of 160 uA, missed (design notes, active current aim)
+     - partly met: access 2.778 ns (aim 3.0 ns) at ss_cold and 105 C with the extracted array, margin ratio 0.688 to 0.711 (aim 0.68 to 0.72); active current 183.3 uA at tt against the aim of 160 uA, missed (design notes, active current aim, read retimed on the extracted pair)
    * - G9
      - medium
      - At ss_cold the second stage was enabled about 0.4 ns after S1 and S1B had split, and the tails' turn-on kicked the data lines and, through the open read mux, the selected bitline by about 0.3 V.
      - The enable delay pulls down faster with longer kick devices, so the second stage starts when the first stage has split. The read mux stays open until the end of the pulse, because opening it at SAE gave no gain in access time or current (attempts in the design notes).
      - SAE to SO of the extracted pair at ss_cold; access; sa_history; pair_offset
      - met in the sense_timing bench (SAE to SO 0.763 ns at ss_cold against 0.8 ns); in the macro SAE to SO is 0.922 ns at ss_cold and 105 C, because the control drives SAE with four pairs on it
+   * - H5
+     - medium
+     - In the order BL0 BLB0 BL1 BLB1, BLB0 runs beside BL1, and the unselected column's bitline falls within the sense delay, so each fF of bitline-to-bitline coupling takes about 17 mV of the margin-mode signal; 32 um of minimum-spaced Metal2 would give about 2.6 fF.
+     - A VSS track on every column edge of the array, beside the supply trunks between the pair's columns, and bitlines 1.7 um apart within a column.
+     - extracted coupling of each bitline to the neighbouring columns' bitlines over array and pair (make parasitics); bl_diff with the neighbour holding the opposite value on the extracted array
+     - met: worst 0.471 fF (0.254 fF in the array, 0.216 fF in the pair) against 1 fF on commit 01fcc0d; bl_diff on the extracted array, with the neighbour holding the opposite value, 82.5 mV in margin mode at ss_cold in the run of 33096fb
    * - K1
      - major
      - CI took 6,314 s of the 120 minutes that a landing allows. An access run at ss_cold and 105 C spent 28% of its analysis time before the first time point and 25% in matrix factorisation with Sparse; sa_offset cost 178 CPU-minutes, and the pattern run at ss_cold alone 3,770 s.
@@ -191,15 +197,15 @@ The plan was reviewed before design by reviewers who read only the specification
    * - K2
      - medium
      - In the access run at ss_cold and 105 C the wordline is at 1.01 V while the precharge gate is still at 0.52 V, so the row's cells fight the precharge.
-     - Not taken up here: the read is retimed on the drawn array.
-     - access segments with CLK to PCHB and PCHB to WL; active current
-     - open: taken up with the drawn array
+     - PCHB's driver is skewed towards the release and drives harder, so the precharge has let go before the wordline crosses mid-swing. Gating the wordline by PCHB was tried and dropped, since it delayed the wordline and took the margin-mode differential (design notes, read retimed on the extracted pair).
+     - access segments (CLK to PCHB, PCHB to WL, WL to SAE, SAE to SO, SO to Q) and PCHB's level when the wordline crosses mid-swing; active current
+     - met: PCHB at 1.023 V of 1.08 V when the wordline crosses at ss_cold and 105 C, and at 0.93 of the supply or more at every corner, in the README's run
    * - K3
      - medium
      - The unselected column's bitline falls to 0.12 V and the selected one by 0.60 V before sense enable, which costs precharge current and access time.
-     - Not taken up here: a faster common SAE path is planned with the retimed read on the drawn array.
+     - One timer stage before the margin tap and shorter nominal stages with a nand2 tap gate, so the nominal tap comes about 0.2 ns earlier at a 0.70 ratio; the wordline is cut by the tap and SAE ended by the end-of-pulse chain (design notes, read retimed on the extracted pair).
      - bl_diff in both modes; access; active
-     - open: taken up with the drawn array
+     - partly met on the extracted array and pair: margin-mode differential 82.5 (-40 C) and 83.4 (105 C) mV at ss_cold (aim about 100 mV, floor 80 mV), normal mode 206.6 and 201.1 mV, margin ratio 0.696 and 0.709 at ss_cold, 0.688 to 0.711 over the corners; access 2.778 ns at ss_cold and 105 C against the aim of 2.6 ns, missed; active current 183.3 uA at tt against the aim of 170 uA, missed
    * - K4
      - medium
      - sa_history_shift, met on the schematic slice (4.31 mV), missed on the extracted pair at ss_cold (8.58 mV against 6 mV) and was listed as pending. The mirror gates da and db were reset only through the equalizers, which are barely on at about 0.7 V, and at the next decision's enable they were still 39 to 44 mV apart at ss_cold.
@@ -230,11 +236,23 @@ The plan was reviewed before design by reviewers who read only the specification
      - The pattern bench runs a stopped segment again at a 0.5 ns and then a 0.25 ns maximum step, at ngspice's default tolerances, prints the step that gave each segment's figures, and fails only when every step stops (design notes, pattern split into segments).
      - the segment bench at every corner, with each segment's step printed
      - met: in the run of 2320a4f segment 4 at ss_cold stopped at 253.4 ns at the 1 ns step and gave its figures at 0.5 ns, every other segment at every corner completed at 1 ns, and every corner read 0 bits wrong in both modes
+   * - L2
+     - major
+     - The planted fault that moves the model's read current lengthened the access devices in the cell's schematic only, which the extracted cell and array no longer follow once drawn.
+     - The patch lengthens the access devices in the cell's schematic and in its layout script together, and the fault's build draws the cell and array, so LVS still matches and every bench simulates the long devices.
+     - the fault run with the drawn array; the model bench on a patched copy
+     - met: on a patched copy of commit 01fcc0d the margin-mode differential fell to 14.7 mV at ss_cold and 105 C (102.8 mV unpatched) and the model's read current from 32.8 to 14.6 uA; the fault was caught in the run of 33096fb
    * - L3
      - medium
      - The history repair edits the pair that every offset sample simulates, and the kit draws mismatch per device in netlist order, so sample-by-sample agreement of the shortened sa_offset cannot be shown after the repair; sa_known ran its own copy of the bisection.
      - The first ten samples at tt and ss_cold were compared before the repair, on the same netlists; the repair is compared by the sigma at every corner; sa_known is generated from the same bisection as sa_offset (design notes, shorter offset bisection).
      - the ten-sample table; sa_known; sa_offset and pair_offset sigma at every corner before and after
      - met: the first ten samples at tt and ss_cold agree within 0.05 mV before the repair, and sa_known's errors are 0.074 and 0.073 mV on the shared bisection; after the repair (run of 2320a4f against d7b050d) the sa_offset sigma of 50 samples is 3.83 (4.23) mV at tt, 3.73 (3.98) at ss_cold, 4.16 (4.92) at ff_hot, 3.80 (4.08) at sf_cold and 3.86 (4.37) at fs_hot, and the pair_offset sigma of 30 samples 4.50 (5.21) mV at tt: lower at every corner, by 6 to 15%, about one to two standard errors of a 50-sample sigma
+   * - L4
+     - major
+     - The plan gave the array its own unlocked limits file, which signoff's lock check refuses, since each configuration must include the locked file of its own name.
+     - The locked limits file of the array holds kind, kit and three corners only, and the array's own row (its bitline load against its share of the read budget) lives in signoff/igurin_array.toml.
+     - SIGNOFF PASS of the array's configuration
+     - met: SIGNOFF PASS of signoff/igurin_array.toml in the run of 33096fb
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import igurin_model as model  # noqa: E402
-from command_bench import run_main, run_ngspice, signoff_paths, with_includes, without_pair  # noqa: E402
+from command_bench import run_main, run_ngspice, signoff_paths, with_includes, without_drawn  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 ACCESS_DECK = ROOT / "benches" / "access.sp"
@@ -55,7 +55,7 @@ def main():
                            gds_n_us=devices["gds_n_us"], gds_p_us=devices["gds_p_us"])
 
     # the macro's own read
-    macro = run_ngspice("macro_read", with_includes(without_pair(ACCESS_DECK.read_text()), header, netlist),
+    macro = run_ngspice("macro_read", with_includes(without_drawn(ACCESS_DECK.read_text()), header, netlist),
                         folder, ["access_ns"])
 
     # model figures

@@ -17,7 +17,6 @@ import pair_parasitics
 from pair_parasitics import Missing, value_of
 
 DEFAULT = "build/signoff/igurin_array/netlists/igurin_array.spice"
-PAIR_DEFAULT = "build/signoff/igurin_column_pair/netlists/igurin_column_pair.spice"
 CELL = "igurin_array"
 COUPLING_MAX_FF = 1.0
 

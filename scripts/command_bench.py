@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PAIR_INCLUDE = ".include circuit/igurin_column_pair.sp"
+# the drawn blocks whose extracted netlists signoff brings
+DRAWN_INCLUDES = [".include circuit/igurin_array.sp", ".include circuit/igurin_column_pair.sp"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -63,12 +64,13 @@ def with_includes(deck_text, header, netlist, params=None):
     return "\n".join(lines) + "\n" + body
 
 
-def without_pair(deck_text):
-    """The deck without its own copy of the drawn pair, since the netlist brings the extracted one."""
+def without_drawn(deck_text):
+    """The deck without its own copies of the drawn array and pair, since the netlist brings the extracted ones."""
     lines = deck_text.splitlines()
-    kept = [line for line in lines if line.strip() != PAIR_INCLUDE]
-    if len(kept) == len(lines):
-        raise RunError("the deck no longer includes the pair where expected")
+    for include in DRAWN_INCLUDES:
+        if sum(line.strip() == include for line in lines) != 1:
+            raise RunError(f"the deck no longer has '{include}' where expected")
+    kept = [line for line in lines if line.strip() not in DRAWN_INCLUDES]
     return "\n".join(kept) + "\n"
 
 

@@ -22,7 +22,7 @@ import igurin_model as model  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 LIMITS = ROOT / "signoff" / "igurin.limits.toml"
-RUN_TABLE = PLOTS / "run_42a0fba.csv"
+RUN_TABLE = PLOTS / "run_33096fb.csv"
 MODEL_TABLE = PLOTS / "model_values.csv"
 STANDBY_TABLE = PLOTS / "standby_temperature.csv"
 

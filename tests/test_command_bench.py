@@ -28,13 +28,15 @@ def test_parse_fails_on_a_missing_or_garbled_figure(text):
         command_bench.parse_figures(text, ["access_ns"])
 
 
-def test_deck_drops_the_pair_schematic_and_keeps_the_rest():
-    deck = "title\n.include circuit/igurin_array.sp\n.include circuit/igurin_column_pair.sp\n.end\n"
-    out = command_bench.without_pair(deck)
+def test_deck_drops_the_drawn_schematics_and_keeps_the_rest():
+    deck = ("title\n.include circuit/igurin_array.sp\n.include circuit/igurin_column_pair.sp\n"
+            ".include circuit/igurin_sram32x8.sp\n.end\n")
+    out = command_bench.without_drawn(deck)
     assert "igurin_column_pair.sp" not in out
-    assert "igurin_array.sp" in out
+    assert "igurin_array.sp" not in out
+    assert "igurin_sram32x8.sp" in out
     with pytest.raises(command_bench.RunError):
-        command_bench.without_pair("title\n.end\n")
+        command_bench.without_drawn("title\n.include circuit/igurin_column_pair.sp\n.end\n")
 
 
 def test_includes_follow_the_title_line():

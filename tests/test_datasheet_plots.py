@@ -121,4 +121,4 @@ def test_access_without_temperature_raises():
 def test_committed_run_table():
     rows = plots.read_run()
     assert len(plots.access_by_corner(rows)) == 5
-    assert plots.worst_access(rows) == (3.48022, "ss_cold temp=105")
+    assert plots.worst_access(rows) == (2.77829, "ss_cold temp=105")

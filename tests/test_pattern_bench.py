@@ -129,11 +129,12 @@ def test_one_failed_segment_fails_the_bench(tmp_path):
         pattern.run_segments({"segment_1": DECK, "segment_2": DECK}, tmp_path, fake)
 
 
-def test_segment_decks_get_the_corner_and_lose_the_drawn_pair():
+def test_segment_decks_get_the_corner_and_lose_the_drawn_blocks():
     texts = pattern.segment_texts("/run/header.spice", "/run/cells.spice")
     assert list(texts) == ["segment_1", "segment_2", "segment_3", "segment_4"]
     for text in texts.values():
         lines = text.splitlines()
         assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
         assert "igurin_column_pair.sp" not in text
-        assert f".include {ROOT}/circuit/igurin_array.sp" in lines
+        assert "igurin_array.sp" not in text
+        assert f".include {ROOT}/circuit/igurin_sram32x8.sp" in lines

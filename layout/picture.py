@@ -2,7 +2,7 @@ import os
 
 import pya
 
-# run as: klayout -zz -r layout/igurin_column_pair_png.py -rd gds=GDS -rd png=PNG
+# run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
 view = pya.LayoutView()
 view.load_layout(gds, False)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -17,5 +17,5 @@ for layer in view.each_layer():
 
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-width = 160
+width = int(globals().get("width", 160))
 view.save_image(png, width, int(width * box.height() / box.width()))
