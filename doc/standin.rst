@@ -14,8 +14,10 @@ Attempts
 Run              Corner   Setting            Commit  Result                                             CPU
 ================ ======== ================== ======= ================================================== ==========
 mismatch, 14     ss_cold  step 0.1 ns        ee8bdac 274.1 mV                                           35 s
-pattern, 1 3 4   ss_cold  step 0.1 ns        33096fb not finished when this table was written    
+pattern, 1 3 4   ss_cold  step 0.1 ns        33096fb 0 and 0 bits in each segment                        2269 s
 ================ ======== ================== ======= ================================================== ==========
+
+The pattern stand-in ran on the decks of 33096fb (the bench's options were added in the next commit, 64ec7fa, without a change to the decks), beside the CI runs of both commits. Segments 1, 3 and 4 at ss_cold completed at the 0.1 ns step with 0 bits wrong in normal and in margin mode, with 12,168 to 12,201 time points (1,425 to 1,450 rejected) and 749 to 763 s of CPU each, about 1.4 times a completed segment at the bench's own 1 ns step.
 
 On ee8bdac, the run of ``make standin`` (JOBS=1) completed all 14 samples at the 0.1 ns step, with dv_mv from 242.3 to 276.1 mV, and sample 14 took 406 time points (43 rejected) and 1,485 iterations.
 

@@ -31,7 +31,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-The transistor, model and self-test figures below come from the `signoff run` of commit 33096fb (the .ci/run of a clean clone, 2026-12-25), with the cell array and the column pairs simulated from their extracted layouts and every other block from its schematic. That run ended SIGNOFF FAIL for the macro on three rows: the two pattern rows, at ss_cold only (below), and control_start, whose deck still set initial conditions on two timer nodes that the retimed sense timer no longer has. The deck was mended in the next commit, and `signoff sim` of control_start gave 0 stuck states at every corner. The drawn cell, array and pair each ended SIGNOFF PASS. Corners are those of the specification; each row's worst corner is given.
+The transistor, model and self-test figures below come from the `signoff run` of commit 33096fb (the .ci/run of a clean clone, 2026-12-25), with the cell array and the column pairs simulated from their extracted layouts and every other block from its schematic. That run ended SIGNOFF FAIL for the macro on three rows: the two pattern rows, at ss_cold only (below), and control_start, whose deck still set initial conditions on two timer nodes that the retimed sense timer no longer has. The deck was mended in the next commit, 64ec7fa, whose .ci/run on a clean clone (3,042 s) gave every figure of the table unchanged, 0 stuck states for control_start at every corner, and SIGNOFF OPEN for the macro, with only the rows of signoff/pending open. The drawn cell, array and pair each ended SIGNOFF PASS in both runs. Corners are those of the specification; each row's worst corner is given.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The transistor, model and self-test figures below come from the `signoff run` of
 | Access time at typical (stretch) | at most 2.5 ns | 1.703 ns | tt, 25 C | extracted array and pair |
 | Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | | extracted array and pair |
 
-At ss_cold, segments 1, 3 and 4 of the pattern bench stopped with "timestep too small" at all three of the bench's maximum steps (1, 0.5 and 0.25 ns), each 3.1 to 3.5 ns after a clock edge, close to the fall of SAE; segment 2 completed with 0 bits wrong. With the extracted array the pattern rows at ss_cold therefore stand in signoff/pending with a 'tool:' reason, and `make standin-pattern` repeats the three segments at a 0.1 ns maximum step outside CI (doc/standin.rst). At sf_cold segment 4 stopped at 1 ns and completed at 0.5 ns.
+At ss_cold, segments 1, 3 and 4 of the pattern bench stopped with "timestep too small" at all three of the bench's maximum steps (1, 0.5 and 0.25 ns), each 3.1 to 3.5 ns after a clock edge, close to the fall of SAE; segment 2 completed with 0 bits wrong. With the extracted array the pattern rows at ss_cold therefore stand in signoff/pending with a 'tool:' reason, and `make standin-pattern` repeats the three segments at a 0.1 ns maximum step outside CI, where all three completed with 0 bits wrong in both modes on the decks of 33096fb (doc/standin.rst). At sf_cold segment 4 stopped at 1 ns and completed at 0.5 ns.
 
 A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. A stopped run gives no figure, so a row that it voids fails the run unless signoff/pending lists it with a reason that starts with 'tool:'. The two pattern rows are so listed, for ss_cold. Every mismatch sample completed in the run of 33096fb, so `make standin` (sample 14 of the mismatch run, doc/standin.rst) is kept only for a later stop.
 
