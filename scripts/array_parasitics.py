@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import igurin_array as array
 import pair_parasitics
-from pair_parasitics import Missing, value_of
+from pair_parasitics import Missing, subcircuit_elements, value_of
 
 DEFAULT = "build/signoff/igurin_array/netlists/igurin_array.spice"
 CELL = "igurin_array"
@@ -29,22 +29,10 @@ def parent(node):
 def read_netlist(path):
     """Wiring capacitance between nets as {(net, net): farad}, each net's total, and the
     resistors of each net as {net: [(node, node, ohm)]}."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise Missing(f"cannot read the extracted netlist {path}: {error.strerror}")
     pairs, totals, resistors = defaultdict(float), defaultdict(float), defaultdict(list)
-    inside = found = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
+    for words in subcircuit_elements(path, CELL):
         head = words[0].lower()
-        if head == ".subckt" and words[1:2] == [CELL]:
-            inside = found = True
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] == "c" and len(words) >= 4:
+        if head[0] == "c" and len(words) >= 4:
             first, second = parent(words[1]), parent(words[2])
             if first == second:
                 continue
@@ -52,12 +40,12 @@ def read_netlist(path):
             pairs[tuple(sorted((first, second)))] += value
             totals[first] += value
             totals[second] += value
-        elif inside and head[0] == "r" and len(words) >= 4:
+        elif head[0] == "r" and len(words) >= 4:
             net = parent(words[1])
             if parent(words[2]) != net:
                 raise Missing(f"resistor {words[0]} joins two nets")
             resistors[net].append((words[1], words[2], value_of(words[3])))
-    if not found or not pairs:
+    if not pairs:
         raise Missing(f"no capacitance of {CELL} in {path}")
     return pairs, totals, resistors
 

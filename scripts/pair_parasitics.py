@@ -45,8 +45,8 @@ def value_of(text):
     return number * UNITS[match.group(2).lower()] if match.group(2) else number
 
 
-def read_netlist(path, cell=CELL):
-    """Capacitances of a subcircuit, as {(net, net): farad} with nets in lower case."""
+def subcircuit_elements(path, cell):
+    """The element lines of one subcircuit of a netlist, as lists of words, continuation lines joined."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -59,7 +59,7 @@ def read_netlist(path, cell=CELL):
         else:
             lines.append(line)
 
-    inside, found, caps = False, False, defaultdict(float)
+    inside, found, elements = False, False, []
     for line in lines:
         words = line.split()
         if not words:
@@ -69,14 +69,23 @@ def read_netlist(path, cell=CELL):
             inside = found = True
         elif head == ".ends":
             inside = False
-        elif inside and head.startswith("c") and len(words) >= 4:
+        elif inside:
+            elements.append(words)
+    if not found:
+        raise Missing(f"no subcircuit {cell} in {path}")
+    return elements
+
+
+def read_netlist(path):
+    """Capacitances of the pair's subcircuit, as {(net, net): farad} with nets in lower case."""
+    caps = defaultdict(float)
+    for words in subcircuit_elements(path, CELL):
+        if words[0].lower().startswith("c") and len(words) >= 4:
             first, second = words[1].lower(), words[2].lower()
             if first != second:
                 caps[tuple(sorted((first, second)))] += value_of(words[3])
-    if not found:
-        raise Missing(f"no subcircuit {cell} in {path}")
     if not caps:
-        raise Missing(f"no capacitance in subcircuit {cell} of {path}")
+        raise Missing(f"no capacitance in subcircuit {CELL} of {path}")
     return caps
 
 
