@@ -111,8 +111,8 @@ standin-pattern: netlists layout
 		'cell = ["igurin_bitcell", "igurin_array", "igurin_column_pair", "igurin_row_decoder", "igurin_input_latch", "igurin_output_latch", "igurin_control"]' \
 		'minutes = 180' > build/standin/pattern.toml
 	signoff sim build/standin/pattern.toml standin_pattern --corner ss_cold --out build/standin/pattern
-	grep -h '^segment_[0-9]*_\(tmax_ns\|errors\|errors_margin\) = \|^errors' build/standin/pattern/spec/standin_pattern/ss_cold/*.log \
-		build/standin/pattern/spec/standin_pattern/ss_cold/command.log 2>/dev/null | tee build/standin/pattern.txt
+	grep '^segment_[0-9]*_\(tmax_ns\|errors\|errors_margin\) = \|^errors' \
+		build/standin/pattern/spec/standin_pattern/ss_cold/command.log | tee build/standin/pattern.txt
 
 pending:
 	@echo "signoff/pending:"
