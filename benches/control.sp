@@ -22,7 +22,7 @@ xlce ce_pin latch_en ce ce_b vdd vss igurin_input_latch
 xlwe we_pin latch_en we we_b vdd vss igurin_input_latch
 xla0 a0_pin latch_en a0 a0_b vdd vss igurin_input_latch
 
-xctl clk ce we a0 margin pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en vdd vss igurin_control
+xctl clk ce we a0 margin pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en 0 vdd vss igurin_control
 
 * loads
 cpchb pchb 0 80f

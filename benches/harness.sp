@@ -1,5 +1,5 @@
 .subckt igurin_harness CLK_IN CE_IN WE_IN A4_IN A3_IN A2_IN A1_IN A0_IN
-+ D7_IN D6_IN D5_IN D4_IN D3_IN D2_IN D1_IN D0_IN MARGIN_IN
++ D7_IN D6_IN D5_IN D4_IN D3_IN D2_IN D1_IN D0_IN MARGIN_IN SLEEP_IN
 + Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VBENCH VSS
 
 * pin drivers on the bench supply, so the macro supply carries the macro alone
@@ -20,9 +20,10 @@ xbd2 d2 D2_IN VBENCH VSS sg13g2_buf_1
 xbd1 d1 D1_IN VBENCH VSS sg13g2_buf_1
 xbd0 d0 D0_IN VBENCH VSS sg13g2_buf_1
 xbmargin margin MARGIN_IN VBENCH VSS sg13g2_buf_1
+xbsleep sleep SLEEP_IN VBENCH VSS sg13g2_buf_1
 
 xdut clk ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
-+ Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 margin VDD VSS igurin_sram32x8
++ Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 margin sleep VDD VSS igurin_sram32x8
 
 * output loads
 xlq7 qb7 Q7 VBENCH VSS sg13g2_inv_1

@@ -1,4 +1,4 @@
-.subckt igurin_control CLK CE WE A0 MARGIN PCHB WLEN SAE WEN RSELB1 RSELB0 WSEL1 WSEL0 LE LATCH_EN VDD VSS
+.subckt igurin_control CLK CE WE A0 MARGIN PCHB WLEN SAE WEN RSELB1 RSELB0 WSEL1 WSEL0 LE LATCH_EN CLEAR VDD VSS
 * clock edge pulse
 * clkd is CLK inverted after five gates, which sets the width of the set pulse
 xcbp clkb CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
@@ -26,6 +26,9 @@ xap1 act setb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xap2 act actbi VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xan1 act setb as1 VSS sg13_lv_nmos w=1.0u l=0.13u
 xan2 as1 actbi VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* held clear while the periphery wakes, since act powers up at random and a full pulse then would open a row
+* onto bitlines still near their sleep level
+xacl act CLEAR VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 xbp1 actbi act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xbp2 actbi endb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xbn1 actbi act bs1 VSS sg13_lv_nmos w=0.60u l=0.13u

@@ -41,7 +41,7 @@ INCLUDES = [
 ]
 
 INPUTS = ["ce", "we"] + [f"a{i}" for i in reversed(range(ADDRESS_BITS))] \
-    + [f"d{i}" for i in reversed(range(BITS))] + ["margin"]
+    + [f"d{i}" for i in reversed(range(BITS))] + ["margin", "sleep"]
 OUTPUTS = [f"q{i}" for i in reversed(range(BITS))]
 
 MACRO = "xh.xdut"
@@ -678,7 +678,7 @@ def standby_split_deck():
                 " vdd_decoder 0 igurin_row_decoder")
 
     body.append("* control with the clock stopped low and the cycle disabled")
-    body.append("xctl low low low low low pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en"
+    body.append("xctl low low low low low pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en low"
                 " vdd_control 0 igurin_control")
 
     body.append("* transparent input latches")

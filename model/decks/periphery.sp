@@ -33,7 +33,7 @@ xld2 we_pin latch_en din2 dinb2 vdd 0 igurin_input_latch
 xld1 we_pin latch_en din1 dinb1 vdd 0 igurin_input_latch
 xld0 we_pin latch_en din0 dinb0 vdd 0 igurin_input_latch
 
-xctl clk ce we a0 margin pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en vdd 0 igurin_control
+xctl clk ce we a0 margin pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en 0 vdd 0 igurin_control
 
 * row decoder with the selected row of cells
 xdec a4 a3 a2 a1 ab4 ab3 ab2 ab1 wlen
