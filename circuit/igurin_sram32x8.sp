@@ -3,11 +3,11 @@
 
 * always-on domain, on VDD
 xsleep SLEEP sleepi sleepb VDD VSS igurin_sleep_buffer
-xhead sleepi good VDD vddp VSS igurin_header
+xhead sleepi good headon VDD vddp VSS igurin_header
 xgood vddp sleepb good VDD VSS igurin_vddp_detector
-xblock good sleepb ceb block blockb ceok wlen wen VDD VSS igurin_blocking
+xblock headon sleepb ceb block ceok wlen wen VDD VSS igurin_blocking
 xclamp block wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 VSS igurin_wordline_clamp
-xiso qi7 qi6 qi5 qi4 qi3 qi2 qi1 qi0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 le sleepb blockb VDD VSS igurin_q_isolation
+xiso block Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VSS igurin_q_isolation
 
 * input latches, like the rest of the periphery on the gated rail VDDP
 xlce CE latch_en ce_q ceb vddp VSS igurin_input_latch
@@ -51,15 +51,15 @@ xpair0 bl0 blb0 bl1 blb1 din0 so0 sob0
 + bl2 blb2 bl3 blb3 din1 so1 sob1
 + pchb rselb1 rselb0 wsel1 wsel0 sae wen vddp VSS igurin_column_pair
 
-* output latches, to Q through the isolation
-xlq7 so7 sob7 le qi7 vddp VSS igurin_output_latch
-xlq6 so6 sob6 le qi6 vddp VSS igurin_output_latch
-xlq5 so5 sob5 le qi5 vddp VSS igurin_output_latch
-xlq4 so4 sob4 le qi4 vddp VSS igurin_output_latch
-xlq3 so3 sob3 le qi3 vddp VSS igurin_output_latch
-xlq2 so2 sob2 le qi2 vddp VSS igurin_output_latch
-xlq1 so1 sob1 le qi1 vddp VSS igurin_output_latch
-xlq0 so0 sob0 le qi0 vddp VSS igurin_output_latch
+* output latches
+xlq7 so7 sob7 le block Q7 vddp VSS igurin_output_latch
+xlq6 so6 sob6 le block Q6 vddp VSS igurin_output_latch
+xlq5 so5 sob5 le block Q5 vddp VSS igurin_output_latch
+xlq4 so4 sob4 le block Q4 vddp VSS igurin_output_latch
+xlq3 so3 sob3 le block Q3 vddp VSS igurin_output_latch
+xlq2 so2 sob2 le block Q2 vddp VSS igurin_output_latch
+xlq1 so1 sob1 le block Q1 vddp VSS igurin_output_latch
+xlq0 so0 sob0 le block Q0 vddp VSS igurin_output_latch
 
 * wire loads at 0.2 fF/um of minimum metal2 with neighbours
 * control lines run about 20 um from the control to the column pairs, whose own tracks are extracted

@@ -689,7 +689,7 @@ def standby_split_deck():
 
     body.append("* output latches holding")
     for bit in range(BITS):
-        body.append(f"xlq{bit} high high low q{bit} vdd_output_latches 0 igurin_output_latch")
+        body.append(f"xlq{bit} high high low low q{bit} vdd_output_latches 0 igurin_output_latch")
     body += cell_conditions(checkerboard, path="xarray") + output_conditions(0x55, path="")
 
     control = []

@@ -11,7 +11,7 @@ vle le_src 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0 6n 0 6.1n {vdd})
 xbso so so_src vbench 0 sg13g2_buf_1
 xbsob sob sob_src vbench 0 sg13g2_buf_1
 xble le le_src vbench 0 sg13g2_buf_2
-xlatch so sob le q vdd 0 igurin_output_latch
+xlatch so sob le 0 q vdd 0 igurin_output_latch
 .ic v(xlatch.qb)=0 v(xlatch.qi)={vdd}
 
 * output load as in the macro's testbench

@@ -66,14 +66,14 @@ xpair0 bl0 blb0 bl1 blb1 din0 so0 sob0 bl2 blb2 bl3 blb3 din1 so1 sob1
 + pchb rselb1 rselb0 wsel1 wsel0 sae wen vdd 0 igurin_column_pair
 
 * output latches on LE
-xlq7 so7 sob7 le q7 vdd 0 igurin_output_latch
-xlq6 so6 sob6 le q6 vdd 0 igurin_output_latch
-xlq5 so5 sob5 le q5 vdd 0 igurin_output_latch
-xlq4 so4 sob4 le q4 vdd 0 igurin_output_latch
-xlq3 so3 sob3 le q3 vdd 0 igurin_output_latch
-xlq2 so2 sob2 le q2 vdd 0 igurin_output_latch
-xlq1 so1 sob1 le q1 vdd 0 igurin_output_latch
-xlq0 so0 sob0 le q0 vdd 0 igurin_output_latch
+xlq7 so7 sob7 le 0 q7 vdd 0 igurin_output_latch
+xlq6 so6 sob6 le 0 q6 vdd 0 igurin_output_latch
+xlq5 so5 sob5 le 0 q5 vdd 0 igurin_output_latch
+xlq4 so4 sob4 le 0 q4 vdd 0 igurin_output_latch
+xlq3 so3 sob3 le 0 q3 vdd 0 igurin_output_latch
+xlq2 so2 sob2 le 0 q2 vdd 0 igurin_output_latch
+xlq1 so1 sob1 le 0 q1 vdd 0 igurin_output_latch
+xlq0 so0 sob0 le 0 q0 vdd 0 igurin_output_latch
 
 .ic v(xctl.act)=0 v(xctl.actbi)={vdd}
 .ic v(xrow0.q)=0 v(xrow1.q)={vdd} v(xrow2.q)=0 v(xrow3.q)={vdd} v(xrow4.q)=0 v(xrow5.q)={vdd}
