@@ -43,7 +43,7 @@ module igurin_bist_tb;
       .COUPLING_VALUE(1'b1)
     ) macro (
       .CLK(clk), .CE(mem_ce[index]), .WE(mem_we[index]), .A(mem_a[index]),
-      .D(mem_d[index]), .Q(mem_q[index]), .MARGIN(1'b0)
+      .D(mem_d[index]), .Q(mem_q[index]), .MARGIN(1'b0), .SLEEP(1'b0)
     );
 
     assign violations[index] = macro.violations;

@@ -5,6 +5,9 @@ module igurin_sram32x8_model #(
   parameter real Q_HOLD = 0.1,
   parameter real SETUP = 1.0,
   parameter real HOLD = 0.3,
+  parameter real WAKE = 20.0,
+  // an ACT width plus the precharge time, the least idle time before SLEEP rises
+  parameter real SLEEP_IDLE = 5.0,
 
   parameter bit STUCK = 1'b0,
   parameter int STUCK_WORD = 0,
@@ -24,7 +27,8 @@ module igurin_sram32x8_model #(
   input  logic [4:0] A,
   input  logic [7:0] D,
   output logic [7:0] Q,
-  input  logic       MARGIN
+  input  logic       MARGIN,
+  input  logic       SLEEP
 );
 
   logic [7:0] memory [0:31];
@@ -36,6 +40,8 @@ module igurin_sram32x8_model #(
   // input timing checks
   realtime last_change = -1.0e9;
   realtime last_edge = -1.0e9;
+  realtime last_active_edge = -1.0e9;
+  realtime wake = -1.0e9;
 
   always @(CE or WE or A or D) begin
     last_change = $realtime;
@@ -45,6 +51,17 @@ module igurin_sram32x8_model #(
     end
   end
 
+  // retention mode: q is low from SLEEP rising until the first read after wake
+  always @(SLEEP) if (SLEEP === 1'b1) begin
+    if ($realtime - last_active_edge < SLEEP_IDLE) begin
+      violations++;
+      $display("%m: SLEEP rose %0t after an access at %0t", $realtime - last_active_edge, $realtime);
+    end
+    Q <= 8'h00;
+  end
+
+  always @(SLEEP) if (SLEEP === 1'b0 && $realtime > 0) wake = $realtime;
+
   always @(posedge CLK) begin
     last_edge = $realtime;
     if ($realtime - last_change < SETUP) begin
@@ -52,7 +69,11 @@ module igurin_sram32x8_model #(
       $display("%m: setup violation at %0t", $realtime);
     end
 
-    if (CE === 1'b1) begin
+    if (CE === 1'b1 && (SLEEP !== 1'b0 || $realtime - wake < WAKE)) begin
+      violations++;
+      $display("%m: access while asleep or within the wake time at %0t", $realtime);
+    end else if (CE === 1'b1) begin
+      last_active_edge = $realtime;
       if (WE === 1'b1) begin
         for (int bit_index = 0; bit_index < 8; bit_index++)
           if (COUPLING && A == AGGRESSOR_WORD && bit_index == COUPLING_BIT
