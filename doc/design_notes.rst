@@ -619,6 +619,69 @@ Pattern stops at ss_cold with the extracted array
 Access segments and energy per cycle
    The access bench prints CLK to PCHB, PCHB to the far wordline and the wordline to SAE between mid-swing crossings, beside the old segments, and PCHB's level when the wordline crosses mid-swing. CLK to PCHB, PCHB to the wordline, the wordline to SAE, SAE to SO and SO to Q add up to the access time. The active bench prints the supply energy of a read and of a write cycle, each the supply voltage times the charge drawn over the 20 ns from the input change before the cycle's clock edge, averaged over the four reads and the four writes after the warm-up. Their mean over the period is the average current that the bench prints. With the circuits of 3c0466d, on 2616685, the access run at ss_cold and 105 C took 1,500 time points and 91 s of analysis and the active run at tt 2,099 points and 128 s.
 
+Retention mode
+--------------
+
+Current profile of the periphery
+   The header was sized from the supply current of a read at ss_cold and 105 C, taken from the access deck with i(vdd) saved (commit fcd07e6, before the header). Over the 20 ns read cycle the macro draws 207 uA on average. While SAE is high (about 1.9 ns) the eight first stages hold 1.0 to 1.14 mA, the peak is 1.50 mA at the fall of SAE, and the write cycle peaks at 1.88 mA. Idle, the macro draws 0.34 uA there.
+
+Header devices
+   Single 10 um devices at DC in scratch decks (not kept) gave the figures below. The thick-oxide device needs a gate swing of the full supply and is ten times weaker than the thin one, but leaks over two hundred times less.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - On, ss 1.08 V, 50 mV across
+        - Saturated, ss 1.08 V, -40 C
+        - Off, ff 1.32 V, 105 C
+      * - sg13_hv_pmos, l = 0.45 um
+        - 1.74 uA/um at -40 C, 1.80 at 105 C
+        - 5.0 uA/um
+        - 0.028 nA/um
+      * - sg13_lv_pmos, l = 0.13 um
+        - 18.7 uA/um at -40 C, 16.4 at 105 C
+        -
+        - 6.4 nA/um
+
+Header width
+   The drop while SAE is high sets the cost in access time, the leakage in sleep sets the deep standby current, and the gate charge sets the wake. With about 1.1 mA held during sensing, the options at ss_cold -40 C compare as follows (drop and leakage computed from the device figures above).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Header
+        - On resistance
+        - Drop at 1.1 mA
+        - Leakage at ff_hot
+      * - thin oxide, 22 um (all that 0.14 uA buys)
+        - 122 ohm
+        - 134 mV
+        - 0.14 uA
+      * - thick oxide, 500 um
+        - 57 ohm
+        - 63 mV
+        - 14 nA
+      * - thick oxide, 1,000 um
+        - 29 ohm
+        - 32 mV
+        - 28 nA
+      * - thick oxide, 2,000 um
+        - 14 ohm
+        - 16 mV
+        - 56 nA
+
+   The header is ten thick-oxide devices of 100 um (ten fingers each) that close once VDDP is good, beside eight of 10 um that alone ramp VDDP at wake, so the inrush is set by the small ones. In the read at ss_cold and 105 C with this header (signoff sim of a copy of the access deck on the circuits of commit e827bdf, then with four weak devices instead of eight) VDDP fell to 1.047 V at its lowest and was 1.057 V at the rise of SAE, 1.075 V on average, and the access time was 2.893 ns against 2.778 ns without the header. A header twice as wide would halve the drop for about another 1,000 um2.
+
+Main header off while awake
+   The first netlist drove the main header's gate through two inverters from the detector, so the gate was high while awake and only the weak devices fed the periphery. The access time at ss_cold and 105 C was 5.29 ns. The driver now has three stages.
+
+Output isolation in the read path
+   The first cut isolated Q with a pass gate from each output latch and a pull-down, so that no PMOS at pin strength would sit between VDD and a low Q in sleep. The pass gate added 0.086 ns from SO to Q (0.522 against 0.436 ns), and the access time with the header was 2.944 ns. Pass gates and the latch's driver of twice the width gave 2.952 ns. The output latches are now cleared by the block signal, so they drive Q low themselves from SLEEP rising until the first read after wake, and a 0.5 um NMOS on each Q, gated by the same signal, holds Q once VDDP has collapsed. The access time became 2.893 ns in the same run.
+
+Block released before VDDP was up
+   The block signal was first released a fixed delay (about 1.7 ns) after the detector saw VDDP good at about 0.68 V. The main header's gate, about 2 pF pulled down through a 1 um NMOS, took some 5 ns to close the header, so the block fell with VDDP at 0.66 V and the bitlines at 0.33 V (scratch wake deck from a collapsed VDDP at ss_cold and -40 C, commit 2b0ee7e). The release now starts from HEADON, which rises once the main gate is below a low-threshold inverter, and the gate's pull-down is 3 um. In the same deck on commit e827bdf the block fell 9.9 ns after SLEEP with VDDP at 1.080 V, and the supply peaked at 2.23 mA.
+
 Macro benches
 -------------
 
