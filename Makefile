@@ -3,10 +3,13 @@ CONFIG := signoff/igurin.toml
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= 2
 
+SLEEP_DECKS := benches/sleep_entry.sp benches/wake_0v_clk_high.sp benches/wake_0v_clk_low.sp \
+	benches/wake_0v5_clk_high.sp benches/wake_0v5_clk_low.sp
+
 GENERATED := circuit/igurin_array.sp benches/pattern_1.sp benches/pattern_2.sp benches/pattern_3.sp \
 	benches/pattern_4.sp benches/access.sp benches/bl_diff.sp benches/active.sp benches/standby.sp \
 	benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp benches/bl_diff_mismatch.sp \
-	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
+	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp $(SLEEP_DECKS)
 
 .PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin standin-pattern clean
 
@@ -17,18 +20,25 @@ netlists: $(GENERATED)
 circuit/igurin_array.sp: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
-$(filter-out circuit/igurin_array.sp benches/sa_offset.sp benches/sa_known.sp,$(GENERATED)) &: scripts/gen_benches.py
+$(filter-out circuit/igurin_array.sp benches/sa_offset.sp benches/sa_known.sp $(SLEEP_DECKS),$(GENERATED)) &: \
+		scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
 
 benches/sa_offset.sp benches/sa_known.sp &: scripts/gen_offset.py
 	$(PYTHON) scripts/gen_offset.py
 
+# the retention-mode decks use the macro decks' helpers, so they follow both scripts
+$(SLEEP_DECKS) &: scripts/gen_sleep_benches.py scripts/gen_benches.py
+	$(PYTHON) scripts/gen_sleep_benches.py
+
 # start states of the macro decks, recorded from their operating points at tt, outside CI
-START_DECKS := pattern_1 pattern_2 pattern_3 pattern_4 access bl_diff bl_diff_mismatch active standby retention cycle_6ns
+START_DECKS := pattern_1 pattern_2 pattern_3 pattern_4 access bl_diff bl_diff_mismatch active standby retention cycle_6ns \
+	sleep_entry wake_0v_clk_high wake_0v_clk_low wake_0v5_clk_high wake_0v5_clk_low
 
 start: netlists layout
 	$(PYTHON) scripts/record_start.py $(START_DECKS)
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_sleep_benches.py
 
 pattern: netlists layout
 	signoff sim $(CONFIG) pattern --corner tt
