@@ -1,47 +1,5 @@
 #!/usr/bin/env python3
-"""Write the igurin retention-mode testbenches: sleep entry with the clock running, and wake from a
-collapsed and a half-collapsed periphery rail with the clock held high and held low.
-
-Sleep entry. The macro starts idle with the checkerboard in every cell (initial conditions, as in the
-other macro decks). One idle clock edge (CE low) comes first, and SLEEP rises the shortest cycle (one
-access pulse plus the precharge time at ss_cold) after it. With SLEEP high the clock then runs four
-write cycles with CE and WE high, each to another row and column with the inverse of the stored word.
-The rail does not collapse in so short a run (the periphery's own switching takes it from VDD to about
-three quarters of VDD over the four cycles), so the control is still powered and only the blocking
-keeps those cycles from starting. Figures: the highest voltage of any wordline from SLEEP rising to the
-end, the rising edges of the access pulse after SLEEP rises, and the cells whose state differs from the
-checkerboard at the end; the highest and the last level of the rail after SLEEP rises are reported only.
-
-Wake. The periphery rail collapses in microseconds to milliseconds, so each wake deck starts from an
-explicit sleep state instead of a sleep run: SLEEP high from the start, and an initial condition holds
-the periphery rail at its level (0 V or 0.5 V) during the operating point only, so that the operating
-point finds every node of the rail's domain at the level that this implies (the header off, the
-detector's output low, blocking and the clamps on, the output latches cleared and Q low, the bitlines
-at their leakage balance with the array), and the transient starts with the rail free. The array holds
-the checkerboard. At a rail of 0.5 V the input latches still keep a state while they are closed, so
-with the clock high they start holding CE and WE high, A the far word and D the inverse of its data:
-the state in which a cycle that started at wake would write. SLEEP falls 1 ns after the start with CE
-high and WE low at the pins, and the first rising clock edge comes 20 ns after it (the wake time's
-limit) and reads the far words 31 and 29. With the clock held high, the clock falls the shortest low
-time (1 ns) before that edge. Figures: bits read wrong plus cells whose state differs from the
-checkerboard at the end, the highest voltage of any wordline from the start until the block signal
-falls, the wake time (block falling through half VDD after SLEEP falling at the macro's pin), and,
-reported only, the rail's level and the lowest of the 32 bitlines at the last point before the block
-signal falls, the access pulses that rise before the first edge and the peak supply current from SLEEP
-falling to the first edge.
-
-Like the other macro decks, each deck carries the nodesets of its operating point at tt where `make
-start` has recorded one (benches/start); without them the start from a collapsed rail at ss_cold fell
-back on source stepping. Every deck prints start_wrong, the nodes away from the intended start state at
-the first point: the checkerboard in the first and the far row, and for the wake decks the rail within
-50 mV of its level, SLEEP's buffer, the detector and the block signal in their sleep state, the access
-pulse low and Q low.
-
-A run that stops before its end, or a figure's measurement that fails, prints a value that fails its
-row: an unfinished run counts every probed cell and every read bit as wrong, every clock edge after
-SLEEP as a started cycle and the wordline at the supply, and a block signal that never falls gives the
-wake time up to the end of the run.
-"""
+"""Write the igurin retention-mode testbenches, sleep entry and wake."""
 
 import argparse
 import sys
@@ -66,6 +24,8 @@ CLOCK_LOW_MIN = 1e-9
 WAKE_READS = (gen.FAR_WORD, gen.FAR_NEIGHBOUR)
 WAKE_STOP = FIRST_EDGE + len(WAKE_READS) * gen.PERIOD
 VDDP_LEVELS = {"0v": 0.0, "0v5": 0.5}
+# at 0.2 ns ngspice stopped the collapsed-rail wake at sf_cold 6.7 ns in, at 0.1 ns it completed
+WAKE_TMAX = 0.1e-9
 
 MACRO = gen.MACRO
 VDDP = MACRO + ".vddp"
@@ -318,7 +278,7 @@ def wake_deck(level, clock_high):
     save += [node for node in check_save if node not in save]
     clock = "high" if clock_high else "low"
     title = f"igurin wake testbench, periphery rail from {level:g} V, clock held {clock}"
-    text = gen.deck(title, body, control, WAKE_STOP, save)
+    text = gen.deck(title, body, control, WAKE_STOP, save, tmax=WAKE_TMAX)
     return replace_generated(text)
 
 

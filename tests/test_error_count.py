@@ -37,7 +37,8 @@ def typical_deck(case_text):
     """The case deck at tt, 1.2 V, 25 C, with the kit models and the leaf cells."""
     title, *body = case_text.splitlines()
     models = KIT / "libs.tech/ngspice/models"
-    header = [title, f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
+    header = [title, f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
+              f".lib {models}/cornerCAP.lib cap_typ",
               f".lib {models}/cornerRES.lib res_typ", ".temp 25", ".param vdd=1.2",
               ".param vretain=0.8", f".option {CONFIG['spice']['options']}"]
     header += [f".include {path}" for path in leaf_cells()]
