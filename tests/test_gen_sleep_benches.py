@@ -61,7 +61,8 @@ def test_decks_say_which_script_wrote_them_and_record_their_cost():
         assert base.GENERATED not in text
         assert lines[-3] == "rusage all"
         tran = next(line for line in lines if line.startswith(".tran "))
-        assert tran.split()[1] == "20p" and tran.split()[-1] == "0.2n", tran
+        step = f"{gen.WAKE_TMAX * 1e9:g}n" if name.startswith("wake") else "0.2n"
+        assert tran.split()[1] == "20p" and tran.split()[-1] == step, tran
 
 
 def test_every_row_names_a_printed_figure_of_its_deck():
@@ -69,8 +70,8 @@ def test_every_row_names_a_printed_figure_of_its_deck():
     benches = {bench["name"]: bench for bench in config["bench"]}
     decks = gen.decks()
     rows = [row for row in config["spec"] if row["figure"].split(".")[0] in decks]
-    # three figures of the entry, three of each wake, and the start state of every deck
-    assert len(rows) == 3 + 3 * len(gen.wake_names()) + len(decks)
+    # three figures of the entry, four of each wake, and the start state of every deck
+    assert len(rows) == 3 + 4 * len(gen.wake_names()) + len(decks)
     for row in rows:
         bench, figure = row["figure"].split(".")
         assert benches[bench]["deck"] == f"benches/{bench}.sp"
