@@ -20,7 +20,9 @@ xbmargin margin low vdd vss sg13g2_buf_1
 xlce CE_PIN latch_en ce ce_b VDD VSS igurin_input_latch
 xlwe WE_PIN latch_en we we_b VDD VSS igurin_input_latch
 xla0 A0_PIN latch_en a0 a0_b VDD VSS igurin_input_latch
-xctl CLK ce we a0 MARGIN pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en VSS VDD VSS igurin_control
+* the always-on cycle-start gate sits between the CE latch and the control, as in the macro
+xblock VDD VDD ce_b block ceok wlen wen VDD VSS igurin_blocking
+xctl CLK ceok we a0 MARGIN pchb wlen sae wen rselb1 rselb0 wsel1 wsel0 le latch_en block VDD VSS igurin_control
 cpchb pchb VSS 80f
 cwlen wlen VSS 25f
 csae sae VSS 30f
