@@ -6,7 +6,8 @@ JOBS ?= 2
 GENERATED := circuit/igurin_array.sp benches/pattern_1.sp benches/pattern_2.sp benches/pattern_3.sp \
 	benches/pattern_4.sp benches/access.sp benches/bl_diff.sp benches/active.sp benches/standby.sp \
 	benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp benches/bl_diff_mismatch.sp \
-	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp
+	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp benches/deep_standby.sp \
+	benches/deep_standby_bound.sp
 
 .PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin standin-pattern clean
 
@@ -17,11 +18,16 @@ netlists: $(GENERATED)
 circuit/igurin_array.sp: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
-$(filter-out circuit/igurin_array.sp benches/sa_offset.sp benches/sa_known.sp,$(GENERATED)) &: scripts/gen_benches.py
+$(filter-out circuit/igurin_array.sp benches/sa_offset.sp benches/sa_known.sp benches/deep_standby%,$(GENERATED)) &: \
+		scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
 
 benches/sa_offset.sp benches/sa_known.sp &: scripts/gen_offset.py
 	$(PYTHON) scripts/gen_offset.py
+
+benches/deep_standby.sp benches/deep_standby_bound.sp &: scripts/gen_deep_standby.py scripts/gen_benches.py \
+		circuit/igurin_sram32x8.sp benches/start/standby.txt
+	$(PYTHON) scripts/gen_deep_standby.py
 
 # start states of the macro decks, recorded from their operating points at tt, outside CI
 START_DECKS := pattern_1 pattern_2 pattern_3 pattern_4 access bl_diff bl_diff_mismatch active standby retention cycle_6ns
@@ -29,6 +35,7 @@ START_DECKS := pattern_1 pattern_2 pattern_3 pattern_4 access bl_diff bl_diff_mi
 start: netlists layout
 	$(PYTHON) scripts/record_start.py $(START_DECKS)
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_deep_standby.py
 
 pattern: netlists layout
 	signoff sim $(CONFIG) pattern --corner tt
