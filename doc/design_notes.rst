@@ -682,6 +682,45 @@ Output isolation in the read path
 Block released before VDDP was up
    The block signal was first released a fixed delay (about 1.7 ns) after the detector saw VDDP good at about 0.68 V. The main header's gate, about 2 pF pulled down through a 1 um NMOS, took some 5 ns to close the header, so the block fell with VDDP at 0.66 V and the bitlines at 0.33 V (scratch wake deck from a collapsed VDDP at ss_cold and -40 C, commit 2b0ee7e). The release now starts from HEADON, which rises once the main gate is below a low-threshold inverter, and the gate's pull-down is 3 um. In the same deck on commit e827bdf the block fell 9.9 ns after SLEEP with VDDP at 1.080 V, and the supply peaked at 2.23 mA.
 
+Leakage of the always-on domain
+   The always-on gates were budgeted at ff_hot against what the array leaves of the 1.5 uA. With VDDP collapsed the array draws 0.862 uA, so 638 nA remain. Per device, from scratch decks of each block in its sleep state (not kept) and the header at its whole drain voltage, the always-on domain leaks 96 nA, 15% of that remainder.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Devices
+        - Leakage at ff_hot (nA)
+      * - header, main
+        - ten 100 um sg13_hv_pmos, l = 0.45 um
+        - 27.8
+      * - header, weak
+        - eight 10 um sg13_hv_pmos
+        - 2.3
+      * - header driver
+        - twelve thin devices, of which the 3 um pull-down of the main gate gives 14.3
+        - 19.8
+      * - blocking
+        - the release delay's two long NMOS give 21.5 (a long NMOS leaks more in this kit), the cycle-start gate's PMOS stack 8.2
+        - 34.4
+      * - gate leakage on the block signal
+        - 16 clamps, 8 Q pull-downs, 8 latch clears, the control's clear
+        - 7.8
+      * - SLEEP buffer and detector
+        -
+        - 4.2
+
+   The deep standby bench splits the same current by supply in a run of 6 us at ff_hot (commit 1d4d592): 0.958 uA in all, of which the array 0.862, the header with its driver 0.050, blocking 0.042 and the other always-on gates 0.050 uA. The Q isolation has no supply of its own, since it is eight NMOS pull-downs; their gate leakage falls on the block signal's driver. The release delay's long NMOS and the header driver's pull-down are the first to change if the margin is ever needed.
+
+Cycle start with one guard missing
+   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault. In the sleep-entry bench at tt it started no cycle, since the control's clear holds ACT low against the set pulse's 2 um PMOS, so the two guards each hold alone. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
+
+VDDP with the clock running in sleep
+   The plan expected VDDP to sag about 5 mV a microsecond after the header opens. That holds with the clock stopped. With the clock and CE toggling, the periphery's clock gates draw their charge from VDDP, which falls from 1.2 V to about 0.90 V in 84 ns at tt (0.82 V at ss_cold). Blocking holds either way.
+
+VDDP above VDD at entry
+   When SLEEP rises, the main header's gate swings to VDD, and its gate-to-drain capacitance lifts VDDP 57 to 66 mV above VDD at every corner (1.382 V at ff_hot) before leakage takes it down. The thin-oxide devices on VDDP see that much for a few nanoseconds. A slower turn-off of the header would cut it, and has not been tried.
+
 Macro benches
 -------------
 

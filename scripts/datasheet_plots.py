@@ -25,10 +25,15 @@ LIMITS = ROOT / "signoff" / "igurin.limits.toml"
 RUN_TABLE = PLOTS / "run_33096fb.csv"
 MODEL_TABLE = PLOTS / "model_values.csv"
 STANDBY_TABLE = PLOTS / "standby_temperature.csv"
+WAKE_TABLE = PLOTS / "wake_ss_cold.csv"
+DEEP_TABLE = PLOTS / "deep_standby_temperature.csv"
+OWN_ROWS = ROOT / "signoff" / "igurin.toml"
 
 RUN_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_COLUMNS = ["corner", "name", "value"]
 STANDBY_COLUMNS = ["corner", "temp_c", "idd_ua"]
+WAKE_COLUMNS = ["time_ns", "sleep_v", "vddp_v", "wl15_v", "bl0_v", "block_v", "idd_ma"]
+DEEP_COLUMNS = ["corner", "temp_c", "supply", "idd_ua"]
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SUPPLY_V = {"tt": 1.20, "ss_cold": 1.08, "ff_hot": 1.32, "sf_cold": 1.08, "fs_hot": 1.08}
@@ -86,6 +91,18 @@ def read_model(path=MODEL_TABLE):
 
 def read_standby(path=STANDBY_TABLE):
     return read_table(path, STANDBY_COLUMNS, ["temp_c", "idd_ua"])
+
+
+def read_wake(path=WAKE_TABLE):
+    return read_table(path, WAKE_COLUMNS, WAKE_COLUMNS)
+
+
+def read_deep_standby(path=DEEP_TABLE):
+    rows = read_table(path, DEEP_COLUMNS, ["temp_c", "idd_ua"])
+    for row in rows:
+        if row["supply"] not in ("vdd", "vretain"):
+            raise ValueError(f"{path}: supply {row['supply']!r} is neither vdd nor vretain")
+    return rows
 
 
 def read_limits(path=LIMITS):
@@ -247,10 +264,58 @@ def plot_standby(rows, limits):
     save(figure, "standby_temperature.png")
 
 
+def plot_wake(rows):
+    time = [row["time_ns"] for row in rows]
+    figure, (volts, current) = plt.subplots(2, 1, sharex=True, figsize=(FIGURE_SIZE[0], 5.2), dpi=DPI,
+                                            gridspec_kw={"height_ratios": [2, 1]})
+    for name, label, colour in (("sleep_v", "SLEEP", "0.5"), ("vddp_v", "VDDP", "tab:red"),
+                                ("bl0_v", "BL0", "tab:blue"), ("block_v", "block", "tab:green"),
+                                ("wl15_v", "WL15", "black")):
+        volts.plot(time, [row[name] for row in rows], color=colour, label=label)
+    volts.set_ylabel("voltage (V)")
+    volts.legend(fontsize=8, loc="center right")
+    current.plot(time, [row["idd_ma"] for row in rows], color="tab:purple")
+    current.set_ylabel("VDD current (mA)")
+    current.set_xlabel("time (ns)")
+    for axes in (volts, current):
+        axes.grid(True, color="0.85", linewidth=0.6)
+    volts.set_title("Wake from a collapsed VDDP, ss_cold -40 C, wake bench of 2975d29", fontsize=10)
+    save(figure, "wake.png")
+
+
+def plot_deep_standby(rows, limit):
+    figure, axes = new_axes()
+    for corner in [corner for corner in CORNERS if any(row["corner"] == corner for row in rows)]:
+        for supply, style in (("vdd", "-"), ("vretain", "--")):
+            points = sorted((row["temp_c"], row["idd_ua"]) for row in rows
+                            if row["corner"] == corner and row["supply"] == supply)
+            if not points:
+                continue
+            temps, currents = zip(*points)
+            label = corner_label(corner) if supply == "vdd" else f"{corner}, 0.80 V"
+            axes.semilogy(temps, currents, style, marker="o", color=COLOURS[corner], label=label)
+    axes.axhline(limit, color="black", linewidth=1.0)
+    axes.text(-40, limit * 0.8, f"limit {limit:.1f} uA", va="top", fontsize=8)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("deep standby bound (uA)")
+    axes.set_ylim(None, limit * 3)
+    axes.set_title("Deep standby, VDDP held at 0 V, bound runs of 9cbaa2c", fontsize=10)
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, "deep_standby_temperature.png")
+
+
+def own_limit(name, path=OWN_ROWS):
+    with Path(path).open("rb") as handle:
+        specs = tomllib.load(handle)["spec"]
+    return next(spec for spec in specs if spec["name"] == name)["max"]
+
+
 def main():
     limits = read_limits()
     plot_access(read_run(), limits)
     plot_standby(read_standby(), limits)
+    plot_wake(read_wake())
+    plot_deep_standby(read_deep_standby(), own_limit("deep_standby_bound"))
     figures = read_model()
     plot_differential(figures, limits)
     plot_error_rate(figures)

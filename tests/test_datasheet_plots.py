@@ -64,6 +64,27 @@ def test_standby_table_values(tmp_path):
     assert rows == [{"corner": "ff_hot", "temp_c": -40.0, "idd_ua": 0.059145}]
 
 
+def test_wake_table_values(tmp_path):
+    text = "time_ns,sleep_v,vddp_v,wl15_v,bl0_v,block_v,idd_ma\n0.0,1.08,0.0,0.0,0.02,1.08,0.0\n"
+    rows = plots.read_wake(write(tmp_path, "wake.csv", text))
+    assert rows[0]["vddp_v"] == 0.0 and rows[0]["sleep_v"] == 1.08
+
+
+def test_deep_standby_table_values(tmp_path):
+    text = "corner,temp_c,supply,idd_ua\nff_hot,105,vretain,0.70183\n"
+    rows = plots.read_deep_standby(write(tmp_path, "deep.csv", text))
+    assert rows == [{"corner": "ff_hot", "temp_c": 105.0, "supply": "vretain", "idd_ua": 0.70183}]
+
+
+def test_deep_standby_supply_must_be_known(tmp_path):
+    with pytest.raises(ValueError, match="neither vdd nor vretain"):
+        plots.read_deep_standby(write(tmp_path, "deep.csv", "corner,temp_c,supply,idd_ua\ntt,25,vbench,1\n"))
+
+
+def test_deep_standby_limit_is_the_bound_row():
+    assert plots.own_limit("deep_standby_bound") == 1.5
+
+
 # failures
 
 def test_missing_file_raises(tmp_path):
