@@ -34,6 +34,9 @@ Pins
    * - MARGIN
      - input
      - High for margin mode, in which sense enable fires at 70% of the nominal delay. Low in normal operation.
+   * - SLEEP
+     - input
+     - High for retention mode, in which the periphery is powered down and the array keeps its data. Low in normal operation.
    * - VDD
      - supply
      - 1.08 to 1.32 V.
@@ -84,6 +87,58 @@ The figures in the last column are from the sign-off run of commit 33096fb over 
      - the latches need 0.075 to 0.195 ns, worst at ss_cold (schematic)
 
 The hold row of the specification limits the latches' own hold time to 0.3 ns, which is the figure given to the user. The specification sets no setup row, and the 0 ns above is taken from the setup figure that the hold testbench prints. The patterns of the specification are run at 50 MHz.
+
+Retention mode
+--------------
+
+The periphery (input and output latches, control and sense timer, row decoder, precharge, sense amplifiers and write drivers) runs from an internal rail VDDP, which a thick-oxide header feeds from VDD. The array and a small always-on domain stay on VDD. SLEEP high opens the header, so VDDP collapses by leakage and the macro draws little more than the array's own leakage (deep standby). While SLEEP is high, or VDDP has not yet returned, always-on gates block the start of every cycle, hold the wordline and write enables low and keep the bitlines on precharge, and an NMOS clamp on each wordline holds it low. The output latches are cleared from SLEEP rising, and Q is held low by the always-on domain once VDDP has collapsed.
+
+SLEEP may rise only while the macro is idle, with CE low at the last rising edge of CLK and at least 5 ns (the longest access pulse and the precharge) after that edge. While SLEEP is high, CLK, CE, WE, A, D and MARGIN may take any level, and no access starts. When SLEEP falls, a weak part of the header raises VDDP, a detector closes the main header, and the bitlines precharge from their sleep level before the block is released. The first rising edge of CLK with CE high may come t_wake after SLEEP falls. Q is low from SLEEP rising until the first read after wake, and then shows that read's data. The entry and wake sequences hold no matter how long SLEEP stays high, since the wake logic starts from the collapsed state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 46
+
+   * - Parameter
+     - Min
+     - Max
+     - Figure of the run
+   * - SLEEP rising after the last CLK edge with CE high
+     - 5 ns
+     -
+     - the sleep-entry testbench raises SLEEP 6 ns after an idle edge and then runs four write cycles with CE and WE high: no access pulse started, no wordline rose above RUN_ENTRY_WL mV and no cell changed, at every corner
+   * - t_wake, SLEEP falling to the first CLK edge with CE high
+     - 20 ns
+     -
+     - RUN_TWAKE ns worst, from VDDP collapsed to 0 V at ss_cold, with reads of words 31 and 29 at 20 ns and every cell probed correct at every corner
+   * - Peak VDD current during wake
+     -
+     -
+     - RUN_PEAK mA worst, at RUN_PEAK_CORNER (reported, no limit)
+   * - Deep standby current
+     -
+     - 1.5 uA
+     - RUN_DEEP uA at ff_hot, 1.32 V and 105 C, after VDDP has settled
+
+The highest wordline voltage during entry, sleep and wake was RUN_WL_ALL mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is RUN_BOUND at the corners' supplies and RUN_BOUND_RETAIN with VDD at 0.8 V. The split at ff_hot is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Deep standby at ff_hot (uA)
+   * - Array
+     - RUN_SPLIT_ARRAY
+   * - Header and its driver
+     - RUN_SPLIT_HEADER
+   * - Blocking gates, clamps and Q pull-downs
+     - RUN_SPLIT_BLOCKING
+   * - SLEEP buffer and VDDP detector
+     - RUN_SPLIT_OTHER
+   * - Total
+     - RUN_DEEP
+
+In normal operation the header drops VDDP by about 30 mV at ss_cold while the sense amplifiers are on, which adds about 0.12 ns to the access time (included in every figure of Results).
 
 Results
 -------
@@ -274,6 +329,16 @@ In the model both taps lie past the point where the rate falls below 1e-30 at ev
    Standby current against temperature at tt and ff_hot, with the 10 uA limit. Runs of ``signoff sim signoff/igurin.toml standby --corner tt --at temp=-40,25,105`` and the same with ``--corner ff_hot``, each with ``-j 2`` and its own output folder, on 2026-12-25, on commit 33096fb. Extracted array and pair.
 
 The standby current grows about 45 times from -40 to 105 C at ff_hot and stays below 10 uA. The ff_hot figure at 105 C (3.28 uA) repeats that of the sign-off run.
+
+.. figure:: plots/wake.png
+
+   Wake from a collapsed VDDP at ss_cold and -40 C: VDDP rises through the weak header to the detector's threshold, the main header closes, the bitlines follow VDDP on precharge, and the block falls. The first read opens WL15 at 21 ns. A copy of the wake testbench from a collapsed VDDP with the clock low, which writes its waveforms, run by signoff sim at ss_cold on commit 2975d29. Extracted array and pair.
+
+.. figure:: plots/deep_standby_temperature.png
+
+   Deep standby bound with VDDP held at 0 V against temperature, at tt and ff_hot, at each corner's supply (solid) and at 0.8 V (dashed), with the 1.5 uA limit. Runs of ``signoff sim signoff/igurin.toml deep_standby_bound --corner tt --at temp=-40,25,85,105`` and the same with ``--corner ff_hot``, on commit 9cbaa2c. Extracted array and pair.
+
+The bound at ff_hot and 105 C (0.975 uA) lies 17 nA above the settled deep standby of the same corner, and it falls about 60 times from 105 to -40 C.
 
 .. figure:: igurin_column_pair.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut, the drawn array and the retention mode added H1 to H5 and L1 to L5, of which H5, L1 to L4 are entered here (H1 to H4 and L5 concern the retention mode and are entered with it). Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
+The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut, the drawn array and the retention mode added H1 to H5 and L1 to L5. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,30 @@ The plan was reviewed before design by reviewers who read only the specification
      - The enable delay pulls down faster with longer kick devices, so the second stage starts when the first stage has split. The read mux stays open until the end of the pulse, because opening it at SAE gave no gain in access time or current (attempts in the design notes).
      - SAE to SO of the extracted pair at ss_cold; access; sa_history; pair_offset
      - met in the sense_timing bench (SAE to SO 0.763 ns at ss_cold against 0.8 ns); in the macro SAE to SO is 0.922 ns at ss_cold and 105 C, because the control drives SAE with four pairs on it
+   * - H1
+     - high
+     - SLEEP high while CE is high and CLK runs: VDDP sags slowly, so the control works on, fires ACT and WLEN, and a leakage-sized clamp cannot hold a wordline against its driver; with WE high a random word is written.
+     - Always-on gates block the cycle start (CE gated before the control) and hold WLEN and WEN low from SLEEP rising; the control's ACT latch is held clear; an NMOS clamp on each wordline is a second guard.
+     - sleep_entry bench with the clock running four write cycles while SLEEP is high (rows sleep_entry_wordline, sleep_entry_cycles, sleep_entry_cells)
+     - STATUS_H1
+   * - H2
+     - high
+     - As VDDP returns, the ACT latch or the CE and WE latches may power up set, and a wordline that rises onto bitlines near their sleep level writes every cell of its row.
+     - Reset-dominant wake: ACT cleared, WLEN and WEN low and precharge on until the main header has closed plus a delay, clamps released only then; the output latches are cleared until the first read.
+     - four wake benches, VDDP from 0 V and 0.5 V with CLK high and low, reads of words 31 and 29 at 20 ns and every cell probed (rows wake_*_bits, wake_*_wordline, wake_*_bitlines, wake_*_time); fault release_before_header
+     - STATUS_H2
+   * - H3
+     - high
+     - The header cannot meet leakage, drop and inrush together without a decision; a thin-oxide header small enough for the leakage drops 80 mV or more at the SAE edge.
+     - Thick-oxide header sized from the measured current profile at ss_cold (1.0 to 1.14 mA while SAE is high) and the devices' leakage: ten 100 um main devices and eight 10 um weak ones that alone ramp VDDP at wake (design notes, retention mode).
+     - access and bl_diff at every corner with the header; deep_standby at ff_hot
+     - STATUS_H3
+   * - H4
+     - medium
+     - VDDP collapses in microseconds at ff_hot and far slower elsewhere, so short sleep benches would neither test the real wake nor read the settled deep standby.
+     - Wake benches start from explicit collapsed and half-collapsed states; deep standby from a 6 us run at ff_hot; elsewhere a bound with VDDP held at 0 V; each bench costed.
+     - deep_standby (rows deep_standby, deep_standby_settled), deep_standby_bound at every corner; the CPU of each bench in the design notes
+     - STATUS_H4
    * - H5
      - medium
      - In the order BL0 BLB0 BL1 BLB1, BLB0 runs beside BL1, and the unselected column's bitline falls within the sense delay, so each fF of bitline-to-bitline coupling takes about 17 mV of the margin-mode signal; 32 um of minimum-spaced Metal2 would give about 2.6 fF.
@@ -254,5 +278,11 @@ The plan was reviewed before design by reviewers who read only the specification
      - The locked limits file of the array holds kind, kit and three corners only, and the array's own row (its bitline load against its share of the read budget) lives in signoff/igurin_array.toml.
      - SIGNOFF PASS of the array's configuration
      - met: SIGNOFF PASS of signoff/igurin_array.toml in the run of 33096fb
+   * - L5
+     - medium
+     - The deep-standby budget left nothing for the always-on gates, of which the Q isolation drivers at pin strength alone would leak 0.14 to 0.29 uA.
+     - The always-on gates were budgeted first. Q is held by the cleared output latches and 0.5 um pull-downs, so no PMOS at pin strength sits between VDD and a low Q; the domain leaks 96 nA at ff_hot, 15% of what the array leaves.
+     - deep_standby at ff_hot split by block
+     - STATUS_L5
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).
