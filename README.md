@@ -16,7 +16,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
             |  |  |             +-----+------+ |
             |  |  |              WL[15:0]     |
             |  |  |             +-----v-----------------+
-            |  |  |             | 16 x 16 6T array      |
+            |  |  |             | 16 x 16 6T array      |  on VDD
             |  |  |             +-----+-----------------+
             |  |  |          BL, BLB [15:0]
             |  |  |   +-------------v-----------------------------+
@@ -27,6 +27,13 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
                             +-------v--------+
                             | output latches |---> Q[7:0]
                             +----------------+
+        periphery above (not the array) on VDDP
+
+  SLEEP   +-----------------------------------------------------+
+  ------->| always-on, on VDD: SLEEP buffer, thick-oxide header |
+          | VDD to VDDP, VDDP detector, blocking of the cycle   |
+          | start, WLEN and WEN, wordline clamps, Q pull-downs  |
+          +-----------------------------------------------------+
 ```
 
 ## Results
