@@ -266,7 +266,10 @@ def standby_nodesets(case, root="."):
     outputs = {f"q{bit}" for bit in range(benches.BITS)}
     settings = []
     for node, fraction in start.items():
-        if node.startswith(macro):
+        # VDDP is a port of the split macro, so its node is the deck's own
+        if node == macro + "vddp":
+            settings.append(f"v({case.net('vddp')})={{{fraction:g}*vdd}}")
+        elif node.startswith(macro):
             settings.append(f"v({case.instance}.{node[len(macro):]})={{{fraction:g}*vdd}}")
         elif node in outputs:
             settings.append(f"v({node})={{{fraction:g}*vdd}}")
