@@ -20,6 +20,9 @@ PATTERN_TMAX = 1e-9
 # The access deck steps at most 0.1 ns, because at 0.2 ns a far-row cell flipped with its wordline off
 # at tt and 105 C, a solver artifact that neither 0.1 ns nor 100 C shows.
 ACCESS_TMAX = 0.1e-9
+# The shortest-cycle deck steps at most 0.1 ns, since with the gated rail ngspice stopped it at 0.2 ns at four
+# of five corners, 1.5 to 2.7 ns after a clock edge, and at 0.1 ns it completed at those four.
+SHORT_CYCLE_TMAX = 0.1e-9
 
 WORDS = 32
 BITS = 8
@@ -749,7 +752,7 @@ def short_cycle_cycles():
 
 def short_cycle_deck():
     return pattern_deck(short_cycle_cycles(), title="igurin macro at the shortest cycle",
-                        period=SHORTEST_PERIOD)
+                        period=SHORTEST_PERIOD, tmax=SHORT_CYCLE_TMAX)
 
 
 def main(argv=None):
