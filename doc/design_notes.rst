@@ -712,14 +712,20 @@ Leakage of the always-on domain
 
    The deep standby bench splits the same current by supply in a run of 6 us at ff_hot (commit 1d4d592): 0.958 uA in all, of which the array 0.862, the header with its driver 0.050, blocking 0.042 and the other always-on gates 0.050 uA. The Q isolation has no supply of its own, since it is eight NMOS pull-downs; their gate leakage falls on the block signal's driver. The release delay's long NMOS and the header driver's pull-down are the first to change if the margin is ever needed.
 
+Clear of the control's pulse latch
+   The clear was first an NMOS on act. In the whole run of commit 9cbaa2c control_start found one stuck state at ss_cold (act and actbi both high at the start, cleared after 5.5 ns against a window of 4.3 ns), which no earlier run had shown, since the device's drain changed how that non-latch state resolved. The clear now pulls endb low, which clears the latch through its own gates (actbi high, so act follows setb, which the blocked CE holds high). control_start then gave 0 stuck states at every corner (signoff sim on commit c2d4b06). While blocked with VDDP up, the clear draws current from VDDP against the 0.6 um PMOS that drives endb, which only speeds the rail's collapse after entry (0.57 V instead of 0.82 V at the end of the sleep-entry run at ss_cold).
+
 Cycle start with one guard missing
-   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault. In the sleep-entry bench at tt it started no cycle, since the control's clear holds ACT low against the set pulse's 2 um PMOS, so the two guards each hold alone. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
+   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear now acts through endb (above), which does not hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the new clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
 
 VDDP with the clock running in sleep
    The plan expected VDDP to sag about 5 mV a microsecond after the header opens. That holds with the clock stopped. With the clock and CE toggling, the periphery's clock gates draw their charge from VDDP, which falls from 1.2 V to about 0.90 V in 84 ns at tt (0.82 V at ss_cold). Blocking holds either way.
 
 VDDP above VDD at entry
    When SLEEP rises, the main header's gate swings to VDD, and its gate-to-drain capacitance lifts VDDP 57 to 66 mV above VDD at every corner (1.382 V at ff_hot) before leakage takes it down. The thin-oxide devices on VDDP see that much for a few nanoseconds. A slower turn-off of the header would cut it, and has not been tried.
+
+Stops with the gated rail
+   In the whole run of commit 9cbaa2c, ngspice stopped with "timestep too small" far more often than before the rail was split. The shortest-cycle deck stopped at 0.2 ns at four of the five corners, and pattern segments stopped at all three of the bench's steps at every corner, mostly 1.5 to 2.7 ns after a clock edge, at the end of the access pulse. At the stop of the shortest-cycle deck at tt (12.045 ns) the timer's end stages were switching and VDDP stood at 1.199 V, so the rail was not drooping. In scratch copies of commit c2d4b06 run by signoff sim at tt, ff_hot, sf_cold and fs_hot, the deck completed at all four with VDDP tied to VDD by a 0 V source, stopped at two (tt, sf_cold) as designed, stopped at two (tt, fs_hot) with 2 pF of MIM decoupling on VDDP, and completed at all four at a 0.1 ns step. VDDP is now one more unknown that every periphery device shares, so a Newton iterate that goes wrong there takes every device with it. The decoupling did not help and is not kept. The shortest-cycle deck now steps at most 0.1 ns (109 to 127 s of analysis a run, against 85 s at 0.2 ns), and at that step it completed at all five corners.
 
 Macro benches
 -------------
