@@ -106,21 +106,21 @@ SLEEP may rise only while the macro is idle, with CE low at the last rising edge
    * - SLEEP rising after the last CLK edge with CE high
      - 5 ns
      -
-     - the sleep-entry testbench raises SLEEP 6 ns after an idle edge and then runs four write cycles with CE and WE high: no access pulse started, no wordline rose above RUN_ENTRY_WL mV and no cell changed, at every corner
+     - the sleep-entry testbench raises SLEEP 6 ns after an idle edge and then runs four write cycles with CE and WE high: no access pulse started, no wordline rose above 2.4 mV and no cell changed, at every corner
    * - t_wake, SLEEP falling to the first CLK edge with CE high
      - 20 ns
      -
-     - RUN_TWAKE ns worst, from VDDP collapsed to 0 V at ss_cold, with reads of words 31 and 29 at 20 ns and every cell probed correct at every corner
+     - 9.33 ns worst, from VDDP collapsed to 0 V at ss_cold with CLK high (7.76 ns worst from 0.5 V), with reads of words 31 and 29 at 20 ns and every cell probed correct at every corner
    * - Peak VDD current during wake
      -
      -
-     - RUN_PEAK mA worst, at RUN_PEAK_CORNER (reported, no limit)
+     - 3.20 mA worst, at tt from VDDP at 0 V (reported, no limit)
    * - Deep standby current
      -
      - 1.5 uA
-     - RUN_DEEP uA at ff_hot, 1.32 V and 105 C, after VDDP has settled
+     - 0.958 uA at ff_hot, 1.32 V and 105 C, after VDDP has settled
 
-The highest wordline voltage during entry, sleep and wake was RUN_WL_ALL mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is RUN_BOUND at the corners' supplies and RUN_BOUND_RETAIN with VDD at 0.8 V. The split at ff_hot is given below.
+The figures above are from the whole run of commit 9cbaa2c, except deep standby, which that run did not measure (its deck had a nodeset error) and which comes from ``signoff sim signoff/igurin.toml deep_standby --corner ff_hot`` on commit a204269. The control's clear was moved after that run (design notes), and the retention benches have not been rerun at every corner since. The highest wordline voltage during entry, sleep and wake was at most 5.7 mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is at most 0.975 uA at the corners' supplies (ff_hot) and at most 0.702 uA with VDD at 0.8 V, and at tt it is 6.8 nA at 1.2 V and 2.8 nA at 0.8 V. The split at ff_hot is given below.
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +128,15 @@ The highest wordline voltage during entry, sleep and wake was RUN_WL_ALL mV at e
    * - Part
      - Deep standby at ff_hot (uA)
    * - Array
-     - RUN_SPLIT_ARRAY
+     - 0.862
    * - Header and its driver
-     - RUN_SPLIT_HEADER
+     - 0.050
    * - Blocking gates, clamps and Q pull-downs
-     - RUN_SPLIT_BLOCKING
+     - 0.042
    * - SLEEP buffer and VDDP detector
-     - RUN_SPLIT_OTHER
+     - 0.004
    * - Total
-     - RUN_DEEP
+     - 0.958
 
 In normal operation the header drops VDDP by about 30 mV at ss_cold while the sense amplifiers are on, which adds about 0.12 ns to the access time (included in every figure of Results).
 

@@ -710,7 +710,7 @@ Leakage of the always-on domain
         -
         - 4.2
 
-   The deep standby bench splits the same current by supply in a run of 6 us at ff_hot (commit 1d4d592): 0.958 uA in all, of which the array 0.862, the header with its driver 0.050, blocking 0.042 and the other always-on gates 0.050 uA. The Q isolation has no supply of its own, since it is eight NMOS pull-downs; their gate leakage falls on the block signal's driver. The release delay's long NMOS and the header driver's pull-down are the first to change if the margin is ever needed.
+   The deep standby bench splits the same current by supply in a run of 6 us at ff_hot (commit 1d4d592): 0.958 uA in all, of which the array draws 0.862, the header with its driver 0.050, blocking 0.042, the SLEEP buffer 0.003 and the detector 0.001 uA. The Q isolation has no supply of its own, since it is eight NMOS pull-downs; their gate leakage falls on the block signal's driver. The release delay's long NMOS and the header driver's pull-down are the first to change if the margin is ever needed.
 
 Clear of the control's pulse latch
    The clear was first an NMOS on act. In the whole run of commit 9cbaa2c control_start found one stuck state at ss_cold (act and actbi both high at the start, cleared after 5.5 ns against a window of 4.3 ns), which no earlier run had shown, since the device's drain changed how that non-latch state resolved. The clear now pulls endb low, which clears the latch through its own gates (actbi high, so act follows setb, which the blocked CE holds high). control_start then gave 0 stuck states at every corner (signoff sim on commit c2d4b06). While blocked with VDDP up, the clear draws current from VDDP against the 0.6 um PMOS that drives endb, which only speeds the rail's collapse after entry (0.57 V instead of 0.82 V at the end of the sleep-entry run at ss_cold).

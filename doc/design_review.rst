@@ -187,25 +187,25 @@ The plan was reviewed before design by reviewers who read only the specification
      - SLEEP high while CE is high and CLK runs: VDDP sags slowly, so the control works on, fires ACT and WLEN, and a leakage-sized clamp cannot hold a wordline against its driver; with WE high a random word is written.
      - Always-on gates block the cycle start (CE gated before the control) and hold WLEN and WEN low from SLEEP rising; the control's ACT latch is held clear; an NMOS clamp on each wordline is a second guard.
      - sleep_entry bench with the clock running four write cycles while SLEEP is high (rows sleep_entry_wordline, sleep_entry_cycles, sleep_entry_cells)
-     - STATUS_H1
+     - met in the whole run of 9cbaa2c: no access pulse started, wordlines at most 2.4 mV and no cell changed, at every corner
    * - H2
      - high
      - As VDDP returns, the ACT latch or the CE and WE latches may power up set, and a wordline that rises onto bitlines near their sleep level writes every cell of its row.
      - Reset-dominant wake: ACT cleared, WLEN and WEN low and precharge on until the main header has closed plus a delay, clamps released only then; the output latches are cleared until the first read.
      - four wake benches, VDDP from 0 V and 0.5 V with CLK high and low, reads of words 31 and 29 at 20 ns and every cell probed (rows wake_*_bits, wake_*_wordline, wake_*_bitlines, wake_*_time); fault release_before_header
-     - STATUS_H2
+     - met in the whole run of 9cbaa2c: 0 bits wrong in the four wake benches at every corner, wordlines at most 5.7 mV, bitlines at release at least 1.079 V; the fault was caught (bitlines at 0.659 V at ss_cold); after the clear moved to endb (c2d4b06) rerun only for wake_0v5_clk_high and sleep_entry at ss_cold, both met
    * - H3
      - high
      - The header cannot meet leakage, drop and inrush together without a decision; a thin-oxide header small enough for the leakage drops 80 mV or more at the SAE edge.
      - Thick-oxide header sized from the measured current profile at ss_cold (1.0 to 1.14 mA while SAE is high) and the devices' leakage: ten 100 um main devices and eight 10 um weak ones that alone ramp VDDP at wake (design notes, retention mode).
      - access and bl_diff at every corner with the header; deep_standby at ff_hot
-     - STATUS_H3
+     - open: access 2.897 ns at ss_cold and 105 C (2.778 ns before the header) and the margin-mode differential 82.2 mV in the whole run of 9cbaa2c, but the pattern and the shortest-cycle deck stopped in ngspice far more often with the gated rail (design notes, stops with the gated rail)
    * - H4
      - medium
      - VDDP collapses in microseconds at ff_hot and far slower elsewhere, so short sleep benches would neither test the real wake nor read the settled deep standby.
      - Wake benches start from explicit collapsed and half-collapsed states; deep standby from a 6 us run at ff_hot; elsewhere a bound with VDDP held at 0 V; each bench costed.
      - deep_standby (rows deep_standby, deep_standby_settled), deep_standby_bound at every corner; the CPU of each bench in the design notes
-     - STATUS_H4
+     - met: deep standby 0.958 uA at ff_hot after 6 us, drift 0.11% over the last microsecond (signoff sim on a204269); bound 0.975 uA at ff_hot and at most 0.205 uA elsewhere (run of 9cbaa2c); the five sleep and wake benches took 1,215 s and the bound 476 s of analysis over all corners
    * - H5
      - medium
      - In the order BL0 BLB0 BL1 BLB1, BLB0 runs beside BL1, and the unselected column's bitline falls within the sense delay, so each fF of bitline-to-bitline coupling takes about 17 mV of the margin-mode signal; 32 um of minimum-spaced Metal2 would give about 2.6 fF.
@@ -283,6 +283,6 @@ The plan was reviewed before design by reviewers who read only the specification
      - The deep-standby budget left nothing for the always-on gates, of which the Q isolation drivers at pin strength alone would leak 0.14 to 0.29 uA.
      - The always-on gates were budgeted first. Q is held by the cleared output latches and 0.5 um pull-downs, so no PMOS at pin strength sits between VDD and a low Q; the domain leaks 96 nA at ff_hot, 15% of what the array leaves.
      - deep_standby at ff_hot split by block
-     - STATUS_L5
+     - met: 0.958 uA at ff_hot, of which the always-on domain and header 96 nA (design notes, leakage of the always-on domain)
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).
