@@ -138,7 +138,7 @@ The figures above are from the whole run of commit 9cbaa2c, except deep standby,
    * - Total
      - 0.958
 
-In normal operation the header drops VDDP by about 30 mV at ss_cold while the sense amplifiers are on, which adds about 0.12 ns to the access time (included in every figure of Results).
+In normal operation the header drops VDDP by about 30 mV at ss_cold while the sense amplifiers are on, which adds about 0.12 ns to the access time (2.897 ns at ss_cold and 105 C in the run of 9cbaa2c, against the 2.778 ns of Results, whose run predates the header).
 
 Results
 -------
