@@ -13,7 +13,7 @@ GENERATED := circuit/igurin_array.sp benches/pattern_1.sp benches/pattern_2.sp b
 	benches/retention.sp benches/standby_split.sp benches/cycle_6ns.sp benches/bl_diff_mismatch.sp \
 	tests/cases/pattern_inverted.sp benches/sa_offset.sp benches/sa_known.sp $(SLEEP_DECKS) $(DEEP_DECKS)
 
-.PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin standin-pattern clean
+.PHONY: all netlists start pattern crossings layout parasitics model bist bist-flow datasheet test pytest signoff pending standin clean
 
 all: netlists
 
@@ -116,20 +116,6 @@ standin: netlists layout
 		-D mismatch_deck=build/standin/bl_diff_mismatch.sp --out build/standin/sim
 	grep -h '^dv_mv = ' build/standin/sim/spec/bl_diff_mismatch/ss_cold_sample_14/run.log > build/standin/dv_mv.txt
 	cat build/standin/dv_mv.txt
-
-# pattern segments at ss_cold that ngspice stops at every step of the bench in CI, repeated outside CI
-# at a 0.1 ns maximum step by the same bench through signoff sim
-STANDIN_SEGMENTS ?= 1 3 4
-
-standin-pattern: netlists layout
-	mkdir -p build/standin
-	printf '%s\n' 'include = "signoff/igurin.toml"' '' '[[bench]]' 'name = "standin_pattern"' \
-		'command = "python3 benches/pattern.py --tmax 0.1 --segments $(STANDIN_SEGMENTS)"' \
-		'cell = ["igurin_bitcell", "igurin_array", "igurin_column_pair", "igurin_row_decoder", "igurin_input_latch", "igurin_output_latch", "igurin_control"]' \
-		'minutes = 180' > build/standin/pattern.toml
-	signoff sim build/standin/pattern.toml standin_pattern --corner ss_cold --out build/standin/pattern
-	grep '^segment_[0-9]*_\(tmax_ns\|errors\|errors_margin\) = \|^errors' \
-		build/standin/pattern/spec/standin_pattern/ss_cold/command.log | tee build/standin/pattern.txt
 
 pending:
 	@echo "signoff/pending:"

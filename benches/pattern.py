@@ -17,7 +17,7 @@ SEGMENTS = sorted((ROOT / "benches").glob("pattern_[0-9]*.sp"), key=lambda path:
 
 # A stop depends on the step sequence, so a stopped segment is run again with only the maximum step
 # smaller, at ngspice's default tolerances. The first entry is the deck's own step.
-TMAX_NS = (1.0, 0.5, 0.25)
+TMAX_NS = (0.1, 0.05)
 
 # start_wrong counts the state nodes that the operating point left off their intended level
 COUNTS = ["errors", "errors_margin", "start_wrong"]

@@ -614,7 +614,7 @@ Initial conditions of the control_start deck
    The retimed sense timer has no stages d1 and d2, and the control_start deck still set initial conditions on them, which ngspice refuses as a syntax error, so the row gave no figure at any corner in the run of 33096fb. The two conditions were removed. ``signoff sim`` of control_start then gave 0 stuck states at every corner (clear time 2.51 ns at tt, 3.21 ns at fs_hot).
 
 Pattern stops at ss_cold with the extracted array
-   In the run of 33096fb, segments 1, 3 and 4 of the pattern at ss_cold stopped with "timestep too small" at all three of the bench's maximum steps, at 413.5, 453.1 and 13.3 ns at 1 ns, at 33.3, 113.1 and 13.3 ns at 0.5 ns and at 413.3, 493.1 and 613.1 ns at 0.25 ns, each 3.1 to 3.5 ns after a clock edge and always naming xh.xbclk.net1 first. In the access run at ss_cold SAE falls about 3.3 ns after the edge, so the stops lie close to the end of sense enable, where the retimed control now ends SAE ahead of the pulse and the sense amplifier's second stage and output reset switch. Segment 4 at sf_cold stopped at 412.5 ns at 1 ns and completed at 0.5 ns. No other bench stopped. The pattern rows stand in signoff/pending with a 'tool:' reason for ss_cold, and ``make standin-pattern`` repeats the three segments at a 0.1 ns step (stand-in runs). Whether the earlier SAE fall or the heavier array makes these stops more frequent was not separated.
+   In the run of 33096fb, segments 1, 3 and 4 of the pattern at ss_cold stopped with "timestep too small" at all three of the bench's maximum steps, at 413.5, 453.1 and 13.3 ns at 1 ns, at 33.3, 113.1 and 13.3 ns at 0.5 ns and at 413.3, 493.1 and 613.1 ns at 0.25 ns, each 3.1 to 3.5 ns after a clock edge and always naming xh.xbclk.net1 first. In the access run at ss_cold SAE falls about 3.3 ns after the edge, so the stops lie close to the end of sense enable, where the retimed control now ends SAE ahead of the pulse and the sense amplifier's second stage and output reset switch. Segment 4 at sf_cold stopped at 412.5 ns at 1 ns and completed at 0.5 ns. No other bench stopped. The pattern rows stood in signoff/pending with a 'tool:' reason for ss_cold, and a stand-in rule repeated the three segments at a 0.1 ns step (stand-in runs), until the decks moved to that step (stops with the gated rail). Whether the earlier SAE fall or the heavier array makes these stops more frequent was not separated.
 
 Access segments and energy per cycle
    The access bench prints CLK to PCHB, PCHB to the far wordline and the wordline to SAE between mid-swing crossings, beside the old segments, and PCHB's level when the wordline crosses mid-swing. CLK to PCHB, PCHB to the wordline, the wordline to SAE, SAE to SO and SO to Q add up to the access time. The active bench prints the supply energy of a read and of a write cycle, each the supply voltage times the charge drawn over the 20 ns from the input change before the cycle's clock edge, averaged over the four reads and the four writes after the warm-up. Their mean over the period is the average current that the bench prints. With the circuits of 3c0466d, on 2616685, the access run at ss_cold and 105 C took 1,500 time points and 91 s of analysis and the active run at tt 2,099 points and 128 s.
@@ -727,6 +727,8 @@ VDDP above VDD at entry
 Stops with the gated rail
    In the whole run of commit 9cbaa2c, ngspice stopped with "timestep too small" far more often than before the rail was split. The shortest-cycle deck stopped at 0.2 ns at four of the five corners, and pattern segments stopped at all three of the bench's steps at every corner, mostly 1.5 to 2.7 ns after a clock edge, at the end of the access pulse. At the stop of the shortest-cycle deck at tt (12.045 ns) the timer's end stages were switching and VDDP stood at 1.199 V, so the rail was not drooping. In scratch copies of commit c2d4b06 run by signoff sim at tt, ff_hot, sf_cold and fs_hot, the deck completed at all four with VDDP tied to VDD by a 0 V source, stopped at two (tt, sf_cold) as designed, stopped at two (tt, fs_hot) with 2 pF of MIM decoupling on VDDP, and completed at all four at a 0.1 ns step. VDDP is now one more unknown that every periphery device shares, so a Newton iterate that goes wrong there takes every device with it. The decoupling did not help and is not kept. The shortest-cycle deck now steps at most 0.1 ns (109 to 127 s of analysis a run, against 85 s at 0.2 ns), and at that step it completed at all five corners.
 
+   The pattern fared worse. In signoff sim on commit 605a364 with the bench's steps set to 1, 0.25 and 0.1 ns, every segment at tt and three of four at fs_hot stopped at 1 ns and at 0.25 ns, 2.0 to 2.7 ns after a clock edge, and completed at 0.1 ns with 0 bits wrong in both modes. Run directly at 0.1 ns (signoff sim at ss_cold, ff_hot and sf_cold), all twelve segments completed with 0 bits wrong, at 811 to 830 s of CPU each. The segment decks now step at most 0.1 ns, and a segment that stops is run once more at 0.05 ns. The ss_cold rows left signoff/pending, which held them for stops at every step since the run of 33096fb, and the stand-in rule was removed.
+
 Macro benches
 -------------
 
@@ -752,7 +754,7 @@ Pattern split into segments
 
    The words of a segment are not consecutive. Segment k holds one word, its five neighbours one address bit away and two more words (0, 1, 2, 4, 8, 10, 11, 16; 3, 5, 6, 7, 12, 13, 15, 23; 9, 17, 18, 19, 24, 25, 27, 29; 14, 20, 21, 22, 26, 28, 30, 31). A segment only sees an address fault among its own words, because it starts from initial conditions and not from what another segment wrote. With blocks of eight consecutive words, A4 tied to A3 or A3 tied to A4 would map each block one to one onto another block holding the same checkerboard, and no segment would read a wrong bit. With the chosen sets, every segment reads wrong bits for each of the aliasing cases of tests/test_gen_benches.py.
 
-   ngspice stops a segment now and then with "timestep too small" (cause of the time step collapse, below). The bench then runs that segment again at a maximum step of 0.5 ns and then 0.25 ns, with the tolerances left at ngspice's defaults, and prints the step that gave each segment's figures. A run counts only if ngspice exits with 0, its log has no error, no stop and no index warning, it prints its end time at the deck's stop time before the outputs are linearized, and both counts are whole numbers. The end time and the log are checked because a stopped run still prints both counts (64 bits wrong in each mode in segment 1 at ss_cold, which stopped at 93.2 ns), and an index past the end of a short vector only draws a warning. The bench fails when a segment gives no figures at any of the three steps.
+   ngspice stops a segment now and then with "timestep too small" (cause of the time step collapse, below). The bench then runs that segment again at a maximum step of 0.05 ns, half its own 0.1 ns, with the tolerances left at ngspice's defaults, and prints the step that gave each segment's figures. A run counts only if ngspice exits with 0, its log has no error, no stop and no index warning, it prints its end time at the deck's stop time before the outputs are linearized, and both counts are whole numbers. The end time and the log are checked because a stopped run still prints both counts (64 bits wrong in each mode in segment 1 at ss_cold, which stopped at 93.2 ns), and an index past the end of a short vector only draws a warning. The bench fails when a segment gives no figures at either step.
 
 Simulation cost and convergence
 -------------------------------

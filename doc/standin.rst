@@ -3,7 +3,7 @@ Stand-in runs
 
 A macro run that ngspice ends with "timestep too small" gives no figure, and its row stays in signoff/pending with a 'tool:' reason (design notes, cause of the time step collapse). Such a run is repeated outside CI with a smaller maximum step, and the figure that the deck prints is recorded here with the commit that made it. A completed stand-in is evidence for that run on that commit only, because a stop depends on the step sequence and any change to the design moves it.
 
-`make standin-pattern` repeats the runs that stop on the current design, segments 1, 3 and 4 of the pattern at ss_cold, which stopped at all three of the pattern bench's maximum steps in the run of commit 33096fb. It writes a configuration to build/standin/ that includes signoff/igurin.toml and adds the pattern bench with the options --tmax 0.1 and --segments 1 3 4, runs it with `signoff sim` at ss_cold, and writes each segment's step and counts to build/standin/pattern.txt. The bench applies the same checks as in CI, so a segment that stops again gives no figure.
+The pattern stand-in rule (`make standin-pattern`) repeated segments 1, 3 and 4 at ss_cold, which stopped at all three of the pattern bench's steps (1, 0.5 and 0.25 ns) in the run of commit 33096fb, at a 0.1 ns step. It was removed when the pattern decks themselves moved to a 0.1 ns step (design notes, stops with the gated rail), at which each of the nineteen segments run there completed at its corner (the twentieth, segment 2 at fs_hot, had completed at 1 ns).
 
 `make standin` repeats sample 14 of the bitline differential mismatch run at ss_cold, which stopped in the run of d7b050d and completed in the runs of 2320a4f and 33096fb. It copies benches/bl_diff_mismatch.sp to build/standin/ with the `.tran` maximum step set to 0.1 ns, points the bench at the copy through the `mismatch_deck` entry of [vars] in signoff/igurin.toml, and runs it with `signoff sim` at ss_cold. The option --seed of signoff sim starts another draw (seed 14 gives samples 140001 and up), so samples 1 to 14 are all run to reach sample 14. The rule writes the dv_mv line of sample 14 to build/standin/dv_mv.txt and fails when that sample prints none. The columns are simulated from the extracted pair, as in CI. CPU is ngspice's total analysis time of the one sample.
 

@@ -15,8 +15,9 @@ INPUT_EDGE = 0.1e-9
 STROBE_BEFORE_EDGE = 1e-9
 TSTEP = 20e-12
 TMAX = 0.2e-9
-# The pattern segments keep 1 ns, because 0.2 ns costs about 60% more time points (estimated).
-PATTERN_TMAX = 1e-9
+# The pattern segments step at most 0.1 ns: with the gated rail ngspice stopped segments at 1, 0.5 and 0.25 ns
+# at every corner, and at 0.1 ns each completed, at about 1.4 times the cost of a completed 1 ns run.
+PATTERN_TMAX = 0.1e-9
 # The access deck steps at most 0.1 ns, because at 0.2 ns a far-row cell flipped with its wordline off
 # at tt and 105 C, a solver artifact that neither 0.1 ns nor 100 C shows.
 ACCESS_TMAX = 0.1e-9

@@ -90,7 +90,7 @@ def test_segment_decks_start_from_their_outputs_and_record_their_cost():
     assert list(decks) == [f"benches/pattern_{number}.sp" for number in range(1, 5)]
     second = decks["benches/pattern_2.sp"]
     assert ".ic v(q0)={0*vdd} v(q1)={1*vdd}" in second
-    assert ".tran 20p 1010.000n 0 1n" in second
+    assert ".tran 20p 1010.000n 0 0.1n" in second
     assert second.index("print end_ns") < second.index("linearize")
     assert second.rstrip().splitlines()[-3] == "rusage all"
 

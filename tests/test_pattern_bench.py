@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import command_bench  # noqa: E402
 import pattern  # noqa: E402
 
-DECK = "segment\n.tran 20p 1010.000n 0 1n\n.control\nrun\n.endc\n.end\n"
+DECK = "segment\n.tran 20p 1010.000n 0 0.1n\n.control\nrun\n.endc\n.end\n"
 
 USAGE = """Total iterations = 41234
 Accepted timepoints = 5120
@@ -49,24 +49,24 @@ class FakeNgspice:
 def test_a_finished_segment_runs_once(tmp_path):
     fake = FakeNgspice([finished(cpu=900.0, transient=850.0)])
     result = pattern.run_segment("segment_1", DECK, tmp_path, fake)
-    assert fake.steps == ["1n"]
-    assert result.tmax_ns == 1.0
+    assert fake.steps == ["0.1n"]
+    assert result.tmax_ns == 0.1
     assert result.usage["analysis_s"] == pytest.approx(900.0)
 
 
 def test_a_stopped_segment_is_run_again_at_a_smaller_step(tmp_path):
     fake = FakeNgspice([STOPPED, finished(errors=2, errors_margin=1)])
     result = pattern.run_segment("segment_1", DECK, tmp_path, fake)
-    assert fake.steps == ["1n", "0.5n"]
-    assert result.tmax_ns == 0.5
+    assert fake.steps == ["0.1n", "0.05n"]
+    assert result.tmax_ns == 0.05
     assert result.figures == {"errors": 2, "errors_margin": 1, "start_wrong": 0}
 
 
 def test_a_segment_that_stops_at_every_step_fails(tmp_path):
-    fake = FakeNgspice([STOPPED, STOPPED, STOPPED])
+    fake = FakeNgspice([STOPPED, STOPPED])
     with pytest.raises(command_bench.RunError, match="every maximum step"):
         pattern.run_segment("segment_1", DECK, tmp_path, fake)
-    assert fake.steps == ["1n", "0.5n", "0.25n"]
+    assert fake.steps == ["0.1n", "0.05n"]
 
 
 @pytest.mark.parametrize("answer", [
@@ -88,7 +88,7 @@ def test_a_missing_or_garbled_figure_is_no_result(tmp_path, answer):
 def test_a_deck_with_another_step_is_refused(tmp_path):
     fake = FakeNgspice([finished()])
     with pytest.raises(command_bench.RunError):
-        pattern.run_segment("segment_1", DECK.replace(" 1n\n", " 0.2n\n"), tmp_path, fake)
+        pattern.run_segment("segment_1", DECK.replace(" 0.1n\n", " 0.2n\n"), tmp_path, fake)
     assert fake.steps == []
 
 
@@ -109,8 +109,8 @@ def test_counts_are_summed_over_the_segments(tmp_path):
     assert "errors_margin = 5" in lines
     assert "segment_1_start_wrong = 2" in lines
     assert "start_wrong = 2" in lines
-    assert "segment_1_tmax_ns = 1" in lines
-    assert "segment_2_tmax_ns = 0.5" in lines
+    assert "segment_1_tmax_ns = 0.1" in lines
+    assert "segment_2_tmax_ns = 0.05" in lines
     assert "segment_1_start_s = 60.0" in lines
     assert "segment_1_analysis_s = 1000.0" in lines
     assert "segment_1_cpu_s = 42.0" in lines

@@ -62,7 +62,7 @@ The transistor, model and self-test figures below come from the `signoff run` of
 | Access time at typical (stretch) | at most 2.5 ns | 1.703 ns | tt, 25 C | extracted array and pair |
 | Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | | extracted array and pair |
 
-At ss_cold, segments 1, 3 and 4 of the pattern bench stopped with "timestep too small" at all three of the bench's maximum steps (1, 0.5 and 0.25 ns), each 3.1 to 3.5 ns after a clock edge, close to the fall of SAE; segment 2 completed with 0 bits wrong. With the extracted array the pattern rows at ss_cold therefore stand in signoff/pending with a 'tool:' reason, and `make standin-pattern` repeats the three segments at a 0.1 ns maximum step outside CI, where all three completed with 0 bits wrong in both modes on the decks of 33096fb (doc/standin.rst). At sf_cold segment 4 stopped at 1 ns and completed at 0.5 ns.
+At ss_cold, segments 1, 3 and 4 of the pattern bench stopped with "timestep too small" at all three of the bench's maximum steps (1, 0.5 and 0.25 ns), each 3.1 to 3.5 ns after a clock edge, close to the fall of SAE; segment 2 completed with 0 bits wrong. With the extracted array the pattern rows at ss_cold therefore stood in signoff/pending with a 'tool:' reason, and a stand-in rule repeated the three segments at a 0.1 ns maximum step outside CI, where all three completed with 0 bits wrong in both modes on the decks of 33096fb (doc/standin.rst). The segment decks now step at most 0.1 ns themselves, and those rows have left the list. At sf_cold segment 4 stopped at 1 ns and completed at 0.5 ns.
 
 A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. A stopped run gives no figure, so a row that it voids fails the run unless signoff/pending lists it with a reason that starts with 'tool:'. The two pattern rows are so listed, for ss_cold. Every mismatch sample completed in the run of 33096fb, so `make standin` (sample 14 of the mismatch run, doc/standin.rst) is kept only for a later stop.
 
@@ -90,7 +90,7 @@ The main job simulates the typical pattern run (every word written and read with
 
     make pattern
 
-The pattern bench is a command bench, benches/pattern.py. It runs four segment decks (benches/pattern_1.sp to pattern_4.sp) side by side, one single-threaded ngspice process each, and prints the bit errors summed over the segments. Each segment starts from initial conditions on every cell and latch and writes and reads back eight words. A segment that ngspice stops is run again at a maximum step of 0.5 ns and then 0.25 ns, in place of the deck's 1 ns, and the bench prints the step that gave each segment's figures. It fails when a segment stops at all three steps.
+The pattern bench is a command bench, benches/pattern.py. It runs four segment decks (benches/pattern_1.sp to pattern_4.sp) side by side, one single-threaded ngspice process each, and prints the bit errors summed over the segments. Each segment starts from initial conditions on every cell and latch and writes and reads back eight words. A segment that ngspice stops is run again at a maximum step of 0.05 ns, in place of the deck's 0.1 ns, and the bench prints the step that gave each segment's figures. It fails when a segment stops at both steps.
 
 The tests regenerate the netlists, draw the cell, the array and the column pair into build/, run the project's own tests, run `signoff run` on each configuration in signoff/ (signoff/igurin.toml for the macro, and signoff/igurin_bitcell.toml, signoff/igurin_array.toml and signoff/igurin_column_pair.toml for the drawn blocks) and print the list of open items:
 
@@ -98,7 +98,7 @@ The tests regenerate the netlists, draw the cell, the array and the column pair 
 
 The model of the read path is run at every corner by `make model`, which prints its parameters, its access time and the transistors' beside it. The march C- self-test logic is simulated by `make bist` (the self-checking testbench and the reset test in Icarus) and taken through the kit's OpenROAD flow by `make bist-flow`, which times the routed block at the slow and fast Liberty corners and works in build/bist/flow/. The datasheet's plots are redrawn from the tables in doc/plots/ by `make datasheet`. The macro decks start from operating points recorded at tt in benches/start/; after a change to a circuit, `make start` records them again and regenerates the decks, and each deck prints start_wrong, the count of state nodes that its operating point left off their intended level (design notes, solver and start of the macro decks).
 
-The cell, the array and the pair are drawn by `make layout`, and their pictures by `make doc/igurin_bitcell.png`, `make doc/igurin_array.png` and `make doc/igurin_column_pair.png`. `make parasitics` extracts the pair and the array. For the pair it prints the couplings of each data line to the bitlines that it does not select and of each bitline to the other column's bitlines, and the capacitance of the true and complement net of every differential pair, against their targets (at most 1 fF, within 3%). For the array it prints each bitline's wiring capacitance, its coupling to the neighbouring columns' bitlines over array and pair together (at most 1 fF), and each wordline's capacitance, resistance and RC. The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst. Sample 14 of the mismatch run of the bitline differential, which ngspice stopped in earlier runs, is repeated outside CI at a 0.1 ns maximum step by `make standin`, which writes the sample's dv_mv to build/standin/dv_mv.txt. The pattern segments that ngspice stops at ss_cold are repeated outside CI at a 0.1 ns maximum step by `make standin-pattern`, which runs the pattern bench through `signoff sim` and writes its counts to build/standin/pattern.txt. The attempts are listed in doc/standin.rst.
+The cell, the array and the pair are drawn by `make layout`, and their pictures by `make doc/igurin_bitcell.png`, `make doc/igurin_array.png` and `make doc/igurin_column_pair.png`. `make parasitics` extracts the pair and the array. For the pair it prints the couplings of each data line to the bitlines that it does not select and of each bitline to the other column's bitlines, and the capacitance of the true and complement net of every differential pair, against their targets (at most 1 fF, within 3%). For the array it prints each bitline's wiring capacitance, its coupling to the neighbouring columns' bitlines over array and pair together (at most 1 fF), and each wordline's capacitance, resistance and RC. The crossings of the corner ranges, which are run outside CI, are repeated by `make crossings`, which rewrites doc/crossings.rst. Sample 14 of the mismatch run of the bitline differential, which ngspice stopped in earlier runs, is repeated outside CI at a 0.1 ns maximum step by `make standin`, which writes the sample's dv_mv to build/standin/dv_mv.txt. The attempts are listed in doc/standin.rst.
 
 `signoff` is a required tool. It judges every row of the specification over the corners, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
