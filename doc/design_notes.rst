@@ -716,7 +716,7 @@ Clear of the control's pulse latch
    The clear was first a 1 um NMOS on act. In the whole run of commit 9cbaa2c control_start found one stuck state at ss_cold (act and actbi both high at the start, cleared after 5.5 ns against a window of 4.3 ns), which no earlier run had shown, since the device's drain changed how that non-latch state resolved. The clear now pulls endb low, which clears the latch through its own gates (actbi high, so act follows setb, which the blocked CE holds high). control_start then gave 0 stuck states at every corner, and the five retention benches met every row at every corner (signoff sim on commit 3bd6454). While blocked with VDDP up, the clear draws current from VDDP against the 0.6 um PMOS that drives endb, which speeds the rail's collapse after entry (0.57 V instead of 0.82 V at the end of the sleep-entry run at ss_cold). It also slows the deep standby run: at ff_hot on 3bd6454 it had not finished after 25 minutes of CPU (stopped), against about 200 s with the clear on act. A 0.3 um clear on act was tried on a scratch copy of 3bd6454: control_start 0 and deep standby 0.958 uA at ff_hot in its usual time, and sleep entry and three wake benches met at every corner, but ngspice stopped the wake from a collapsed rail with CLK high at sf_cold (7.16 ns, at the deck's 0.1 ns step). Neither clear is settled, and the deep standby run's cost with the endb clear is open.
 
 Cycle start with one guard missing
-   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear is now a 0.3 um NMOS (above), which does not hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the new clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
+   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear now acts through endb (above), which does not hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the new clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
 
 VDDP with the clock running in sleep
    The plan expected VDDP to sag about 5 mV a microsecond after the header opens. That holds with the clock stopped. With the clock and CE toggling, the periphery's clock gates draw their charge from VDDP, which falls from 1.2 V to about 0.90 V in 84 ns at tt (0.82 V at ss_cold). Blocking holds either way.
