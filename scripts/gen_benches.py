@@ -181,13 +181,13 @@ def cell_node(path, row, column, net):
     return f"{path}.xrow{row}_col{column}_{net}"
 
 
-def cell_conditions(pattern, path=MACRO + ".xarray"):
+def cell_conditions(pattern, path=MACRO + ".xarray", supply="vdd"):
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             bit = cell_value(pattern, row, column)
             true, complement = (cell_node(path, row, column, net) for net in ("q", "qb"))
-            lines.append(f".ic v({true})={{{bit}*vdd}} v({complement})={{{1 - bit}*vdd}}")
+            lines.append(f".ic v({true})={{{bit}*{supply}}} v({complement})={{{1 - bit}*{supply}}}")
     return lines
 
 

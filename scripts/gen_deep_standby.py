@@ -191,13 +191,7 @@ def load_lines(case):
 
 
 def cell_conditions(case):
-    lines = []
-    for row in range(benches.ROWS):
-        for column in range(benches.COLUMNS):
-            bit = benches.cell_value(benches.checkerboard, row, column)
-            true, complement = (benches.cell_node(f"{case.instance}.xarray", row, column, net) for net in ("q", "qb"))
-            lines.append(f".ic v({true})={{{bit}*{case.supply}}} v({complement})={{{1 - bit}*{case.supply}}}")
-    return lines
+    return benches.cell_conditions(benches.checkerboard, path=f"{case.instance}.xarray", supply=case.supply)
 
 
 def cell_levels(case):
