@@ -246,6 +246,18 @@ def plot_error_rate(figures):
     save(figure, "error_rate.png")
 
 
+def finish_current_plot(figure, axes, limit, limit_label, ylabel, title, name):
+    """Limit line, labels and legend of a current against temperature on a log scale."""
+    axes.axhline(limit, color="black", linewidth=1.0)
+    axes.text(-40, limit * 0.8, limit_label, va="top", fontsize=8)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel(ylabel)
+    axes.set_ylim(None, limit * 3)
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, name)
+
+
 def plot_standby(rows, limits):
     limit = limits["standby_current"]["max"]
     figure, axes = new_axes()
@@ -254,14 +266,8 @@ def plot_standby(rows, limits):
         temps, currents = zip(*points)
         axes.semilogy(temps, currents, STYLES[SUPPLY_V[corner]], marker="o", color=COLOURS[corner],
                       label=corner_label(corner))
-    axes.axhline(limit, color="black", linewidth=1.0)
-    axes.text(-40, limit * 0.8, f"limit {limit:.0f} uA", va="top", fontsize=8)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("standby current (uA)")
-    axes.set_ylim(None, limit * 3)
-    axes.set_title("Standby current, standby runs of 2026-12-24 (extracted pair)", fontsize=10)
-    axes.legend(fontsize=8, loc="lower right")
-    save(figure, "standby_temperature.png")
+    finish_current_plot(figure, axes, limit, f"limit {limit:.0f} uA", "standby current (uA)",
+                        "Standby current, standby runs of 2026-12-24 (extracted pair)", "standby_temperature.png")
 
 
 def plot_wake(rows):
@@ -294,20 +300,12 @@ def plot_deep_standby(rows, limit):
             temps, currents = zip(*points)
             label = corner_label(corner) if supply == "vdd" else f"{corner}, 0.80 V"
             axes.semilogy(temps, currents, style, marker="o", color=COLOURS[corner], label=label)
-    axes.axhline(limit, color="black", linewidth=1.0)
-    axes.text(-40, limit * 0.8, f"limit {limit:.1f} uA", va="top", fontsize=8)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("deep standby bound (uA)")
-    axes.set_ylim(None, limit * 3)
-    axes.set_title("Deep standby, VDDP held at 0 V, bound runs of 9cbaa2c", fontsize=10)
-    axes.legend(fontsize=8, loc="lower right")
-    save(figure, "deep_standby_temperature.png")
+    finish_current_plot(figure, axes, limit, f"limit {limit:.1f} uA", "deep standby bound (uA)",
+                        "Deep standby, VDDP held at 0 V, bound runs of 9cbaa2c", "deep_standby_temperature.png")
 
 
 def own_limit(name, path=OWN_ROWS):
-    with Path(path).open("rb") as handle:
-        specs = tomllib.load(handle)["spec"]
-    return next(spec for spec in specs if spec["name"] == name)["max"]
+    return read_limits(path)[name]["max"]
 
 
 def main():
