@@ -169,11 +169,15 @@ def harness(supply="vdd", bench_supply="vbench"):
     ]
 
 
-def sources(cycles, period=PERIOD):
+def event_sources(events):
     lines = []
-    for name, points in stimulus(cycles, period).items():
+    for name, points in events.items():
         lines += pwl_source(name, points)
     return lines
+
+
+def sources(cycles, period=PERIOD):
+    return event_sources(stimulus(cycles, period))
 
 
 def cell_node(path, row, column, net):
@@ -263,11 +267,11 @@ def start_check(pattern, output, path=MACRO):
     return lines, ["v(vdd)"] + [f"v({node})" for node in intended]
 
 
-def deck(title, body, control, tstop, save, tmax=TMAX, start=None):
+def deck(title, body, control, tstop, save, tmax=TMAX, start=None, generated=GENERATED):
     """start is (pattern, output): the deck's initial conditions and the state its start check expects."""
     if start:
         body = body + state_conditions(*start)
-    lines = [title, GENERATED] + INCLUDES + [""] + body + [""]
+    lines = [title, generated] + INCLUDES + [""] + body + [""]
     if start:
         check, nodes = start_check(*start)
         control = check + control

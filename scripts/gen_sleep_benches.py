@@ -78,13 +78,6 @@ def wake_stimulus(clock_high):
     return events
 
 
-def event_sources(events):
-    lines = []
-    for name, points in events.items():
-        lines += gen.pwl_source(name, points)
-    return lines
-
-
 def ns(time):
     return f"{time * 1e9:.3f}n"
 
@@ -135,17 +128,11 @@ def rising_edges(target, node, after, before):
     ]
 
 
-def replace_generated(text):
-    if gen.GENERATED not in text:
-        raise ValueError("the deck lacks the generated line to replace")
-    return text.replace(gen.GENERATED, GENERATED, 1)
-
-
 def entry_deck():
     cycles = entry_cycles()
     edges_after = sum(1 for index in range(len(cycles)) if gen.edge_time(index) > SLEEP_RISE)
     tstop = gen.edge_time(len(cycles) - 1) + gen.PERIOD / 2
-    body = gen.supplies() + gen.harness() + event_sources(entry_stimulus())
+    body = gen.supplies() + gen.harness() + gen.event_sources(entry_stimulus())
     control = gen.supply_level() + ["let vhalf = vdd_level / 2"] + completion(tstop)
     control.append(f"let asleep = time ge {SLEEP_RISE:g}")
     control += wordline_maximum("wl_max_v", "asleep")
@@ -158,9 +145,8 @@ def entry_deck():
     control += [f"print {name}" for name in
                 ("wl_max_v", "cycles_started", "cells_flipped", "vddp_max_v", "vddp_end_v")]
     save = ["v(vdd)", f"v({ACT})", f"v({VDDP})"] + [f"v({line})" for line in WORDLINES] + cell_save
-    text = gen.deck("igurin sleep entry testbench, clock running with CE and WE high while SLEEP is high",
-                    body, control, tstop, save, start=(PATTERN, 0x00))
-    return replace_generated(text)
+    return gen.deck("igurin sleep entry testbench, clock running with CE and WE high while SLEEP is high",
+                    body, control, tstop, save, start=(PATTERN, 0x00), generated=GENERATED)
 
 
 def rail_level(fraction, level):
@@ -241,7 +227,7 @@ def read_check():
 
 
 def wake_deck(level, clock_high):
-    body = gen.supplies() + gen.harness() + event_sources(wake_stimulus(clock_high))
+    body = gen.supplies() + gen.harness() + gen.event_sources(wake_stimulus(clock_high))
     body += sleep_state(level, clock_high)
     check, check_save = sleep_start_check(level)
     control = check + gen.supply_level() + ["let vhalf = vdd_level / 2"] + completion(WAKE_STOP)
@@ -278,8 +264,7 @@ def wake_deck(level, clock_high):
     save += [node for node in check_save if node not in save]
     clock = "high" if clock_high else "low"
     title = f"igurin wake testbench, periphery rail from {level:g} V, clock held {clock}"
-    text = gen.deck(title, body, control, WAKE_STOP, save, tmax=WAKE_TMAX)
-    return replace_generated(text)
+    return gen.deck(title, body, control, WAKE_STOP, save, tmax=WAKE_TMAX, generated=GENERATED)
 
 
 def decks(root="."):
