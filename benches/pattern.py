@@ -2,111 +2,30 @@
 """Pattern bench: the segment decks at one corner, side by side, with their bit errors summed."""
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from command_bench import (RunError, parse_figures, rooted, run_main, signoff_paths, simulate,  # noqa: E402
-                           with_includes, without_drawn)
+from command_bench import (TMAX_NS, RunError, cost_lines, rooted, run_main, run_stepped,  # noqa: E402
+                           signoff_paths, simulate, with_includes, without_drawn)
 
 SEGMENTS = sorted((ROOT / "benches").glob("pattern_[0-9]*.sp"), key=lambda path: int(path.stem.split("_")[1]))
 
-# A stop depends on the step sequence, so a stopped segment is run again with only the maximum step
-# smaller, at ngspice's default tolerances. The first entry is the deck's own step.
-TMAX_NS = (0.1, 0.05)
-
 # start_wrong counts the state nodes that the operating point left off their intended level
 COUNTS = ["errors", "errors_margin", "start_wrong"]
-TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
-FAULT = re.compile(r"^(?:error\b|.*timestep too small|warning: (?:upper|lower) limit)", re.IGNORECASE | re.MULTILINE)
-USAGE = {
-    "analysis_s": "Total analysis time (seconds)",
-    "transient_s": "Transient analysis time",
-    "points": "Accepted timepoints",
-    "rejected": "Rejected timepoints",
-    "iterations": "Total iterations",
-}
 
 
-@dataclass
-class Result:
-    tmax_ns: float
-    figures: dict
-    usage: dict
-    cpu_s: float
-
-
-def nanoseconds(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)n", text)
-    if not match:
-        raise RunError(f"time {text!r} is not in ns")
-    return float(match.group(1))
-
-
-def tran_times(deck_text):
-    """Stop time and maximum step of the deck's .tran line, in ns."""
-    match = TRAN.search(deck_text)
-    if not match:
-        raise RunError("no .tran line with a maximum step")
-    return nanoseconds(match.group(2)), nanoseconds(match.group(4))
-
-
-def with_tmax(deck_text, tmax_ns):
-    match = TRAN.search(deck_text)
-    if not match:
-        raise RunError("no .tran line with a maximum step")
-    step, stop, start, _ = match.groups()
-    return deck_text[:match.start()] + f".tran {step} {stop} {start} {tmax_ns:g}n" + deck_text[match.end():]
-
-
-def read_usage(text):
-    usage = {}
-    for key, label in USAGE.items():
-        match = re.search(rf"^{re.escape(label)}\s*=\s*(\S+)", text, re.MULTILINE)
-        if not match:
-            raise RunError(f"no '{label}' in the run's rusage")
-        usage[key] = float(match.group(1))
-    return usage
-
-
-def read_run(run, stop_ns):
-    """Error counts and cost of one finished run, or RunError for a run that stopped or is garbled."""
-    log = run.log.read_text()
-    if run.code != 0:
-        raise RunError(f"ngspice exited with {run.code}")
-    fault = FAULT.search(log)
-    if fault:
-        raise RunError(fault.group(0).strip())
-    figures = parse_figures(run.stdout, COUNTS + ["end_ns"])
-    if abs(figures.pop("end_ns") - stop_ns) > 1e-6 * stop_ns:
-        raise RunError(f"the run ended before {stop_ns:g} ns")
+def whole_counts(figures):
     for name, value in figures.items():
         if value < 0 or value != int(value):
             raise RunError(f"{name} = {value:g} is no count of bits")
-    return figures, read_usage(log)
 
 
 def run_segment(name, deck_text, folder, run=simulate, tmax_settings=TMAX_NS):
     """The segment at each maximum step in turn, until one gives its figures."""
-    stop_ns, own_tmax_ns = tran_times(deck_text)
-    if abs(own_tmax_ns - TMAX_NS[0]) > 1e-9:
-        raise RunError(f"{name} has a maximum step of {own_tmax_ns:g} ns, not {TMAX_NS[0]:g} ns")
-    reasons = []
-    for tmax_ns in tmax_settings:
-        attempt = run(f"{name}_tmax_{tmax_ns:g}ns", with_tmax(deck_text, tmax_ns), folder, folder)
-        try:
-            figures, usage = read_run(attempt, stop_ns)
-        except RunError as error:
-            reasons.append(f"{tmax_ns:g} ns: {error}")
-            print(f"{name} at a {tmax_ns:g} ns maximum step gave no figures ({error}), see {attempt.log}",
-                  file=sys.stderr)
-            continue
-        return Result(tmax_ns, figures, usage, attempt.cpu_s)
-    raise RunError(f"{name} stopped at every maximum step ({'; '.join(reasons)})")
+    return run_stepped(name, deck_text, folder, COUNTS, whole_counts, run, tmax_settings)
 
 
 def segment_texts(header, netlist):
@@ -134,15 +53,7 @@ def run_segments(texts, folder, run=simulate, tmax_settings=TMAX_NS):
 def summary(results):
     lines = []
     for name, result in results.items():
-        usage = result.usage
-        lines += [
-            f"{name}_tmax_ns = {result.tmax_ns:g}",
-            f"{name}_cpu_s = {result.cpu_s:.1f}",
-            f"{name}_analysis_s = {usage['analysis_s']:.1f}",
-            f"{name}_start_s = {usage['analysis_s'] - usage['transient_s']:.1f}",
-            f"{name}_points = {usage['points']:.0f}",
-            f"{name}_rejected = {usage['rejected']:.0f}",
-            f"{name}_iterations = {usage['iterations']:.0f}",
+        lines += cost_lines(result, f"{name}_") + [
             f"{name}_errors = {result.figures['errors']:.0f}",
             f"{name}_errors_margin = {result.figures['errors_margin']:.0f}",
             f"{name}_start_wrong = {result.figures['start_wrong']:.0f}",

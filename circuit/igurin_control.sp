@@ -28,9 +28,10 @@ xan1 act setb as1 VSS sg13_lv_nmos w=1.0u l=0.13u
 xan2 as1 actbi VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 * held clear while the periphery wakes, since act powers up at random and a full pulse then would open a row
 * onto bitlines still near their sleep level
-* endb low clears the latch through its own gates; on act itself the clear fought the set pmos and, idle,
-* changed which power-up state of the latch cleared within one pulse
-xacl endb CLEAR VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* on act, where nothing pulls up while CE is blocked, so it draws no current once act is low; minimum width,
+* since at 1 um its drain changed which power-up state of the idle latch cleared within one pulse, and on endb
+* it fought the endb inverter's pmos and drained VDDP
+xacl act CLEAR VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 xbp1 actbi act VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xbp2 actbi endb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xbn1 actbi act bs1 VSS sg13_lv_nmos w=0.60u l=0.13u

@@ -738,7 +738,8 @@ def inverted_case_cycles():
 def inverted_case_deck():
     cycles = inverted_case_cycles()
     title = "igurin error count case, every expectation inverted"
-    return pattern_deck(cycles, invert=True, title=title)
+    # at the pattern decks' step, since ngspice stopped the case at 12 ns at tt at 0.2 ns with the gated rail
+    return pattern_deck(cycles, invert=True, title=title, tmax=PATTERN_TMAX)
 
 
 SHORTEST_PERIOD = 6e-9

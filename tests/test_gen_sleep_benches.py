@@ -74,7 +74,11 @@ def test_every_row_names_a_printed_figure_of_its_deck():
     assert len(rows) == 3 + 4 * len(gen.wake_names()) + len(decks)
     for row in rows:
         bench, figure = row["figure"].split(".")
-        assert benches[bench]["deck"] == f"benches/{bench}.sp"
+        # the wake decks run through the stepped bench, which repeats a stopped run at a smaller step
+        if bench.startswith("wake"):
+            assert benches[bench]["command"] == f"python3 benches/stepped.py benches/{bench}.sp"
+        else:
+            assert benches[bench]["deck"] == f"benches/{bench}.sp"
         assert f"print {figure}" in control(decks[bench]), row["name"]
         assert "corners" not in row
     for name in decks:
