@@ -120,7 +120,7 @@ SLEEP may rise only while the macro is idle, with CE low at the last rising edge
      - 1.5 uA
      - 0.958 uA at ff_hot, 1.32 V and 105 C, after VDDP has settled
 
-The figures above are from the whole run of commit 9cbaa2c, with the array and the column pairs extracted and every other block from its schematic, except deep standby, which that run did not measure (its deck had a nodeset error) and which comes from ``signoff sim signoff/igurin.toml deep_standby --corner ff_hot`` on commit a204269. The control's clear was moved after that run (design notes). The five retention testbenches were then run again at every corner by signoff sim on commit 3bd6454, and every row was met (t_wake at most 9.29 ns, wordlines at most 6.1 mV, 0 bits wrong). The highest wordline voltage during entry, sleep and wake was at most 5.7 mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is at most 0.975 uA at the corners' supplies (ff_hot) and at most 0.702 uA with VDD at 0.8 V, and at tt it is 6.8 nA at 1.2 V and 2.8 nA at 0.8 V. The split at ff_hot is given below.
+The figures above are from the whole run of commit 9cbaa2c, with the array and the column pairs extracted and every other block from its schematic, except deep standby, which that run did not measure (its deck had a nodeset error) and which comes from ``signoff sim signoff/igurin.toml deep_standby --corner ff_hot`` on commit a204269. The control's clear was changed after that run (design notes). The five retention testbenches were then run again at every corner by signoff sim on commit 785e2f3, and every row was met (t_wake at most 9.31 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V, 0 bits wrong; the wake from 0 V with CLK high at sf_cold gave its figures at the wake bench's 0.05 ns retry, after ngspice stopped it at 0.1 ns), and deep standby at ff_hot was again 0.958 uA. The highest wordline voltage during entry, sleep and wake was at most 5.7 mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is at most 0.975 uA at the corners' supplies (ff_hot) and at most 0.702 uA with VDD at 0.8 V, and at tt it is 6.8 nA at 1.2 V and 2.8 nA at 0.8 V. The split at ff_hot is given below.
 
 .. list-table::
    :header-rows: 1

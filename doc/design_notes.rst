@@ -713,10 +713,14 @@ Leakage of the always-on domain
    The deep standby bench splits the same current by supply in a run of 6 us at ff_hot (commit 1d4d592): 0.958 uA in all, of which the array draws 0.862, the header with its driver 0.050, blocking 0.042, the SLEEP buffer 0.003 and the detector 0.001 uA. The Q isolation has no supply of its own, since it is eight NMOS pull-downs; their gate leakage falls on the block signal's driver. The release delay's long NMOS and the header driver's pull-down are the first to change if the margin is ever needed.
 
 Clear of the control's pulse latch
-   The clear was first a 1 um NMOS on act. In the whole run of commit 9cbaa2c control_start found one stuck state at ss_cold (act and actbi both high at the start, cleared after 5.5 ns against a window of 4.3 ns), which no earlier run had shown, since the device's drain changed how that non-latch state resolved. The clear now pulls endb low, which clears the latch through its own gates (actbi high, so act follows setb, which the blocked CE holds high). control_start then gave 0 stuck states at every corner, and the five retention benches met every row at every corner (signoff sim on commit 3bd6454). While blocked with VDDP up, the clear draws current from VDDP against the 0.6 um PMOS that drives endb, which speeds the rail's collapse after entry (0.57 V instead of 0.82 V at the end of the sleep-entry run at ss_cold). It also slows the deep standby run: at ff_hot on 3bd6454 it had not finished after 25 minutes of CPU (stopped), against about 200 s with the clear on act. A 0.3 um clear on act was tried on a scratch copy of 3bd6454: control_start 0 and deep standby 0.958 uA at ff_hot in its usual time, and sleep entry and three wake benches met at every corner, but ngspice stopped the wake from a collapsed rail with CLK high at sf_cold (7.16 ns, at the deck's 0.1 ns step). Neither clear is settled, and the deep standby run's cost with the endb clear is open.
+   The clear was first a 1 um NMOS on act. In the whole run of commit 9cbaa2c control_start found one stuck state at ss_cold (act and actbi both high at the start, cleared after 5.5 ns against a window of 4.3 ns), which no earlier run had shown, since the device's drain changed how that non-latch state resolved. The clear then pulled endb low, which clears the latch through its own gates (actbi high, so act follows setb, which the blocked CE holds high); control_start gave 0 stuck states at every corner. But while blocked with VDDP up, that clear is a fight: it draws current from VDDP against the 0.6 um PMOS that drives endb. The rail collapsed after entry much faster (0.286 V against 1.180 V at 300 ns after SLEEP rises at ff_hot, in a 300 ns copy of the deep standby deck on commit 71aa5b1), and through that collapse ngspice needed 14 Newton iterations a time point against 3 (270 s for the 300 ns against 50 s); the whole 6 us deep standby run at ff_hot had not finished after 25 minutes of CPU and was stopped, against about 200 s with the clear on act.
+
+   The clear is now a 0.3 um NMOS on act. Once act is low nothing pulls it up while CE is blocked (setb and actbi are both high), so it draws no current in sleep or while the periphery wakes; it is 0.3 um wide, against the 1 um that upset control_start. In signoff sim on commit 785e2f3, control_start gave 0 stuck states at every corner (cleared within 1.84 to 4.01 ns), deep standby at ff_hot 0.958 uA in 163 s of analysis, sleep entry met every row at every corner, and the four wake benches met every row at every corner (t_wake at most 9.31 ns at ss_cold, bitlines at release at least 1.079 V). ngspice stopped the wake from a collapsed rail with CLK high at sf_cold at 7.16 ns at the deck's 0.1 ns step, 0.45 ns before the block signal falls; the wake decks now run through the stepped bench, which repeats a stopped run once at 0.05 ns and prints the step that gave the figures, and that run completed at 0.05 ns (t_wake 7.61 ns, 0 bits wrong). The planted fault (release before the header) was still caught on a patched copy: bitlines at 0.662 V at ss_cold against 1.0 V. At tt the four pattern segments completed at 0.1 ns with 0 bits wrong in both modes (816 to 828 s of CPU each) and the shortest-cycle deck with 0, and the access run at ss_cold gave 2.891 ns at 105 C (signoff sim, same commit).
+
+   The error count's own case deck (every expectation inverted, run at tt by the tests) stopped at 12.04 ns at its 0.2 ns step with this clear; at 0.1 ns, the pattern decks' step, it completed with every read bit counted (8 and 8), and it now steps at 0.1 ns like them.
 
 Cycle start with one guard missing
-   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear now acts through endb (above), which does not hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the new clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
+   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear is now a 0.3 um NMOS on act (above), which is not sized to hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the clear through endb or on the 0.3 um clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
 
 VDDP with the clock running in sleep
    The plan expected VDDP to sag about 5 mV a microsecond after the header opens. That holds with the clock stopped. With the clock and CE toggling, the periphery's clock gates draw their charge from VDDP, which falls from 1.2 V to about 0.90 V in 84 ns at tt (0.82 V at ss_cold). Blocking holds either way.

@@ -193,7 +193,7 @@ The plan was reviewed before design by reviewers who read only the specification
      - As VDDP returns, the ACT latch or the CE and WE latches may power up set, and a wordline that rises onto bitlines near their sleep level writes every cell of its row.
      - Reset-dominant wake: ACT cleared, WLEN and WEN low and precharge on until the main header has closed plus a delay, clamps released only then; the output latches are cleared until the first read.
      - four wake benches, VDDP from 0 V and 0.5 V with CLK high and low, reads of words 31 and 29 at 20 ns and every cell probed (rows wake_*_bits, wake_*_wordline, wake_*_bitlines, wake_*_time); fault release_before_header
-     - met in the whole run of 9cbaa2c: 0 bits wrong in the four wake benches at every corner, wordlines at most 5.7 mV, bitlines at release at least 1.079 V; the fault was caught (bitlines at 0.659 V at ss_cold); after the clear moved to endb, the five retention benches met every row at every corner again (signoff sim on 3bd6454, wordlines at most 6.1 mV) and the fault was still caught (0.522 V)
+     - met in the whole run of 9cbaa2c: 0 bits wrong in the four wake benches at every corner, wordlines at most 5.7 mV, bitlines at release at least 1.079 V; the fault was caught (bitlines at 0.659 V at ss_cold); after the clear moved to endb, the five retention benches met every row at every corner again (signoff sim on 3bd6454, wordlines at most 6.1 mV) and the fault was still caught (0.522 V); with the clear a 0.3 um NMOS on act, they met every row at every corner (signoff sim on 785e2f3, t_wake at most 9.31 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V) and the fault was still caught (0.662 V at ss_cold)
    * - H3
      - high
      - The header cannot meet leakage, drop and inrush together without a decision; a thin-oxide header small enough for the leakage drops 80 mV or more at the SAE edge.

@@ -92,6 +92,8 @@ The main job simulates the typical pattern run (every word written and read with
 
 The pattern bench is a command bench, benches/pattern.py. It runs four segment decks (benches/pattern_1.sp to pattern_4.sp) side by side, one single-threaded ngspice process each, and prints the bit errors summed over the segments. Each segment starts from initial conditions on every cell and latch and writes and reads back eight words. A segment that ngspice stops is run again at a maximum step of 0.05 ns, in place of the deck's 0.1 ns, and the bench prints the step that gave each segment's figures. It fails when a segment stops at both steps.
 
+The four wake decks run the same way through benches/stepped.py, one deck a bench: a deck that ngspice stops at its 0.1 ns step is run once more at 0.05 ns, and the bench prints the deck's figures with the step that gave them (tmax_ns). The retry itself is in scripts/command_bench.py, which both benches use.
+
 The tests regenerate the netlists, draw the cell, the array and the column pair into build/, run the project's own tests, run `signoff run` on each configuration in signoff/ (signoff/igurin.toml for the macro, and signoff/igurin_bitcell.toml, signoff/igurin_array.toml and signoff/igurin_column_pair.toml for the drawn blocks) and print the list of open items:
 
     make test
