@@ -715,7 +715,7 @@ Leakage of the always-on domain
 Clear of the control's pulse latch
    The clear was first a 1 um NMOS on act. In the whole run of commit 9cbaa2c control_start found one stuck state at ss_cold (act and actbi both high at the start, cleared after 5.5 ns against a window of 4.3 ns), which no earlier run had shown, since the device's drain changed how that non-latch state resolved. The clear then pulled endb low, which clears the latch through its own gates (actbi high, so act follows setb, which the blocked CE holds high); control_start gave 0 stuck states at every corner. But while blocked with VDDP up, that clear is a fight: it draws current from VDDP against the 0.6 um PMOS that drives endb. The rail collapsed after entry much faster (0.286 V against 1.180 V at 300 ns after SLEEP rises at ff_hot, in a 300 ns copy of the deep standby deck on commit 71aa5b1), and through that collapse ngspice needed 14 Newton iterations a time point against 3 (270 s for the 300 ns against 50 s); the whole 6 us deep standby run at ff_hot had not finished after 25 minutes of CPU and was stopped, against about 200 s with the clear on act.
 
-   The clear is now a 0.3 um NMOS on act. Once act is low nothing pulls it up while CE is blocked (setb and actbi are both high), so it draws no current in sleep or while the periphery wakes; it is 0.3 um wide, against the 1 um that upset control_start. In signoff sim on commit 785e2f3, control_start gave 0 stuck states at every corner (cleared within 1.84 to 4.01 ns), deep standby at ff_hot 0.958 uA in 163 s of analysis, sleep entry met every row at every corner, and the four wake benches met every row at every corner (t_wake at most 9.31 ns at ss_cold, bitlines at release at least 1.079 V). ngspice stopped the wake from a collapsed rail with CLK high at sf_cold at 7.16 ns at the deck's 0.1 ns step, 0.45 ns before the block signal falls; the wake decks now run through the stepped bench, which repeats a stopped run once at 0.05 ns and prints the step that gave the figures, and that run completed at 0.05 ns (t_wake 7.61 ns, 0 bits wrong). The planted fault (release before the header) was still caught on a patched copy: bitlines at 0.662 V at ss_cold against 1.0 V. At tt the four pattern segments completed at 0.1 ns with 0 bits wrong in both modes (816 to 828 s of CPU each) and the shortest-cycle deck with 0, and the access run at ss_cold gave 2.891 ns at 105 C (signoff sim, same commit).
+   The clear is now a 0.3 um NMOS on act. Once act is low nothing pulls it up while CE is blocked (setb and actbi are both high), so it draws no current in sleep or while the periphery wakes; it is 0.3 um wide, against the 1 um that upset control_start. In signoff sim on commit 785e2f3, control_start gave 0 stuck states at every corner (cleared within 1.84 to 4.01 ns), deep standby at ff_hot 0.958 uA in 163 s of analysis, sleep entry met every row at every corner, and the four wake benches met every row at every corner (t_wake at most 9.31 ns at ss_cold, bitlines at release at least 1.079 V). ngspice stopped the wake from a collapsed rail with CLK high at sf_cold at 7.16 ns at the deck's 0.1 ns step, 0.45 ns before the block signal falls; the wake decks now run through the stepped bench, which repeats a stopped run once at 0.05 ns and prints the step that gave the figures, and that run completed at 0.05 ns (t_wake 7.61 ns, 0 bits wrong). The planted fault (release before the header) was still caught on a patched copy: bitlines at 0.662 V at ss_cold against 1.0 V. At tt the four pattern segments completed at 0.1 ns with 0 bits wrong in both modes (816 to 828 s of CPU each) and the shortest-cycle deck with 0, and the access run at ss_cold gave 2.891 ns at 105 C (signoff sim, same commit). In signoff sim on commit 32ac47a at the other four corners, the segments completed at 0.1 ns with 0 bits wrong at ss_cold, sf_cold and fs_hot; at ff_hot all four stopped at 0.1 ns 1.51 ns after a clock edge, at the end of the access pulse (451.5 ns in three, 371.5 ns in one), and completed at the 0.05 ns retry with 0 bits wrong in both modes, at 1,156 to 1,165 s of analysis each besides 318 to 388 s for the stopped attempt. The shortest-cycle deck completed with 0 bits wrong at every corner.
 
    The error count's own case deck (every expectation inverted, run at tt by the tests) stopped at 12.04 ns at its 0.2 ns step with this clear; at 0.1 ns, the pattern decks' step, it completed with every read bit counted (8 and 8), and it now steps at 0.1 ns like them.
 
