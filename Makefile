@@ -34,12 +34,12 @@ $(SLEEP_DECKS) &: scripts/gen_sleep_benches.py scripts/gen_benches.py
 	$(PYTHON) scripts/gen_sleep_benches.py
 
 $(DEEP_DECKS) &: scripts/gen_deep_standby.py scripts/gen_benches.py \
-		circuit/igurin_sram32x8.sp benches/start/standby.txt
+		circuit/igurin_sram32x8.sp benches/start/standby.txt benches/start/deep_standby_bound.txt
 	$(PYTHON) scripts/gen_deep_standby.py
 
 # start states of the macro decks, recorded from their operating points at tt, outside CI
 START_DECKS := pattern_1 pattern_2 pattern_3 pattern_4 access bl_diff bl_diff_mismatch active standby retention cycle_6ns \
-	sleep_entry wake_0v_clk_high wake_0v_clk_low wake_0v5_clk_high wake_0v5_clk_low
+	sleep_entry wake_0v_clk_high wake_0v_clk_low wake_0v5_clk_high wake_0v5_clk_low deep_standby_bound
 
 start: netlists layout
 	$(PYTHON) scripts/record_start.py $(START_DECKS)

@@ -336,7 +336,22 @@ def bound_case_lines(case, ports):
     return body, control, saves(case) + [f"v({case.net('vdd')})"] + nodes
 
 
-def bound_deck(text):
+def bound_nodesets(root="."):
+    """Every node that the deck's recorded operating point puts at 0 V, the unpowered periphery's among
+    them, set there; the cells have their initial conditions, and nodes above 0 V are left to the
+    supplies that drive them, since the recorded fractions are of one supply and the deck has two."""
+    path = Path(root) / benches.START / "deep_standby_bound.txt"
+    if not path.exists():
+        return []
+    start = record_start.read_start(path.read_text())
+    settings = [f"v({node})=0" for node, fraction in start.items() if fraction == 0 and ".xarray." not in node]
+    lines = [f"* nodes at 0 V in the start state recorded in {benches.START.as_posix()}/deep_standby_bound.txt"]
+    for first in range(0, len(settings), 4):
+        lines.append(".nodeset " + " ".join(settings[first:first + 4]))
+    return lines
+
+
+def bound_deck(text, root="."):
     """Sleep held with VDDP at 0 V, so the header leaks with its whole drain voltage, at the corner's
     supply and at the retention supply."""
     ports, _, groups = split_variant(text)
@@ -346,6 +361,9 @@ def bound_deck(text):
         body += case_body + [""]
         control += case_control
         save += case_save
+    # with VDDP at 0 V the periphery's nodes hang on leakage alone, which at ss_cold and -40 C left the
+    # operating point singular from a plain start (gmin and source stepping failed on commit db7b365)
+    body += bound_nodesets(root) + [""]
     analysis = f".tran {BOUND_TSTEP * 1e12:g}p {BOUND_STOP * 1e9:g}n 0 {BOUND_TMAX * 1e12:g}p"
     # Newton from the plain start failed on the unpowered periphery at every corner before gmin stepping
     # took over, so gmin stepping starts at once; the figures at tt are the same to the last digit
@@ -358,7 +376,7 @@ def decks(root="."):
     variant = variant_lines(text)
     return {
         "benches/deep_standby.sp": insert_variant(deep_standby_deck(text, root), variant),
-        "benches/deep_standby_bound.sp": insert_variant(bound_deck(text), variant),
+        "benches/deep_standby_bound.sp": insert_variant(bound_deck(text, root), variant),
     }
 
 

@@ -121,3 +121,26 @@ def test_deep_standby_enters_sleep_from_standby_and_measures_at_the_end():
     assert min(begin for begin, _ in windows) > max(gen.VDDP_SAMPLES)
     assert "vsleep sleep 0 pwl(0 0 20n 0 20.1n {vdd})" in text.splitlines()
     assert {"start_wrong", "end_wrong", "idd_drift_pct", "vddp_drift_mv"} <= set(printed(text))
+
+
+def test_bound_deck_sets_the_recorded_0_v_nodes_and_no_other(tmp_path):
+    start = tmp_path / "benches" / "start"
+    start.mkdir(parents=True)
+    (start / "deep_standby_bound.txt").write_text(
+        "# a recorded start\nxdut.pchb 0\nxdut_retain.xctl.act 0\nxdut.block 1\nxdut_retain.block 0.6667\n"
+        "xdut.xarray.xrow0_col0_qb 0\nq0 0\n")
+    lines = gen.bound_nodesets(tmp_path)
+    settings = " ".join(line for line in lines if line.startswith(".nodeset"))
+    assert re.findall(r"v\((\S+?)\)=(\S+)", settings) == [("xdut.pchb", "0"), ("xdut_retain.xctl.act", "0"),
+                                                            ("q0", "0")]
+
+
+def test_bound_deck_without_a_recorded_start_has_no_nodesets(tmp_path):
+    assert gen.bound_nodesets(tmp_path) == []
+    assert ".nodeset" not in gen.bound_deck(MACRO_TEXT, tmp_path)
+
+
+def test_committed_bound_deck_sets_the_periphery_of_both_instances():
+    text = (ROOT / "benches" / "deep_standby_bound.sp").read_text()
+    assert "v(xdut.xctl.act)=0" in text and "v(xdut_retain.xctl.act)=0" in text
+    assert not re.search(r"^\.nodeset .*xarray", text, re.MULTILINE)
