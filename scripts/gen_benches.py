@@ -371,12 +371,16 @@ def pattern_deck(cycles, invert=False, title="igurin pattern testbench", period=
     return deck(title, body, control, stop_time(cycles, period), save, tmax, start)
 
 
-def segment_deck(number, cycles, output):
-    # the end time is printed before linearize, since an index past a short run only warns
-    title = f"igurin pattern testbench, segment {number} of {len(segment_words())}"
-    text = pattern_deck(cycles, title=title, tmax=PATTERN_TMAX, output=output)
+def with_end_time(text):
+    """The deck printing the time of its last point, by which a command bench tells a stopped run;
+    it is printed before linearize, since an index past a short run only warns."""
     end = ["let end_ns = time[length(time) - 1] * 1e9", "print end_ns"]
     return text.replace("\nrun\n", "\nrun\n" + "\n".join(end) + "\n", 1)
+
+
+def segment_deck(number, cycles, output):
+    title = f"igurin pattern testbench, segment {number} of {len(segment_words())}"
+    return with_end_time(pattern_deck(cycles, title=title, tmax=PATTERN_TMAX, output=output))
 
 
 def segment_decks():
@@ -460,8 +464,8 @@ def access_deck():
     save = ["v(vdd)", "v(xh.clk)", f"v({ACT})", f"v({PCHB})", f"v({wordline(FAR_WORD)})", f"v({SAE})"]
     save += [f"v(q{bit})" for bit in range(BITS)]
     save += [f"v({MACRO}.so{bit})" for bit in range(BITS)] + [f"v({MACRO}.sob{bit})" for bit in range(BITS)]
-    return deck("igurin access testbench", body, control, stop_time(cycles), save, ACCESS_TMAX,
-                start=(checkerboard, 0x00))
+    return with_end_time(deck("igurin access testbench", body, control, stop_time(cycles), save, ACCESS_TMAX,
+                              start=(checkerboard, 0x00)))
 
 
 def minimum(target, names):
