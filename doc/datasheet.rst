@@ -106,21 +106,21 @@ SLEEP may rise only while the macro is idle, with CE low at the last rising edge
    * - SLEEP rising after the last CLK edge with CE high
      - 5 ns
      -
-     - the sleep-entry testbench raises SLEEP 6 ns after an idle edge and then runs four write cycles with CE and WE high: no access pulse started, no wordline rose above 2.4 mV and no cell changed, at every corner
+     - the sleep-entry testbench raises SLEEP 6 ns after an idle edge and then runs four write cycles with CE and WE high: no access pulse started, no wordline rose above 2.5 mV and no cell changed, at every corner
    * - t_wake, SLEEP falling to the first CLK edge with CE high
      - 20 ns
      -
-     - 9.33 ns worst, from VDDP collapsed to 0 V at ss_cold with CLK high (7.76 ns worst from 0.5 V), with reads of words 31 and 29 at 20 ns and every cell probed correct at every corner
+     - 9.31 ns worst, from VDDP collapsed to 0 V at ss_cold with CLK high (7.75 ns worst from 0.5 V), with reads of words 31 and 29 at 20 ns and every cell probed correct at every corner
    * - Peak VDD current during wake
      -
      -
-     - 3.20 mA worst, at tt from VDDP at 0 V (reported, no limit)
+     - 3.23 mA worst, at tt from VDDP at 0 V (reported, no limit)
    * - Deep standby current
      -
      - 1.5 uA
      - 0.958 uA at ff_hot, 1.32 V and 105 C, after VDDP has settled
 
-The figures above are from the whole run of commit 9cbaa2c, with the array and the column pairs extracted and every other block from its schematic, except deep standby, which that run did not measure (its deck had a nodeset error) and which comes from ``signoff sim signoff/igurin.toml deep_standby --corner ff_hot`` on commit a204269. The control's clear was changed after that run (design notes). The five retention testbenches were then run again at every corner by signoff sim on commit 785e2f3, and every row was met (t_wake at most 9.31 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V, 0 bits wrong; the wake from 0 V with CLK high at sf_cold gave its figures at the wake bench's 0.05 ns retry, after ngspice stopped it at 0.1 ns), and deep standby at ff_hot was again 0.958 uA. The highest wordline voltage during entry, sleep and wake was at most 5.7 mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is at most 0.975 uA at the corners' supplies (ff_hot) and at most 0.702 uA with VDD at 0.8 V, and at tt it is 6.8 nA at 1.2 V and 2.8 nA at 0.8 V. The split at ff_hot is given below.
+The figures above are from the whole run of commit db7b365, with the array and the column pairs extracted and every other block from its schematic. The wake from 0 V with CLK high at sf_cold gave its figures at the wake bench's 0.05 ns retry, after ngspice stopped it at its 0.1 ns step (design notes, stops with the gated rail). That run did not measure the deep standby bound at ss_cold, whose operating point failed; the bound figures of this paragraph come from ``signoff sim signoff/igurin.toml deep_standby_bound`` at every corner on commit 130cf98, which sets the unpowered periphery's nodes at 0 V, and at the four other corners they equal that run's. The highest wordline voltage during entry, sleep and wake was at most 5.7 mV at every corner, against the 50 mV that the design holds itself to. At ff_hot VDDP collapses within about 3 us, and deep standby was taken from a 6 us run. At the other corners VDDP would take far longer, so the current is bounded from a run with VDDP held at 0 V, where the header leaks with its whole drain voltage. That bound is at most 0.975 uA at the corners' supplies (ff_hot) and at most 0.702 uA with VDD at 0.8 V, and at tt it is 6.8 nA at 1.2 V and 2.8 nA at 0.8 V. The split at ff_hot is given below.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The figures above are from the whole run of commit 9cbaa2c, with the array and t
    * - Total
      - 0.958
 
-In normal operation the header drops VDDP by about 30 mV at ss_cold while the sense amplifiers are on, which adds about 0.12 ns to the access time (2.897 ns at ss_cold and 105 C in the run of 9cbaa2c, against the 2.778 ns of Results, whose run predates the header).
+In normal operation the header drops VDDP by about 30 mV at ss_cold while the sense amplifiers are on, which adds about 0.12 ns to the access time (2.891 ns at ss_cold and 105 C in the run of db7b365, against the 2.778 ns of Results, whose run predates the header).
 
 Results
 -------

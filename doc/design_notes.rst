@@ -719,6 +719,9 @@ Clear of the control's pulse latch
 
    The error count's own case deck (every expectation inverted, run at tt by the tests) stopped at 12.04 ns at its 0.2 ns step with this clear; at 0.1 ns, the pattern decks' step, it completed with every read bit counted (8 and 8), and it now steps at 0.1 ns like them.
 
+Operating point of the deep standby bound at ss_cold
+   In the whole run of commit db7b365 the bound deck's operating point failed at ss_cold: dynamic gmin stepping, true gmin stepping (a singular matrix at the gate of an input latch's output inverter, whose net only off devices touch) and source stepping all failed, after about 11 minutes. With VDDP held at 0 V every periphery node hangs on the leakage of off devices alone, which at the slow corner and -40 C is so small that the matrix is nearly singular; at the other corners, and at ss_cold on 9cbaa2c with the first clear, dynamic gmin stepping had found the same state. The state is known: every node on VDDP is at 0 V. The deck now sets by nodeset every node that its own operating point, recorded at tt (benches/start/deep_standby_bound.txt, make start), puts at 0 V, the cells apart, which have their initial conditions. Nodes above 0 V are left to the supplies that drive them, since the recorded fractions are of one supply and the deck runs two. With them dynamic gmin stepping completed at all five corners (signoff sim on commit 130cf98), ss_cold in 135 s of analysis, and the bound gave the same figures as before: 0.975 uA at ff_hot, 0.702 uA at the retention supply, 6.8 nA at tt.
+
 Cycle start with one guard missing
    A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear is now a 0.3 um NMOS on act (above), which is not sized to hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the clear through endb or on the 0.3 um clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
 
@@ -732,6 +735,8 @@ Stops with the gated rail
    In the whole run of commit 9cbaa2c, ngspice stopped with "timestep too small" far more often than before the rail was split. The shortest-cycle deck stopped at 0.2 ns at four of the five corners, and pattern segments stopped at all three of the bench's steps at every corner, mostly 1.5 to 2.7 ns after a clock edge, at the end of the access pulse. At the stop of the shortest-cycle deck at tt (12.045 ns) the timer's end stages were switching and VDDP stood at 1.199 V, so the rail was not drooping. In scratch copies of commit c2d4b06 run by signoff sim at tt, ff_hot, sf_cold and fs_hot, the deck completed at all four with VDDP tied to VDD by a 0 V source, stopped at two (tt, sf_cold) as designed, stopped at two (tt, fs_hot) with 2 pF of MIM decoupling on VDDP, and completed at all four at a 0.1 ns step. VDDP is now one more unknown that every periphery device shares, so a Newton iterate that goes wrong there takes every device with it. The decoupling did not help and is not kept. The shortest-cycle deck now steps at most 0.1 ns (109 to 127 s of analysis a run, against 85 s at 0.2 ns), and at that step it completed at all five corners.
 
    The pattern fared worse. In signoff sim on commit 605a364 with the bench's steps set to 1, 0.25 and 0.1 ns, every segment at tt and three of four at fs_hot stopped at 1 ns and at 0.25 ns, 2.0 to 2.7 ns after a clock edge, and completed at 0.1 ns with 0 bits wrong in both modes. Run directly at 0.1 ns (signoff sim at ss_cold, ff_hot and sf_cold), all twelve segments completed with 0 bits wrong, at 811 to 830 s of CPU each. The segment decks now step at most 0.1 ns, and a segment that stops is run once more at 0.05 ns. The ss_cold rows left signoff/pending, which held them for stops at every step since the run of 33096fb, and the stand-in rule was removed.
+
+   In the whole run of commit db7b365 (clear on act, wake decks through the stepped bench), the retries were used three ways. The pattern segments at ff_hot all stopped at 0.1 ns at the end of an access pulse and completed at 0.05 ns with 0 bits wrong (1,255 to 1,268 s of CPU each for the 0.05 ns run; the bench does not print the CPU of the stopped attempt); the other sixteen completed at 0.1 ns. The wake from 0 V with CLK high at sf_cold stopped at 0.1 ns and completed at 0.05 ns (t_wake 7.608 ns). The access deck, then a plain deck, stopped at ff_hot and -40 C at 51.43 ns, 1.43 ns after a clock edge, again at the end of the access pulse, and that row went unmeasured. Run again at 0.05 ns by signoff sim, it completed (1.152 ns). The access deck now runs through the stepped bench too; at tt (-40 and 25 C) and at ff_hot 25 C it gave the same access times as the whole run to the last digit, at 0.1 ns (signoff sim on commit 130cf98 with the change). Every stop of these runs fell at the end of an access pulse at ff_hot, when the pulse latch and the timer switch, or, in the wake, half a nanosecond before the block signal's release. The other plain macro decks (bl_diff, active, retention, hold, cycle_6ns, sleep entry, deep standby) completed in that run, but nothing makes a stop impossible in them either.
 
 Macro benches
 -------------
@@ -1248,4 +1253,7 @@ Whole run of commit 2320a4f
    The aim of 18,000 s of CPU for the whole run is missed by the amount above. The pattern, 20 segments of about 2,700 PSP transistors over 1.01 us each, is more than half of it, with about 5.8 time points and 6 Newton iterations a nanosecond of each segment, a quarter of the attempted time points rejected. The start states, KLU, the shorter mismatch deck and the shorter bisection cut the other benches (cost tables in the notes above); cutting the pattern's own time points is left open.
 
    The figures of the changed benches in this run against the README's figures of d7b050d: worst access time per corner 1.947, 2.975, 1.385, 2.334 and 2.412 ns against 1.94, 2.96, 1.38, 2.33 and 2.41 ns (tt, ss_cold, ff_hot, sf_cold, fs_hot); margin-mode differential at ss_cold 146.3 and 130.7 mV against 144.8 and 129.4 mV, normal-mode 283.3 and 280.6 mV against 284.0 and 280.7 mV (-40 and 105 C); margin ratio 0.692 to 0.712 against 0.690 to 0.711; active current 177.6 against 179.2 uA; standby current 3.18 uA as before; the worst mismatch differential 235.0 mV of 20 samples against 237.3 mV of 19; 0 bits wrong in the pattern, retention and shortest-cycle benches at every corner, as before. On the same circuit the solver and the start left the printed figures equal (notes above), so these moves come with the mirror gates' pull-up, whose access run at ss_cold and 105 C is 18 ps slower from the gates it adds on SAE.
+
+Whole run of commit db7b365
+   The CI run of a clean clone of commit db7b365 took 5,227 s (87.1 minutes) of wall time, the macro's ``signoff run`` 5,079 s of it, and used 36,497 s of CPU (user and system time of .ci/run and all it started). It ended red: the macro SIGNOFF FAIL with 70 of 75 spec items met, on the access row (one run stopped, above) and the three rows of the deep standby bound (its operating point at ss_cold, above), besides sa_op_saturation, which signoff/pending lists as out of reach; both are mended since, on commits 03d85e5 and 130cf98, but no whole run has been made of them. The pattern cost 24 ngspice runs: 873 to 949 s of CPU a segment at 0.1 ns, and at ff_hot 1,255 to 1,268 s a segment for the 0.05 ns run after a stopped attempt whose CPU the bench does not print; the twenty completed runs used 19,689 s of the 36,497. By analysis time, an upper bound of CPU here since the five pattern corners run beside everything else, the next costs were sa_offset (250 runs, 7,712 s in sum, longest 53 s), access (15 runs, 3,565 s, longest 275 s), the model bench's runs (1,098 s, longest 235 s), deep standby bound (1,008 s, of which 668 s the failed operating point at ss_cold), bl_diff (788 s) and cycle_6ns (648 s, longest 156 s). The 60 minutes that CI aims at is missed by 27 minutes. Near the end, the failed operating point of the bound at ss_cold was for about ten minutes the only simulation left before the faults, and the pattern's 0.05 ns runs at ff_hot had run until shortly before it; with the nodesets that operating point takes about 2 minutes, and the pattern's retry stays.
 

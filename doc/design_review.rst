@@ -187,25 +187,25 @@ The plan was reviewed before design by reviewers who read only the specification
      - SLEEP high while CE is high and CLK runs: VDDP sags slowly, so the control works on, fires ACT and WLEN, and a leakage-sized clamp cannot hold a wordline against its driver; with WE high a random word is written.
      - Always-on gates block the cycle start (CE gated before the control) and hold WLEN and WEN low from SLEEP rising; the control's ACT latch is held clear; an NMOS clamp on each wordline is a second guard.
      - sleep_entry bench with the clock running four write cycles while SLEEP is high (rows sleep_entry_wordline, sleep_entry_cycles, sleep_entry_cells)
-     - met in the whole run of 9cbaa2c: no access pulse started, wordlines at most 2.4 mV and no cell changed, at every corner
+     - met in the whole runs of 9cbaa2c and db7b365: no access pulse started, wordlines at most 2.4 and 2.5 mV and no cell changed, at every corner
    * - H2
      - high
      - As VDDP returns, the ACT latch or the CE and WE latches may power up set, and a wordline that rises onto bitlines near their sleep level writes every cell of its row.
      - Reset-dominant wake: ACT cleared, WLEN and WEN low and precharge on until the main header has closed plus a delay, clamps released only then; the output latches are cleared until the first read.
      - four wake benches, VDDP from 0 V and 0.5 V with CLK high and low, reads of words 31 and 29 at 20 ns and every cell probed (rows wake_*_bits, wake_*_wordline, wake_*_bitlines, wake_*_time); fault release_before_header
-     - met in the whole run of 9cbaa2c: 0 bits wrong in the four wake benches at every corner, wordlines at most 5.7 mV, bitlines at release at least 1.079 V; the fault was caught (bitlines at 0.659 V at ss_cold); after the clear moved to endb, the five retention benches met every row at every corner again (signoff sim on 3bd6454, wordlines at most 6.1 mV) and the fault was still caught (0.522 V); with the clear a 0.3 um NMOS on act, they met every row at every corner (signoff sim on 785e2f3, t_wake at most 9.31 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V) and the fault was still caught (0.662 V at ss_cold)
+     - met in the whole run of 9cbaa2c: 0 bits wrong in the four wake benches at every corner, wordlines at most 5.7 mV, bitlines at release at least 1.079 V; the fault was caught (bitlines at 0.659 V at ss_cold); after the clear moved to endb, the five retention benches met every row at every corner again (signoff sim on 3bd6454, wordlines at most 6.1 mV) and the fault was still caught (0.522 V); with the clear a 0.3 um NMOS on act, they met every row at every corner (signoff sim on 785e2f3, t_wake at most 9.31 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V) and the fault was still caught (0.662 V at ss_cold); met in the whole run of db7b365 with that clear (t_wake at most 9.31 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V, 0 bits wrong, the wake from 0 V with CLK high at sf_cold given by the 0.05 ns retry), and the fault was caught there (0.662 V at ss_cold)
    * - H3
      - high
      - The header cannot meet leakage, drop and inrush together without a decision; a thin-oxide header small enough for the leakage drops 80 mV or more at the SAE edge.
      - Thick-oxide header sized from the measured current profile at ss_cold (1.0 to 1.14 mA while SAE is high) and the devices' leakage: ten 100 um main devices and eight 10 um weak ones that alone ramp VDDP at wake (design notes, retention mode).
      - access and bl_diff at every corner with the header; deep_standby at ff_hot
-     - open: access 2.897 ns at ss_cold and 105 C (2.778 ns before the header) and the margin-mode differential 82.2 mV in the whole run of 9cbaa2c, but the pattern and the shortest-cycle deck stopped in ngspice far more often with the gated rail (design notes, stops with the gated rail)
+     - open: access 2.897 ns at ss_cold and 105 C (2.778 ns before the header) and the margin-mode differential 82.2 mV in the whole run of 9cbaa2c, but the pattern and the shortest-cycle deck stopped in ngspice far more often with the gated rail (design notes, stops with the gated rail); in the whole run of db7b365 the pattern and the shortest cycle were met at every corner (the pattern at ff_hot by the 0.05 ns retry), access 2.891 ns at ss_cold and 105 C and the differential 81.96 mV, but ngspice stopped the access run at ff_hot and -40 C, which now runs through the stepped bench (03d85e5; 1.152 ns at the retry in signoff sim), with no whole run since
    * - H4
      - medium
      - VDDP collapses in microseconds at ff_hot and far slower elsewhere, so short sleep benches would neither test the real wake nor read the settled deep standby.
      - Wake benches start from explicit collapsed and half-collapsed states; deep standby from a 6 us run at ff_hot; elsewhere a bound with VDDP held at 0 V; each bench costed.
      - deep_standby (rows deep_standby, deep_standby_settled), deep_standby_bound at every corner; the CPU of each bench in the design notes
-     - met: deep standby 0.958 uA at ff_hot after 6 us, drift 0.11% over the last microsecond (signoff sim on a204269); bound 0.975 uA at ff_hot and at most 0.205 uA elsewhere (run of 9cbaa2c); the five sleep and wake benches took 1,215 s and the bound 476 s of analysis over all corners
+     - open until a whole run measures the bound at ss_cold: deep standby 0.958 uA at ff_hot after 6 us, drift 0.11% over the last microsecond (signoff sim on a204269, and the whole run of db7b365); bound 0.975 uA at ff_hot and at most 0.205 uA elsewhere (run of 9cbaa2c); the five sleep and wake benches took 1,215 s and the bound 476 s of analysis over all corners. In the whole run of db7b365 the bound's operating point failed at ss_cold; with nodesets at 0 V on the unpowered periphery (130cf98) it met every row at every corner in signoff sim, with no whole run since
    * - H5
      - medium
      - In the order BL0 BLB0 BL1 BLB1, BLB0 runs beside BL1, and the unselected column's bitline falls within the sense delay, so each fF of bitline-to-bitline coupling takes about 17 mV of the margin-mode signal; 32 um of minimum-spaced Metal2 would give about 2.6 fF.

@@ -38,7 +38,7 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-A retention mode has been added since the runs below (SLEEP pin, periphery on a gated rail VDDP behind a thick-oxide header, always-on blocking, clamps and Q pull-downs; datasheet, retention mode). In the whole run of commit 9cbaa2c (.ci/run on a clean clone, 2,912 s) the cell, array and pair ended SIGNOFF PASS and the macro SIGNOFF FAIL. With the array and pairs extracted and the other blocks from their schematics, its retention rows were met at every corner (wake time at most 9.33 ns against 20 ns, wordlines at most 5.7 mV, 0 bits wrong), the access time was 2.897 ns at ss_cold and 105 C, and the bitline differential 82.2 mV. The run failed on deep standby (a nodeset error of its deck, mended in a204269, 0.958 uA at ff_hot since), on control_start (one stuck state at ss_cold, mended in c2d4b06) and on the pattern and shortest-cycle decks, which ngspice stopped at most corners with the gated rail (design notes, stops with the gated rail). The table below is still that of the runs before the retention mode.
+A retention mode has been added since the runs below (SLEEP pin, periphery on a gated rail VDDP behind a thick-oxide header, always-on blocking, clamps and Q pull-downs; datasheet, retention mode). In the whole run of commit db7b365 (.ci/run on a clean clone, 5,227 s) the cell, array and pair ended SIGNOFF PASS and the macro SIGNOFF FAIL, with 70 of 75 spec items met. With the array and pairs extracted and the other blocks from their schematics, its retention rows were met at every corner (wake time at most 9.31 ns against 20 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V, 0 bits wrong, deep standby 0.958 uA at ff_hot), the pattern was read with 0 bits wrong in both modes at every corner, the access time was at most 2.891 ns (ss_cold, 105 C) in the 14 access runs that completed, the bitline differential 81.96 mV in margin mode, the standby current 3.40 uA and the active current 180.86 uA; the four planted faults were caught. The run failed on the access run at ff_hot and -40 C, which ngspice stopped at the end of an access pulse (mended in 03d85e5: the access deck runs through the stepped bench, whose 0.05 ns retry gave 1.152 ns), and on the deep standby bound at ss_cold, whose operating point did not converge (mended in 130cf98: nodesets at 0 V on the unpowered periphery; 0.975 uA at ff_hot and every row met at every corner in signoff sim); sa_op_saturation stays open as before. No whole run has been made since those two mends. The table below is still that of the runs before the retention mode.
 
 The transistor, model and self-test figures below come from the `signoff run` of commit 33096fb (the .ci/run of a clean clone, 2026-12-25), with the cell array and the column pairs simulated from their extracted layouts and every other block from its schematic. That run ended SIGNOFF FAIL for the macro on three rows: the two pattern rows, at ss_cold only (below), and control_start, whose deck still set initial conditions on two timer nodes that the retimed sense timer no longer has. The deck was mended in the next commit, 64ec7fa, whose .ci/run on a clean clone (3,042 s) gave every figure of the table unchanged, 0 stuck states for control_start at every corner, and SIGNOFF OPEN for the macro, with only the rows of signoff/pending open. The drawn cell, array and pair each ended SIGNOFF PASS in both runs. Corners are those of the specification; each row's worst corner is given.
 
