@@ -64,7 +64,7 @@ The transistor, model and self-test figures below come from the `signoff run` of
 
 At ss_cold, segments 1, 3 and 4 of the pattern bench stopped with "timestep too small" at all three of the bench's maximum steps (1, 0.5 and 0.25 ns), each 3.1 to 3.5 ns after a clock edge, close to the fall of SAE; segment 2 completed with 0 bits wrong. With the extracted array the pattern rows at ss_cold therefore stood in signoff/pending with a 'tool:' reason, and a stand-in rule repeated the three segments at a 0.1 ns maximum step outside CI, where all three completed with 0 bits wrong in both modes on the decks of 33096fb (doc/standin.rst). The segment decks now step at most 0.1 ns themselves, and those rows have left the list. At sf_cold segment 4 stopped at 1 ns and completed at 0.5 ns.
 
-A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. A stopped run gives no figure, so a row that it voids fails the run unless signoff/pending lists it with a reason that starts with 'tool:'. The two pattern rows are so listed, for ss_cold. Every mismatch sample completed in the run of 33096fb, so `make standin` (sample 14 of the mismatch run, doc/standin.rst) is kept only for a later stop.
+A run "stopped" where ngspice ended it with "timestep too small". The cause is traced in doc/design_notes.rst (cause of the time step collapse): a Newton step across the fold of a latch reaches megavolt iterates, where the kit's compiled PSP103 returns NaN, and ngspice retries every rejected step from that iterate. A stopped run gives no figure, so a row that it voids fails the run unless signoff/pending lists it with a reason that starts with 'tool:'. The two pattern rows were so listed, for ss_cold, until the segment decks moved to a 0.1 ns step; the pattern, access and wake benches now repeat a stopped run once at 0.05 ns and print the step that gave their figures, and the other macro decks have no retry. Every mismatch sample completed in the run of 33096fb, so `make standin` (sample 14 of the mismatch run, doc/standin.rst) is kept only for a later stop.
 
 The review rows of signoff/igurin.toml are met at every corner, except the input pair's saturation margin at the precharge level (-40.2 mV at ss_cold and -109.0 mV at fs_hot against +50 mV), which stays open in signoff/pending and is recorded as out of reach with its three attempts (doc/attempts/). The history shift is 0.483 mV at ss_cold against 6 mV. The margin ratio in the macro is 0.688 to 0.711 against 0.65 to 0.75 (bl_diff at every corner), and in the control bench with its own light loads 0.655 to 0.671 against 0.65.
 
