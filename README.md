@@ -38,29 +38,35 @@ igurin is a 32-byte single-port SRAM macro for the always-on domain of a battery
 
 ## Results
 
-A retention mode has been added since the runs below (SLEEP pin, periphery on a gated rail VDDP behind a thick-oxide header, always-on blocking, clamps and Q pull-downs; datasheet, retention mode). In the whole run of commit db7b365 (.ci/run on a clean clone, 5,227 s) the cell, array and pair ended SIGNOFF PASS and the macro SIGNOFF FAIL, with 70 of 75 spec items met. With the array and pairs extracted and the other blocks from their schematics, its retention rows were met at every corner (wake time at most 9.31 ns against 20 ns, wordlines at most 5.7 mV, bitlines at release at least 1.079 V, 0 bits wrong, deep standby 0.958 uA at ff_hot), the pattern was read with 0 bits wrong in both modes at every corner, the access time was at most 2.891 ns (ss_cold, 105 C) in the 14 access runs that completed, the bitline differential 81.96 mV in margin mode, the standby current 3.40 uA and the active current 180.86 uA; the four planted faults were caught. The run failed on the access run at ff_hot and -40 C, which ngspice stopped at the end of an access pulse (mended in 03d85e5: the access deck runs through the stepped bench, whose 0.05 ns retry gave 1.152 ns), and on the deep standby bound at ss_cold, whose operating point did not converge (mended in 130cf98: nodesets at 0 V on the unpowered periphery; 0.975 uA at ff_hot and every row met at every corner in signoff sim); sa_op_saturation stays open as before. No whole run has been made since those two mends. The table below is still that of the runs before the retention mode.
-
-The transistor, model and self-test figures below come from the `signoff run` of commit 33096fb (the .ci/run of a clean clone, 2026-12-25), with the cell array and the column pairs simulated from their extracted layouts and every other block from its schematic. That run ended SIGNOFF FAIL for the macro on three rows: the two pattern rows, at ss_cold only (below), and control_start, whose deck still set initial conditions on two timer nodes that the retimed sense timer no longer has. The deck was mended in the next commit, 64ec7fa, whose .ci/run on a clean clone (3,042 s) gave every figure of the table unchanged, 0 stuck states for control_start at every corner, and SIGNOFF OPEN for the macro, with only the rows of signoff/pending open. The drawn cell, array and pair each ended SIGNOFF PASS in both runs. Corners are those of the specification; each row's worst corner is given.
+The figures below come from the whole run of commit db7b365 (.ci/run on a clean clone, 2026-12-26, 5,227 s), with the retention mode in the macro (SLEEP pin, periphery on a gated rail VDDP behind a thick-oxide header, always-on blocking, clamps and Q pull-downs; datasheet, retention mode), the cell array and the column pairs simulated from their extracted layouts, and every other block from its schematic. The cell, array and pair ended SIGNOFF PASS and the macro SIGNOFF FAIL, with 70 of 75 spec items met; the four planted faults were caught. The run failed on the access run at ff_hot and -40 C, which ngspice stopped at the end of an access pulse (mended in 03d85e5: the access deck runs through the stepped bench, whose 0.05 ns retry gave 1.152 ns in signoff sim), and on the deep standby bound at ss_cold, whose operating point did not converge (mended in 130cf98: nodesets at 0 V on the unpowered periphery; every bound row met at every corner in signoff sim); sa_op_saturation stays open, as signoff/pending lists it. No whole run has been made since those two mends. Corners are those of the specification; each row's worst corner is given.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Read access time | at most 4.0 ns | 2.778 ns, worst of 15 runs (1.116 to 2.778 ns) | ss_cold, 105 C | extracted array and pair |
-| Patterns, normal mode | 0 bits | 0 bits at tt, ff_hot, sf_cold and fs_hot; ss_cold stopped (pending, tool) | | extracted array and pair |
-| Patterns, margin mode | 0 bits | 0 bits at tt, ff_hot, sf_cold and fs_hot; ss_cold stopped (pending, tool) | | extracted array and pair |
+| Read access time | at most 4.0 ns | 2.891 ns, worst of the 14 runs that completed (1.237 to 2.891 ns); ff_hot at -40 C stopped, 1.152 ns at the 0.05 ns retry in signoff sim on 03d85e5 | ss_cold, 105 C | extracted array and pair |
+| Patterns, normal mode | 0 bits | 0 bits at every corner (ff_hot at the 0.05 ns retry) | | extracted array and pair |
+| Patterns, margin mode | 0 bits | 0 bits at every corner (ff_hot at the 0.05 ns retry) | | extracted array and pair |
 | Whole macro at typical (function_typical) | 0 bits | 0 bits, met | tt | extracted array and pair |
 | Offset sigma, 50 samples | at most 12 mV | 4.13 mV (3.59 to 4.13) | ff_hot | extracted pair and cells |
 | Offset sigma of the drawn pair, 30 samples | at most 12 mV | 4.50 mV | tt | extracted pair |
-| Bitline differential at SAE | at least 60 mV | 82.5 mV (margin mode; 206.6 mV in normal mode) | ss_cold, -40 C | extracted array and pair |
-| Bitline differential, 20 mismatch samples | at least 60 mV | 156.4 mV, worst of 20 samples | ss_cold | extracted array and pair |
+| Bitline differential at SAE | at least 60 mV | 81.96 mV (margin mode; 204.5 mV in normal mode) | ss_cold, -40 C | extracted array and pair |
+| Bitline differential, 20 mismatch samples | at least 60 mV | 147.0 mV, worst of 20 samples | ss_cold | extracted array and pair |
 | Read SNM, worst of 50 samples | at least 100 mV | 148.6 mV | fs_hot, 105 C, 1.08 V | extracted cell |
-| Standby current | at most 10 uA | 3.28 uA | ff_hot | extracted array and pair |
-| Active current, 50 MHz | at most 200 uA | 183.3 uA | tt | extracted array and pair |
-| Model access error | at most 15% | 1.71% (0.33 to 1.71) | ff_hot | model against the macro's access deck with the extracted array and pairs |
+| Standby current (SLEEP low) | at most 10 uA | 3.40 uA | ff_hot | extracted array and pair |
+| Active current, 50 MHz | at most 200 uA | 180.9 uA | tt | extracted array and pair |
+| Deep standby current (SLEEP high, VDDP settled) | at most 1.5 uA | 0.958 uA | ff_hot | extracted array and pair |
+| Deep standby bound, VDDP held at 0 V | at most 1.5 uA | 0.975 uA at ff_hot, 6.8 nA at tt; 0.702 uA at ff_hot with VDD at 0.8 V (ss_cold from signoff sim on 130cf98) | ff_hot | extracted array and pair |
+| Sleep entry with the clock running | 0 cycles, 0 cells, wordlines at most 50 mV | 0 cycles, 0 cells, 2.5 mV, at every corner | ff_hot | extracted array and pair |
+| Wake from VDDP at 0 V and 0.5 V, CLK high and low | 0 bits, wordlines at most 50 mV, t_wake at most 20 ns | 0 bits, 5.7 mV, 9.31 ns (0 V, CLK high; sf_cold at the 0.05 ns retry) | ss_cold | extracted array and pair |
+| Bitlines when the block is released (own row) | at least 1.0 V | 1.079 V | ss_cold | extracted array and pair |
+| Peak VDD current at wake (reported) | | 3.23 mA | tt | extracted array and pair |
+| Model access error | at most 15% | 5.24% (4.55 to 5.24; the model's decks have no header) | sf_cold | model against the macro's access deck with the extracted array and pairs |
 | Self-test testbench, three cases | 0 failures | 0 | | RTL in Icarus |
 | Self-test outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | Self-test routed in the kit's OpenROAD flow | 0 violations, slack at least 0 | 0 violations, setup 5.16 / 5.65 ns, hold 0.379 / 0.160 ns (slow / fast, 5% derate) | | routed netlist with its parasitics |
-| Access time at typical (stretch) | at most 2.5 ns | 1.703 ns | tt, 25 C | extracted array and pair |
+| Access time at typical (stretch) | at most 2.5 ns | 1.777 ns | tt, 25 C | extracted array and pair |
 | Retention at 0.8 V (stretch) | 0 bits | 0 bits at every corner | | extracted array and pair |
+
+Before the retention mode, in the `signoff run` of commit 33096fb, the access time was 2.778 ns at ss_cold and 105 C, the bitline differential 82.5 mV, the standby current 3.28 uA, the active current 183.3 uA and the model's error 1.71%.
 
 At ss_cold, segments 1, 3 and 4 of the pattern bench stopped with "timestep too small" at all three of the bench's maximum steps (1, 0.5 and 0.25 ns), each 3.1 to 3.5 ns after a clock edge, close to the fall of SAE; segment 2 completed with 0 bits wrong. With the extracted array the pattern rows at ss_cold therefore stood in signoff/pending with a 'tool:' reason, and a stand-in rule repeated the three segments at a 0.1 ns maximum step outside CI, where all three completed with 0 bits wrong in both modes on the decks of 33096fb (doc/standin.rst). The segment decks now step at most 0.1 ns themselves, and those rows have left the list. At sf_cold segment 4 stopped at 1 ns and completed at 0.5 ns.
 
