@@ -143,7 +143,7 @@ In normal operation the header drops VDDP by about 30 mV at ss_cold while the se
 Results
 -------
 
-The figures below come from the sign-off run of commit 33096fb, the CI run of a clean clone on 2026-12-25, with the drawn cell, array and column pairs and the read retimed on them. In that run the array and the column pairs were simulated from their extracted layouts, the read noise margin from the extracted cell, and every other block from its schematic. The Source column gives, for each row, whether the testbench used the extracted blocks, the schematic or the model. The corners are tt (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 105 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 105 C). Access time is run at -40, 25 and 105 C at each corner, and the worst of the three is given. A blank cell marks a corner at which the specification does not set the row.
+The figures below come from the sign-off run of commit db7b365, the CI run of a clean clone on 2026-12-26, with the drawn cell, array and column pairs and the periphery on its gated rail VDDP behind the header (retention mode). In that run the array and the column pairs were simulated from their extracted layouts, the read noise margin from the extracted cell, and every other block from its schematic. The Source column gives, for each row, whether the testbench used the extracted blocks, the schematic or the model. The corners are tt (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 105 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot (fs, 1.08 V, 105 C). Access time is run at -40, 25 and 105 C at each corner, and the worst of the three is given. A blank cell marks a corner at which the specification does not set the row.
 
 .. list-table::
    :header-rows: 1
@@ -159,25 +159,25 @@ The figures below come from the sign-off run of commit 33096fb, the CI run of a 
      - Source
    * - Read access time (ns)
      - at most 4.0
-     - 1.82
-     - 2.78
-     - 1.30
-     - 2.19
-     - 2.25
+     - 1.88
+     - 2.89
+     - 1.34 (-40 C stopped; 1.15 at the retry)
+     - 2.27
+     - 2.35
      - extracted array and pair
    * - Pattern errors, normal mode (bits)
      - 0
      - 0
-     - stopped (pending, tool)
      - 0
+     - 0 (at the 0.05 ns retry)
      - 0
      - 0
      - extracted array and pair
    * - Pattern errors, margin mode (bits)
      - 0
      - 0
-     - stopped (pending, tool)
      - 0
+     - 0 (at the 0.05 ns retry)
      - 0
      - 0
      - extracted array and pair
@@ -208,7 +208,7 @@ The figures below come from the sign-off run of commit 33096fb, the CI run of a 
    * - Bitline differential at SAE, -40 and 105 C (mV)
      - at least 60
      - 
-     - 82.5 and 83.4
+     - 82.0 and 83.0
      - 
      - 
      - 
@@ -216,7 +216,7 @@ The figures below come from the sign-off run of commit 33096fb, the CI run of a 
    * - Bitline differential, worst of 20 mismatch samples (mV)
      - at least 60
      - 
-     - 156.4
+     - 147.0
      - 
      - 
      - 
@@ -233,13 +233,13 @@ The figures below come from the sign-off run of commit 33096fb, the CI run of a 
      - at most 10
      - 
      - 
-     - 3.28
+     - 3.40
      - 
      - 
      - extracted array and pair
    * - Active current at 50 MHz (uA)
      - at most 200
-     - 183.3
+     - 180.9
      - 
      - 
      - 
@@ -247,15 +247,15 @@ The figures below come from the sign-off run of commit 33096fb, the CI run of a 
      - extracted array and pair
    * - Model access error (%)
      - at most 15
-     - 1.04
-     - 0.33
-     - 1.71
-     - 1.37
-     - 1.45
+     - 4.84
+     - 4.55
+     - 4.70
+     - 5.24
+     - 5.19
      - model against extracted array and pair, model bench run
    * - Access time at typical, 25 C, stretch (ns)
      - at most 2.5
-     - 1.70
+     - 1.78
      - 
      - 
      - 
@@ -270,7 +270,7 @@ The figures below come from the sign-off run of commit 33096fb, the CI run of a 
      - 0
      - extracted pair
 
-At ss_cold, segments 1, 3 and 4 of the pattern stopped with "timestep too small" at each of the bench's three maximum steps (1, 0.5 and 0.25 ns), 3.1 to 3.5 ns after a clock edge, close to the fall of SAE, and segment 2 read 0 bits wrong. The cause lies in ngspice and the kit's compiled PSP103 model and is traced in the design notes (cause of the time step collapse). The two pattern rows are listed in signoff/pending with a 'tool:' reason for that corner, and the three segments are repeated outside CI at a 0.1 ns step (stand-in runs). Every other pattern segment and every mismatch sample completed, segment 4 at sf_cold at the bench's second step of 0.5 ns.
+In that run ngspice stopped some runs with "timestep too small", a fault of the simulator and the kit's compiled PSP103 model traced in the design notes (cause of the time step collapse). The pattern, the access and the wake testbenches repeat a stopped run once at a 0.05 ns maximum step and print the step that gave their figures. All four pattern segments at ff_hot stopped at 0.1 ns at the end of an access pulse and read 0 bits wrong at the retry; the other sixteen completed at 0.1 ns. The access run at ff_hot and -40 C stopped too, when the access deck had no retry yet, so the run gave no access row; run again at 0.05 ns by signoff sim it gave 1.152 ns, and the access deck now runs through the retry. The header adds about 0.11 ns to the worst access time (2.89 against 2.78 ns before the retention mode), and the model's error grew from at most 1.71% to 5.24% because the model's block decks have no header.
 
 Area and energy
 ---------------
