@@ -723,7 +723,7 @@ Operating point of the deep standby bound at ss_cold
    In the whole run of commit db7b365 the bound deck's operating point failed at ss_cold: dynamic gmin stepping, true gmin stepping (a singular matrix at the gate of an input latch's output inverter, whose net only off devices touch) and source stepping all failed, after about 11 minutes. With VDDP held at 0 V every periphery node hangs on the leakage of off devices alone, which at the slow corner and -40 C is so small that the matrix is nearly singular; at the other corners, and at ss_cold on 9cbaa2c with the first clear, dynamic gmin stepping had found the same state. The state is known: every node on VDDP is at 0 V. The deck now sets by nodeset every node that its own operating point, recorded at tt (benches/start/deep_standby_bound.txt, make start), puts at 0 V, the cells apart, which have their initial conditions. Nodes above 0 V are left to the supplies that drive them, since the recorded fractions are of one supply and the deck runs two. With them dynamic gmin stepping completed at all five corners (signoff sim on commit 130cf98), ss_cold in 135 s of analysis, and the bound gave the same figures as before: 0.975 uA at ff_hot, 0.702 uA at the retention supply, 6.8 nA at tt.
 
 Cycle start with one guard missing
-   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear is now a 0.3 um NMOS on act (above), which is not sized to hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run again on the clear through endb or on the 0.3 um clear. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
+   A slip that took CE to the control straight from its latch, bypassing the always-on cycle-start gate, was tried as the planted fault on commit e827bdf. In the sleep-entry bench at tt it started no cycle, since the control's clear, then an NMOS on act, held ACT low against the set pulse's 2 um PMOS. The clear is now a 0.3 um NMOS on act (above), which is not sized to hold against a set pulse, so the cycle-start gate is the guard against a clock edge while blocked, with WLEN and WEN held low and the wordline clamps behind it. This slip was not run on the clear through endb. On the 0.3 um clear (a scratch copy of commit 3b4ebb1 with CE taken from ce_q, signoff sim at tt, ss_cold and ff_hot) the sleep-entry bench caught it at all three corners: one access pulse started after SLEEP rose and a wordline reached 0.191, 0.117 and 0.304 V against the 50 mV row, with no cell flipped, so the clear does not stand in for the cycle-start gate. The fault kept for CI is the release of the block signal from the detector without waiting for the main header (the first-cut failure above): it releases with the bitlines at 0.659 V at ss_cold, against the row's 1.0 V.
 
 VDDP with the clock running in sleep
    The plan expected VDDP to sag about 5 mV a microsecond after the header opens. That holds with the clock stopped. With the clock and CE toggling, the periphery's clock gates draw their charge from VDDP, which falls from 1.2 V to about 0.90 V in 84 ns at tt (0.82 V at ss_cold). Blocking holds either way.
