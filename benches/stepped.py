@@ -19,8 +19,9 @@ PRINTED = re.compile(r"^print\s+([A-Za-z_]\w*)\s*$", re.MULTILINE)
 
 def printed_names(deck_text):
     """The figures that the deck prints, end_ns apart, which the retry reads for the run's end."""
-    names = [name for name in PRINTED.findall(deck_text) if name != "end_ns"]
-    if "end_ns" not in PRINTED.findall(deck_text):
+    printed = PRINTED.findall(deck_text)
+    names = [name for name in printed if name != "end_ns"]
+    if "end_ns" not in printed:
         raise RunError("the deck does not print end_ns")
     if not names:
         raise RunError("the deck prints no figures")

@@ -224,10 +224,13 @@ def start_nodesets(name, root="."):
         return []
     start = record_start.read_start(path.read_text())
     settings = [f"v({node})={{{fraction:g}*vdd}}" for node, fraction in start.items()]
-    lines = [f"* start state recorded in {START.as_posix()}/{name}.txt"]
-    for first in range(0, len(settings), 4):
-        lines.append(".nodeset " + " ".join(settings[first:first + 4]))
-    return lines
+    return nodeset_lines(f"start state recorded in {START.as_posix()}/{name}.txt", settings)
+
+
+def nodeset_lines(comment, settings):
+    """A comment line, then the settings four to a .nodeset line."""
+    return [f"* {comment}"] + [".nodeset " + " ".join(settings[first:first + 4])
+                               for first in range(0, len(settings), 4)]
 
 
 def with_start(name, text, root="."):

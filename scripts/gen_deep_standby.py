@@ -267,10 +267,8 @@ def standby_nodesets(case, root="."):
             settings.append(f"v({case.instance}.{node[len(macro):]})={{{fraction:g}*vdd}}")
         elif node in outputs:
             settings.append(f"v({node})={{{fraction:g}*vdd}}")
-    lines = [f"* start state of the standby bench, recorded in {benches.START.as_posix()}/standby.txt"]
-    for first in range(0, len(settings), 4):
-        lines.append(".nodeset " + " ".join(settings[first:first + 4]))
-    return lines
+    return benches.nodeset_lines(
+        f"start state of the standby bench, recorded in {benches.START.as_posix()}/standby.txt", settings)
 
 
 def deep_standby_deck(text, root="."):
@@ -345,10 +343,8 @@ def bound_nodesets(root="."):
         return []
     start = record_start.read_start(path.read_text())
     settings = [f"v({node})=0" for node, fraction in start.items() if fraction == 0 and ".xarray." not in node]
-    lines = [f"* nodes at 0 V in the start state recorded in {benches.START.as_posix()}/deep_standby_bound.txt"]
-    for first in range(0, len(settings), 4):
-        lines.append(".nodeset " + " ".join(settings[first:first + 4]))
-    return lines
+    return benches.nodeset_lines(
+        f"nodes at 0 V in the start state recorded in {benches.START.as_posix()}/deep_standby_bound.txt", settings)
 
 
 def bound_deck(text, root="."):
