@@ -28,7 +28,7 @@ xan1 act setb as1 VSS sg13_lv_nmos w=1.0u l=0.13u
 xan2 as1 actbi VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 * held clear while the periphery wakes, since act powers up at random and a full pulse then would open a row
 * onto bitlines still near their sleep level
-* on act, where nothing pulls up while CE is blocked, so it draws no current once act is low; minimum width,
+* on act, where nothing pulls up while CE is blocked, so it draws no current once act is low; 0.3 um,
 * since at 1 um its drain changed which power-up state of the idle latch cleared within one pulse, and on endb
 * it fought the endb inverter's pmos and drained VDDP
 xacl act CLEAR VSS VSS sg13_lv_nmos w=0.30u l=0.13u
