@@ -77,16 +77,24 @@ The figures in the last column are from the sign-off run of commit 33096fb over 
      - 1 ns
      -
      - as for CLK high
-   * - Setup of CE, WE, A, D before CLK rising
+   * - Setup of WE, A, D before CLK rising
      - 0 ns
      -
      - an input that changed up to 0.07 ns after the edge was still captured, at every corner (schematic)
+   * - Setup of CE rising before CLK rising
+     - 3 ns
+     -
+     - CE set 3 ns before the edge, the least lead of any macro testbench (the first write of the 6 ns cycle), was captured at every corner in the whole run of commit db7b365 (extracted array and pair); CE rising at the CLK edge was seen to lose the access
+   * - Setup of CE falling before CLK rising
+     - 10 ns
+     -
+     - no macro testbench lets CE fall nearer the edge than 10 ns (the idle cycles of the 50 MHz patterns, 0 bits wrong at every corner in the whole run of commit db7b365, extracted array and pair)
    * - Hold of CE, WE, A, D after CLK rising
      - 0.3 ns
      -
-     - the latches need 0.075 to 0.195 ns, worst at ss_cold (schematic)
+     - the data latches need 0.075 to 0.195 ns, worst at ss_cold (schematic)
 
-The hold row of the specification limits the latches' own hold time to 0.3 ns, which is the figure given to the user. The specification sets no setup row, and the 0 ns above is taken from the setup figure that the hold testbench prints. The patterns of the specification are run at 50 MHz.
+The hold row of the specification limits the latches' own hold time to 0.3 ns, which is the figure given to the user. The specification sets no setup row. The hold testbench holds CE high, so the setup and hold figures that it prints cover the data latches (WE, A and D) alone; the 0 ns setup of WE, A and D is taken from its setup figure. CE's hold has not been timed against the 0.3 ns: the macro testbenches keep CE for half a cycle after the edge. CE passes through its latch and the always-on blocking gate to the cycle-start gate, whose window closes shortly after the rising edge of CLK, so CE needs a setup time that the data latches do not. Every macro testbench changes CE at the falling edge of CLK, half a cycle before the rising one, and CE's two setup rows give the least lead that those runs cover. The patterns of the specification are run at 50 MHz.
 
 Retention mode
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut, the drawn array and the retention mode added H1 to H5 and L1 to L5. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
+The plan was reviewed before design by reviewers who read only the specification, the plan and the locked limits, and a second reading of the plan later added four cases (S1 to S4). A review of the first cut added F1 to F4, and a review of the drawn pair and the built specification added G1 to G9, a review of the redrawn pair added K1 to K7, and a review of the plan for the cost cut, the drawn array and the retention mode added H1 to H5 and L1 to L5. A check of the datasheet's timing table against the testbenches added D1. Each finding below is a failing case worked through the plan, with the fix that the design carries and the run that covers it. The status is that of the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -284,5 +284,11 @@ The plan was reviewed before design by reviewers who read only the specification
      - The always-on gates were budgeted first. Q is held by the cleared output latches and 0.5 um pull-downs, so no PMOS at pin strength sits between VDD and a low Q; the domain leaks 96 nA at ff_hot, 15% of what the array leaves.
      - deep_standby at ff_hot split by block
      - met: 0.958 uA at ff_hot, of which the always-on domain and header 96 nA (design notes, leakage of the always-on domain)
+   * - D1
+     - medium
+     - The datasheet gave CE 0 ns setup from a testbench that holds CE high; CE rising at the CLK edge lost the access.
+     - CE's setup is the least lead run: 3 ns rising, 10 ns falling.
+     - cycle_6ns; pattern
+     - met
 
 One finding was refuted. A reviewer held that the offset bisection draws a new mismatch sample at every reset. An operating-point run of one sg13_lv_nmos under the kit's mismatch section, with alterparam and reset between three steps, gave the same current three times for each seed, so a run keeps its sample. The known-answer bench that the reviewer proposed is kept: sa_known plants an offset of 15 mV in each sign and must recover it within 0.5 mV (rows sa_known_positive and sa_known_negative).
