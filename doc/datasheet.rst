@@ -94,7 +94,7 @@ The figures in the last column are from the sign-off run of commit 33096fb over 
      -
      - the data latches need 0.075 to 0.195 ns, worst at ss_cold (schematic)
 
-The hold row of the specification limits the latches' own hold time to 0.3 ns, which is the figure given to the user. The specification sets no setup row. The hold testbench holds CE high, so the setup and hold figures that it prints cover the data latches (WE, A and D) alone; the 0 ns setup of WE, A and D is taken from its setup figure. CE's hold has not been timed against the 0.3 ns: the macro testbenches keep CE for half a cycle after the edge. CE passes through its latch and the always-on blocking gate to the cycle-start gate, whose window closes shortly after the rising edge of CLK, so CE needs a setup time that the data latches do not. Every macro testbench changes CE at the falling edge of CLK, half a cycle before the rising one, and CE's two setup rows give the least lead that those runs cover. The patterns of the specification are run at 50 MHz.
+The hold row of the specification limits the latches' own hold time to 0.3 ns, which is the figure given to the user. The specification sets no setup row. The hold testbench holds CE high, so the setup and hold figures that it prints cover the data latches (WE, A and D) alone; the 0 ns setup of WE, A and D is taken from its setup figure. CE's hold has not been timed against the 0.3 ns: the macro testbenches keep CE for at least half a cycle after the edge. CE passes through its latch and the always-on blocking gate to the cycle-start gate, whose window closes shortly after the rising edge of CLK, so CE needs a setup time that the data latches do not. The macro testbenches that change CE do so at the falling edge of CLK, half a cycle before the rising one, which sets CE's two setup rows. The patterns of the specification are run at 50 MHz.
 
 Retention mode
 --------------
